@@ -1,0 +1,43 @@
+bidquadmixer input match at 1.8 GHz, LO running
+.include ../spice/bqm_bias.spice
+.include ../spice/bqm_lo_buffer.spice
+.include ../spice/bqm_gm.spice
+.include ../spice/bqm_quad.spice
+.include ../spice/bqm_load.spice
+.include ../spice/bqm_coil.spice
+.include ../spice/bqm_core.spice
+.include ../spice/bqm.spice
+.include bqm_bench.spice
+
+* supply and reference
+vsupply vdd 0 {vdd}
+iref vdd ibias 100u
+
+* RF: -30 dBm at 1.8 GHz from 30 ns, floating 100 ohm differential
+vrf sp sn sin(0 28.28m 1.8G 30n)
+rsp sp rf_p 50
+rsn sn rf_n 50
+
+* LO: Q a quarter period behind I
+xlo_i lo_i_p lo_i_n bench_lo
+xlo_q lo_q_p lo_q_n bench_lo delay=138.8889p
+
+* mixer and baseband loads
+xdut vdd 0 rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n ibias if_i_p if_i_n if_q_p if_q_n bqm
+xif_i if_i_p if_i_n 0 bench_if_load
+xif_q if_q_p if_q_n 0 bench_if_load
+
+.control
+set num_threads=1
+save sp sn rf_p rf_n
+tran 5p 45n 0 5p
+
+* write the LO-only and RF windows for the extractor
+let vs = v(sp) - v(sn)
+let vport = v(rf_p) - v(rf_n)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata s11_transient.dat vs vport
+.endc
+.end

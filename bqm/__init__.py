@@ -1,0 +1,1 @@
+# bidquadmixer signoff tools

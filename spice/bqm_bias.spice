@@ -1,0 +1,37 @@
+* bqm_bias bias generator
+.subckt bqm_bias vdd vss vbn vgm vlo_cm vlo_in
+
+* reference diode
+* 6/0.5 fingers at 25 uA: the unit every nfet mirror copies
+XM1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7
+
+* pfet mirror
+* 50 uA into the pfet diode
+XM2 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
+* 5/0.5 fingers at 12.5 uA
+XM3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
+
+* transconductor gate bias
+* 62.5 uA into a 3-finger slice of the transconductor, its running density
+XM4 vgm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.7 ps=31.7
+* one switch finger on top holds the slice drain where the quad holds the transconductor drain
+XM5 vgm vlo_cm vgx vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XM10 vgx vgm vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.2 ps=21.2
+
+* switch gate common mode
+* one 5 um switch finger at 62.5 uA, the balanced density of the quad
+XM6 vlo_cm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.7 ps=31.7
+XM7 vlo_cm vlo_cm vrep vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* 4.8k at 62.5 uA holds the replica source at the 0.3 V drain target
+XR1 vrep vss vss sky130_fd_pr__res_high_po w=2.85 l=41.5
+
+* LO buffer input bias
+XM8 vlo_in vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
+XM9 vlo_in vlo_in vlb vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XR2 vlb vss vss sky130_fd_pr__res_high_po w=2.85 l=52
+
+* decoupling
+XC1 vgm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2 vlo_cm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC3 vlo_in vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends bqm_bias

@@ -1,0 +1,14 @@
+* bqm_gm transconductor
+.subckt bqm_gm vss vgm g_p g_n d_p d_n s_p s_n
+
+* transconductor devices
+* 240/0.15: about 35 mS from the port when steered, Re(Zin) set with a 1.5 nH source coil
+XM1 d_p g_p s_p vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.2 pd=254 ps=264
+XM2 d_n g_n s_n vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.2 pd=254 ps=264
+
+* gate bias
+* 20k: two cells in parallel give 10k a side, well above the 50 ohm port
+XR1 vgm g_p vss sky130_fd_pr__res_high_po w=1.41 l=84
+XR2 vgm g_n vss sky130_fd_pr__res_high_po w=1.41 l=84
+
+.ends bqm_gm

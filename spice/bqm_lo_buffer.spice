@@ -1,0 +1,44 @@
+* bqm_lo_buffer LO buffer
+
+.subckt bqm_lo_buffer vdd vss lo_p lo_n out_p out_n vbn vlo_in vlo_cm
+
+* couple the LO into the pair gates
+XCIN_P lo_p gate_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, corner 6 MHz
+XCIN_N lo_n gate_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, corner 6 MHz
+XRIN_P vlo_in gate_p vss sky130_fd_pr__res_high_po w=0.35 l=16 $ 16 kohm, light on the LO
+XRIN_N vlo_in gate_n vss sky130_fd_pr__res_high_po w=0.35 l=16 $ 16 kohm, light on the LO
+
+* switch the tail current
+XMP drain_n gate_p tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 $ short L for speed, 5 um fingers
+XMN drain_p gate_n tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 $ short L for speed, 5 um fingers
+
+* filter vbn and mirror 1.2 mA from it
+* The tail node moves at twice the LO rate, so the tail gate is isolated from the shared vbn by an RC.
+XRVBN vbn vbn_tail vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 10 kohm, corner 30 MHz
+XCVBN vbn_tail vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
+XMTAIL tail vbn_tail vss vss sky130_fd_pr__nfet_01v8 w=288 l=0.5 nf=48 ad=41.8 as=43.5 pd=302 ps=314 $ 48 mirror fingers at 25 uA
+
+* load the drains
+XRL_P1 vdd drain_p vss sky130_fd_pr__res_high_po w=1 l=3.2 $ two in parallel, 700 ohm for 0.84 V steps
+XRL_P2 vdd drain_p vss sky130_fd_pr__res_high_po w=1 l=3.2 $ two in parallel, 700 ohm for 0.84 V steps
+XRL_N1 vdd drain_n vss sky130_fd_pr__res_high_po w=1 l=3.2 $ two in parallel, 700 ohm for 0.84 V steps
+XRL_N2 vdd drain_n vss sky130_fd_pr__res_high_po w=1 l=3.2 $ two in parallel, 700 ohm for 0.84 V steps
+
+* couple the drains to the quad gates and bias them from vlo_cm
+XCOUT_P drain_p out_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, ten times the quad gates
+XCOUT_N drain_n out_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, ten times the quad gates
+XROUT_P vlo_cm out_p vss sky130_fd_pr__res_high_po w=0.35 l=16 $ 16 kohm, corner 10 MHz
+XROUT_N vlo_cm out_n vss sky130_fd_pr__res_high_po w=0.35 l=16 $ 16 kohm, corner 10 MHz
+
+* wire loads
+cw_lo_p lo_p vss 5f
+cw_lo_n lo_n vss 5f
+cw_gate_p gate_p vss 3f
+cw_gate_n gate_n vss 3f
+cw_tail tail vss 2f
+cw_drain_p drain_p vss 5f
+cw_drain_n drain_n vss 5f
+cw_out_p out_p vss 15f
+cw_out_n out_n vss 15f
+
+.ends bqm_lo_buffer
