@@ -26,9 +26,10 @@ XM7 vlo_cm vlo_cm vrep vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.
 XR1 vrep vss vss sky130_fd_pr__res_high_po w=2.85 l=41.5
 
 * LO buffer input bias
+* a diode and 4k at 50 uA: 1.05 V, inside the 0.96 to 1.13 V the pair accepts
 XM8 vlo_in vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
 XM9 vlo_in vlo_in vlb vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XR2 vlb vss vss sky130_fd_pr__res_high_po w=2.85 l=52
+XR2 vlb vss vss sky130_fd_pr__res_high_po w=2.85 l=34.5
 
 * decoupling
 XC1 vgm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

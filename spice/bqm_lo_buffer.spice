@@ -19,10 +19,10 @@ XCVBN vbn_tail vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
 XMTAIL tail vbn_tail vss vss sky130_fd_pr__nfet_01v8 w=288 l=0.5 nf=48 ad=41.8 as=43.5 pd=302 ps=314 $ 48 mirror fingers at 25 uA
 
 * load the drains
-XRL_P1 vdd drain_p vss sky130_fd_pr__res_high_po w=1 l=3.2 $ two in parallel, 700 ohm for 0.84 V steps
-XRL_P2 vdd drain_p vss sky130_fd_pr__res_high_po w=1 l=3.2 $ two in parallel, 700 ohm for 0.84 V steps
-XRL_N1 vdd drain_n vss sky130_fd_pr__res_high_po w=1 l=3.2 $ two in parallel, 700 ohm for 0.84 V steps
-XRL_N2 vdd drain_n vss sky130_fd_pr__res_high_po w=1 l=3.2 $ two in parallel, 700 ohm for 0.84 V steps
+XRL_P1 vdd drain_p vss sky130_fd_pr__res_high_po w=1 l=3.2 $ two in parallel, 710 ohm a side
+XRL_P2 vdd drain_p vss sky130_fd_pr__res_high_po w=1 l=3.2 $ two in parallel, 710 ohm a side
+XRL_N1 vdd drain_n vss sky130_fd_pr__res_high_po w=1 l=3.2 $ two in parallel, 710 ohm a side
+XRL_N2 vdd drain_n vss sky130_fd_pr__res_high_po w=1 l=3.2 $ two in parallel, 710 ohm a side
 
 * couple the drains to the quad gates and bias them from vlo_cm
 XCOUT_P drain_p out_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, ten times the quad gates

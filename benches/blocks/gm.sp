@@ -58,7 +58,7 @@ foreach vs 0 0.3 0.6
   ac lin 21 1.7G 1.9G
   let s11 = 2 * (v(rf_p) - v(rf_n)) - 1
   let s11db = db(s11)
-  let gload = abs(i(vmi_p) - i(vmi_n)) / abs(v(rf_p) - v(rf_n))
+  let gload = 1000 * abs(i(vmi_p) - i(vmi_n)) / abs(v(rf_p) - v(rf_n))
   meas ac s11_worst max s11db from=1.7G to=1.9G
   meas ac gm_load find gload at=1.82G
   echo "vsteer = $vs s11_db = $&s11_worst gm_load_ms = $&gm_load"

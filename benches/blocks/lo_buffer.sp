@@ -51,7 +51,7 @@ XMSINK_N quad_source_n vbn_quad 0 0 sky130_fd_pr__nfet_01v8 w=360 l=0.5 nf=60 ad
 
 .control
 set num_threads=1
-save out_p out_n quad_source_p xdut.tail xdut.drain_p vbn i(vcell_vdd) i(vcell_vss)
+save out_p out_n quad_source_p xdut.tail xdut.drain_p xdut.drain_n vbn i(vcell_vdd) i(vcell_vss)
 
 * settle the coupling networks, then keep a window of whole periods
 let settle = 360
@@ -73,7 +73,7 @@ let duty_pct = 50 * (duty_first + duty_last)
 echo "duty_pct = $&duty_pct"
 
 * resample on a uniform grid of 100 points a period
-linearize v(out_p) v(out_n) v(quad_source_p) v(xdut.tail) v(xdut.drain_p) v(vbn) i(vcell_vdd) i(vcell_vss)
+linearize v(out_p) v(out_n) v(quad_source_p) v(xdut.tail) v(xdut.drain_p) v(xdut.drain_n) v(vbn) i(vcell_vdd) i(vcell_vss)
 let last = length(time) - 1
 let first = last - periods * points + 1
 let phase = 2 * pi * 1.8e9 * time[first, last]
@@ -83,6 +83,10 @@ let diff = v(out_p)[first, last] - v(out_n)[first, last]
 let cosine = 2 * mean(diff * cos(phase))
 let sine = 2 * mean(diff * sin(phase))
 let lo_swing_v = sqrt(cosine^2 + sine^2)
+let drain_diff = v(xdut.drain_p)[first, last] - v(xdut.drain_n)[first, last]
+let drain_cos = 2 * mean(drain_diff * cos(phase))
+let drain_sin = 2 * mean(drain_diff * sin(phase))
+let drain_swing_v = sqrt(drain_cos^2 + drain_sin^2)
 
 * compare the two halves of the window to check settling
 let half = periods * points / 2
@@ -108,6 +112,7 @@ let vbn_ripple_mv = 1000 * (vecmax(v(vbn)[first, last]) - vecmin(v(vbn)[first, l
 
 * report the figures
 echo "lo_swing_v = $&lo_swing_v"
+echo "drain_swing_v = $&drain_swing_v"
 echo "gate_cm_v = $&gate_cm_v"
 echo "offset_mv = $&offset_mv"
 echo "tail_ma = $&tail_ma"

@@ -1,0 +1,59 @@
+Design failures
+===============
+
+Each note gives what failed, the cause and the fix. Every figure comes from
+the schematic, from the run named beside it.
+
+Transconductor bias did not track
+---------------------------------
+
+The first bias cell set ``vgm`` with a plain diode-connected slice of the
+transconductor. At tt the transconductor devices drew 0.62 mA instead of
+1.0 mA (``block_gm`` at tt). After the slice density was raised to fix tt, the
+current read 1.26 mA at ss and 0.81 mA at ff (``block_gm`` at ss and ff).
+
+The cause is drain-induced barrier lowering at L = 0.15 um. The diode slice
+sits at a drain voltage of about 0.73 V while the transconductor drain sits
+near 0.3 V, and the difference moves with process and temperature.
+
+The slice now runs at the transconductor's own finger density, with a switch
+finger stacked on its drain and gated from ``vlo_cm``. That finger holds the
+slice drain where the quad holds the transconductor drain, so the current
+reads 0.98, 0.95, 0.90 and 1.06 mA at tt, ss, ss_cold and ff (``block_gm``).
+
+Input match moved when the quads were added
+-------------------------------------------
+
+The coils were first chosen with the transconductor drains at AC ground
+(320 um devices, 11 nH and 2 nH gave -16.5 dB). With the quads in place, S11
+read -7.5 dB steered (``block_gm`` at tt).
+
+The cause is the Miller effect on Cgd. The quad source node is not a ground,
+so the gate sees more capacitance and the resonance drops below the band.
+
+The devices were made smaller (240 um) and the coils retuned with the quads
+and their static LO states in the bench (10.5 nH and 1.5 nH). S11 now reads
+-12.5 dB balanced and -17 dB steered at tt (``block_gm``).
+
+Quadrature check voided the planted fault
+-----------------------------------------
+
+The extractor first refused to print any figure when IF_Q did not lead IF_I
+by 90 +/- 5 degrees. With the quad fault planted, the gain collapsed, the
+phase of the residue read 5.8 degrees and the extractor exited with an error
+(``signoff run``, faults check). signoff counts a run that gives no value as
+an error, not as a caught fault, so the fault was not caught.
+
+The extractor now always prints ``iq_phase_deg``, and the project's own row
+``iq_quadrature`` holds it to 85 to 95 degrees at every corner. A miswired LO
+or a swapped pair still fails a row, and the planted quad fault now fails
+``function_typical`` by its gain.
+
+Follower sink had no headroom at ss
+-----------------------------------
+
+With 60 um followers the sink kept only 0.063 V above Vdsat at ss and
+0.099 V at ss_cold (``block_load``). The load reads 527 ohm at ss, so the
+follower gates sit near 1.04 V, and the follower overdrive comes straight out
+of the sink's drain voltage. The followers were widened to 180 um, which gives
+0.15 V at ss (``block_load``).
