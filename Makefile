@@ -5,7 +5,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := conversion s11 s11_transient mismatch
-BLOCKS  := block_bias block_lo_buffer block_gm block_load
+BLOCKS  := block_bias block_lo_buffer block_gm block_quad block_load
 
 .PHONY: all test pytest signoff benches blocks $(BENCHES) $(BLOCKS) load-offset-300 headroom clean
 

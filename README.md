@@ -77,6 +77,20 @@ make test
 
 While designing, run one bench at one corner, for example `make conversion CORNER=ss`, or a block bench such as `make block_gm`. `make headroom` and `make load-offset-300` are the longer runs recorded in `doc/design_review.rst`.
 
+## Blocks
+
+Each leaf cell has a bench of its own in `benches/blocks/`, loaded by its next stage. The figures below come from the schematic at tt, from `make blocks` (`signoff sim signoff/bidquadmixer.toml BENCH --corner tt`). The load and LO buffer notes in `doc/` give them at every corner.
+
+| Cell | Bench | Figures at tt |
+|---|---|---|
+| bqm_bias | block_bias | vgm 0.735 V, vlo_cm 1.103 V, vlo_in 1.042 V, replica source 0.290 V, 0.22 mA besides the reference |
+| bqm_lo_buffer | block_lo_buffer | 0.762 V differential peak at the quad gates, duty cycle 50.00 %, tail 1.15 mA |
+| bqm_gm | block_gm | 0.98 mA a device, drain at 0.297 V, 33.8 mS steered at 0.3 V and 35.6 mS at 0.6 V, S11 -12.5 dB balanced |
+| bqm_quad | block_quad | source at 0.297 V balanced and 0.504 V steered, 100 % steering at 0.6 V, switch 0.73 V above Vdsat |
+| bqm_load | block_load | 368 ohm transimpedance at 20 MHz, follower -1.70 dB, LO sum rejected by 38.9 dB, sink 0.39 V above Vdsat |
+
+The transconductor devices are 240 um by 0.15 um in 48 fingers, each with its own 1.5 nH source coil, behind a 10.5 nH gate coil a side. The bias cell sets their gate from a 3-finger slice at the same density, with a switch finger stacked on the slice drain and gated from vlo_cm, so the slice drain sits where the quad holds the transconductor drain. The quad gate common mode vlo_cm comes from a switch finger at the quad's balanced density over 4.8 kohm, which holds the transconductor drain near 0.3 V.
+
 ## Benches
 
 | Bench | Deck | What it prints |
@@ -104,10 +118,7 @@ Measured on this machine (8 cores) with `/usr/bin/time` around `signoff sim ... 
 | mismatch, 30 samples | 285 s (4.8 min) | 39 s |
 | block benches, one corner | 1 to 4 s | 1 to 4 s |
 | `signoff run`, whole | 305 s (5.1 min) | 50 s |
-| faults alone (`--only faults`) | | 99 s |
-| `.ci/run` on a clean clone | see below | see below |
-
-The whole CI run is timed in the last row.
+| `.ci/run` on a clean clone, empty HOME, packages included | 7.1 min | 1.5 min |
 
 ## Layout of the tree
 
