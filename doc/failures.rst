@@ -57,3 +57,16 @@ With 60 um followers the sink kept only 0.063 V above Vdsat at ss and
 follower gates sit near 1.04 V, and the follower overdrive comes straight out
 of the sink's drain voltage. The followers were widened to 180 um, which gives
 0.15 V at ss (``block_load``).
+
+LO buffer input bias out of its window
+--------------------------------------
+
+The first bias cell made ``vlo_in`` from a diode over 6 kohm at 50 uA, which
+gave 1.15 V at tt (``block_bias`` at tt) and 1.10 to 1.20 V over the corners.
+The LO buffer pair accepts 0.96 to 1.13 V (``block_lo_buffer`` swept over
+``vlo_in``, see the LO buffer note). At 1.2 V the on-side pair transistor
+kept only 0.21 V of Vds at ss, right at saturation.
+
+The cause is a resistor sized before the buffer existed. It is now 4 kohm,
+which gives 1.042 V at tt, 1.075 V at ss and ss_cold and 1.009 V at ff
+(``block_bias``).
