@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := conversion s11 s11_transient mismatch
 BLOCKS  := block_bias block_lo_buffer block_gm block_quad block_load
 
-.PHONY: all test pytest signoff benches blocks $(BENCHES) $(BLOCKS) load-offset-300 headroom clean
+.PHONY: all test pytest signoff benches blocks $(BENCHES) $(BLOCKS) load-offset-300 mismatch-300 crossings clean
 
 all: test
 
@@ -35,9 +35,21 @@ blocks: $(BLOCKS)
 load-offset-300:
 	signoff sim $(CONFIG) block_load_offset --corner tt --samples 300
 
-headroom:
-	signoff sim $(CONFIG) headroom --corner ss
-	signoff sim $(CONFIG) headroom --corner ss_cold
+mismatch-300:
+	signoff sim $(CONFIG) mismatch --corner tt --samples 300 --out build/mismatch-300
+
+# crossings of the specification's ranges that no locked corner holds (make -j4 crossings)
+CROSSINGS := ss_rc_low_hot ss_rc_low_cold ff_rc_high_hot ff_rc_high_cold tt_low_hot tt_low_cold
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(BLOCKS) conversion,build/crossings/$(bench)@$(corner).log))
+
+crossings: $(CROSSING_RUNS)
+	@grep -h "^[a-z_]* [a-z_]*:" $(CROSSING_RUNS)
+
+build/crossings/%.log: FORCE
+	@mkdir -p $(@D)
+	signoff sim benches/crossings.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) --out build/crossings/$* > $@ 2>&1
+
+FORCE:
 
 clean:
 	rm -rf build

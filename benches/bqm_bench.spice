@@ -15,3 +15,21 @@ vn sn 0 pwl(0 0 30p -0.45 247.7778p -0.45 307.7778p 0.45 525.5556p 0.45 555.5556
 rp sp out_p 50
 rn sn out_n 50
 .ends bench_lo
+
+* headroom probes
+* A one-finger kit device outside the IP copies the terminal voltages of one core device, so it
+* runs at the same current density and its Vdsat is the core device's. Only named nets of the
+* core are read, which survive extraction.
+.subckt headroom_nfet d g s b w=5 l=0.15
+egate gate 0 g s 1
+edrain drain 0 d s 1
+ebody body 0 b s 1
+xm drain gate 0 body sky130_fd_pr__nfet_01v8 w={w} l={l} nf=1 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+.ends headroom_nfet
+
+.subckt headroom_pfet d g s b w=10 l=0.5
+egate gate 0 g s 1
+edrain drain 0 d s 1
+ebody body 0 b s 1
+xm drain gate 0 body sky130_fd_pr__pfet_01v8 w={w} l={l} nf=1 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+.ends headroom_pfet

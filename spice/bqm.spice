@@ -3,7 +3,7 @@
 + if_i_p if_i_n if_q_p if_q_n
 
 * bias
-xbias vdd vss ibias vgm vlo_cm vlo_in bqm_bias
+xbias vdd vss ibias vbleed vgm vlo_cm vlo_in bqm_bias
 
 * gate coils
 xlg_p rf_p g_p bqm_coil l=10.5n
@@ -20,7 +20,7 @@ xlo_i vdd vss lo_i_p lo_i_n loi_p loi_n ibias vlo_in vlo_cm bqm_lo_buffer
 xlo_q vdd vss lo_q_p lo_q_n loq_p loq_n ibias vlo_in vlo_cm bqm_lo_buffer
 
 * core
-xcore vdd vss ibias vgm g_p g_n si_p si_n sq_p sq_n loi_p loi_n loq_p loq_n
+xcore vdd vss ibias vbleed vgm g_p g_n si_p si_n sq_p sq_n loi_p loi_n loq_p loq_n
 + if_i_p if_i_n if_q_p if_q_n bqm_core
 
 * wire loads

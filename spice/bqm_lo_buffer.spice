@@ -16,7 +16,7 @@ XMN drain_p gate_n tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4
 * The tail node moves at twice the LO rate, so the tail gate is isolated from the shared vbn by an RC.
 XRVBN vbn vbn_tail vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 10 kohm, corner 30 MHz
 XCVBN vbn_tail vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
-XMTAIL tail vbn_tail vss vss sky130_fd_pr__nfet_01v8 w=288 l=0.5 nf=48 ad=41.8 as=43.5 pd=302 ps=314 $ 48 mirror fingers at 25 uA
+XMTAIL tail vbn_tail vss vss sky130_fd_pr__nfet_01v8 w=288 l=0.5 nf=24 ad=41.76 as=45.24 pd=294.96 ps=319.54 $ 24 mirror fingers at 50 uA
 
 * load the drains
 XRL_P1 vdd drain_p vss sky130_fd_pr__res_high_po w=1 l=3.2 $ two in parallel, 710 ohm a side

@@ -4,7 +4,7 @@ bqm_bias block bench: bias voltages and margins
 * supply and reference
 vsupply vdd 0 {vdd}
 iref vdd vbn 100u
-xbias vdd 0 vbn vgm vlo_cm vlo_in bqm_bias
+xbias vdd 0 vbn vbleed vgm vlo_cm vlo_in bqm_bias
 
 .control
 set num_threads=1
@@ -14,9 +14,10 @@ op
 let vgm_v = v(vgm)
 let vlo_cm_v = v(vlo_cm)
 let vlo_in_v = v(vlo_in)
+let vbleed_v = v(vbleed)
 let vrep_v = v(xbias.vrep)
 let slice_drain_v = v(xbias.vgx)
-print vgm_v vlo_cm_v vlo_in_v vrep_v slice_drain_v
+print vgm_v vlo_cm_v vlo_in_v vbleed_v vrep_v slice_drain_v
 
 * pfet mirror margins
 let replica_pfet_margin_v = vdd - v(vlo_cm) - abs(@m.xbias.xm6.msky130_fd_pr__pfet_01v8[vdsat])

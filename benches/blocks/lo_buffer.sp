@@ -17,7 +17,7 @@ Vcell_vss vss_cell 0 0
 
 * make vbn from the 100 uA reference
 Iref vdd vbn 100u
-XMREF vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7
+XMREF vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 * stand in for the bias cell outputs
 * vlo_in and vlo_cm are bias inputs made by another block, so ideal sources drive them here.
@@ -37,17 +37,17 @@ XDUT vdd_cell vss_cell lo_p lo_n out_p out_n vbn vlo_in vlo_cm bqm_lo_buffer
 
 * load each output with two quad switch gates
 Vquad_drain quad_drain 0 {vquad_drain}
-XMQ1 quad_drain out_p quad_source_p 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
-XMQ2 quad_drain out_n quad_source_p 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
-XMQ3 quad_drain out_n quad_source_n 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
-XMQ4 quad_drain out_p quad_source_n 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
+XMQ1 quad_drain out_p quad_source_p 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.8
+XMQ2 quad_drain out_n quad_source_p 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.8
+XMQ3 quad_drain out_n quad_source_n 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.8
+XMQ4 quad_drain out_p quad_source_n 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.8
 
 * sink 1.5 mA from each quad source node in place of the transconductor
 * The sinks get their own reference so that their gate capacitance does not filter the ripple on vbn.
 Iref_quad vdd vbn_quad 100u
-XMREF_QUAD vbn_quad vbn_quad 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7
-XMSINK_P quad_source_p vbn_quad 0 0 sky130_fd_pr__nfet_01v8 w=360 l=0.5 nf=60 ad=52.2 as=53.9 pd=377 ps=390
-XMSINK_N quad_source_n vbn_quad 0 0 sky130_fd_pr__nfet_01v8 w=360 l=0.5 nf=60 ad=52.2 as=53.9 pd=377 ps=390
+XMREF_QUAD vbn_quad vbn_quad 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XMSINK_P quad_source_p vbn_quad 0 0 sky130_fd_pr__nfet_01v8 w=360 l=0.5 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.28
+XMSINK_N quad_source_n vbn_quad 0 0 sky130_fd_pr__nfet_01v8 w=360 l=0.5 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.28
 
 .control
 set num_threads=1

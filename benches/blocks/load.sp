@@ -8,13 +8,17 @@ Vcell vdd vdd_cell 0
 
 * bias reference
 Iref vdd vbn 100u
-XMREF vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMREF vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+
+* bleed reference, one bleed finger at 50 uA
+Ibleed vbleed 0 50u
+XMBLEED vbleed vbleed vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * quad output currents, 1.1 mA each plus a differential signal
 Iinp in_p 0 dc 1.1m ac 0.5
 Iinn in_n 0 dc 1.1m ac 0.5 180
 
-XDUT vdd_cell 0 in_p in_n out_p out_n vbn bqm_load
+XDUT vdd_cell 0 in_p in_n out_p out_n vbn vbleed bqm_load
 
 * IF load, 10 kohm and 1 pF differential
 XRIF out_p out_n 0 sky130_fd_pr__res_high_po w=1 l=29.6
@@ -22,7 +26,7 @@ XCIF out_p out_n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .control
 set num_threads=1
-save in_p in_n out_p out_n vbn i(vcell) @m.xdut.xmsp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmsp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmsn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmsn.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmfp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmfp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmfn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmfn.msky130_fd_pr__nfet_01v8[vdsat]
+save in_p in_n out_p out_n vbn i(vcell) @m.xdut.xmsp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmsp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmsn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmsn.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmfp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmfp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmfn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmfn.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmbp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmbp.msky130_fd_pr__pfet_01v8[vdsat]
 
 * find the operating point
 op
@@ -32,6 +36,7 @@ let sink_p = @m.xdut.xmsp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmsp.msky130_f
 let sink_n = @m.xdut.xmsn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmsn.msky130_fd_pr__nfet_01v8[vdsat]
 let follower_p = @m.xdut.xmfp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmfp.msky130_fd_pr__nfet_01v8[vdsat]
 let follower_n = @m.xdut.xmfn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmfn.msky130_fd_pr__nfet_01v8[vdsat]
+let bleed_margin = abs(@m.xdut.xmbp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmbp.msky130_fd_pr__pfet_01v8[vdsat])
 let sink_margin = min(sink_p, sink_n)
 let follower_margin = min(follower_p, follower_n)
 let cell = i(vcell) * 1000
@@ -39,6 +44,7 @@ echo "in_cm_v = $&in_cm"
 echo "out_cm_v = $&out_cm"
 echo "sink_margin_v = $&sink_margin"
 echo "follower_margin_v = $&follower_margin"
+echo "bleed_margin_v = $&bleed_margin"
 echo "cell_ma = $&cell"
 
 * take the 1 MHz reference

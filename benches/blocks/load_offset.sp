@@ -7,13 +7,17 @@ Vdd vdd 0 {vdd}
 
 * bias reference
 Iref vdd vbn 100u
-XMREF vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMREF vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+
+* bleed reference, one bleed finger at 50 uA
+Ibleed vbleed 0 50u
+XMBLEED vbleed vbleed vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * equal quad currents
 Iinp in_p 0 1.1m
 Iinn in_n 0 1.1m
 
-XDUT vdd 0 in_p in_n out_p out_n vbn bqm_load
+XDUT vdd 0 in_p in_n out_p out_n vbn vbleed bqm_load
 
 * IF load, 10 kohm and 1 pF differential
 XRIF out_p out_n 0 sky130_fd_pr__res_high_po w=1 l=29.6

@@ -8,7 +8,7 @@ bqm_quad block bench: steering and switch voltage, LO held static
 * supply and reference
 vsupply vdd 0 {vdd}
 iref vdd vbn 100u
-xbias vdd 0 vbn vgm vlo_cm vlo_in bqm_bias
+xbias vdd 0 vbn vbleed vgm vlo_cm vlo_in bqm_bias
 
 * transconductor stand-in: 1 mA into each quad source
 isrc_p in_p 0 1m
@@ -18,7 +18,7 @@ isrc_n in_n 0 1m
 elo_p lo_p vlo_cm vol='vsteer/2'
 elo_n lo_n vlo_cm vol='-vsteer/2'
 xquad 0 lo_p lo_n in_p in_n li_p li_n bqm_quad
-xload vdd 0 li_p li_n if_p if_n vbn bqm_load
+xload vdd 0 li_p li_n if_p if_n vbn vbleed bqm_load
 
 .control
 set num_threads=1
