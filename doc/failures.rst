@@ -70,3 +70,55 @@ kept only 0.21 V of Vds at ss, right at saturation.
 The cause is a resistor sized before the buffer existed. It is now 4 kohm,
 which gives 1.042 V at tt, 1.075 V at ss and ss_cold and 1.009 V at ff
 (``block_bias``).
+
+Follower sink out of headroom at the crossings
+----------------------------------------------
+
+With the LO running and -30 dBm of RF, the follower sink kept 68 mV above
+Vdsat at ss and 36 mV at ff with res and cap high, 1.62 V and 85 C, where the
+switch kept 119 mV (the first cut's headroom bench). The load common mode sat
+at 0.915 V there.
+
+The cause is the load drop, which is the full quad current times the load.
+Both rise together at that crossing: the load reads high with res high, and
+the transconductor draws 1.27 mA with the LO running at ff. The follower's
+Vgs, body effect included, then leaves too little for the sink.
+
+A pfet bleed beside each load now carries 0.4 mA of the quad current to
+``vdd``, and the load went from 450 ohm to 520 ohm to win back gain. At the
+same crossing the sink keeps 0.161 V and the switch 0.270 V, and the lowest
+gain over the five corners rose from 16.38 dB to 17.39 dB (ff_hot), all from
+the conversion bench on the schematic.
+
+Bleed out of saturation on the load ripple
+------------------------------------------
+
+The first bleed ran 0.5 mA in 10 um fingers at 2.5 uA/um. At ss with res and
+cap low, 1.62 V and 85 C, its Vds minus Vdsat fell to -0.019 V (conversion
+bench, schematic). Its static margin was 0.18 V, but the load nodes carried the
+IF swing and a common-mode ripple at twice the LO of about 0.15 V, which the
+differential filter capacitor does not see.
+
+A MIM capacitor from each load node to ``vdd`` now filters the common-mode
+ripple (21.7 dB of rejection at 3.6 GHz at tt against 10.3 dB before, from
+``block_load``), and the bleed runs 0.4 mA at 1 uA/um in 50 um fingers, where
+its Vdsat is about 0.15 V. The bleed now keeps 0.102 V at the same crossing.
+
+Transconductor current rose with wider fingers
+----------------------------------------------
+
+To cut the device count of the extracted core, the transconductor fingers went
+from 5 um to 10 um at the same total width. The running transconductor current
+rose from 1.17 mA to 1.46 mA at tt, and the sink margin at ss fell to 10 mV
+(conversion bench, schematic).
+
+The cause is the width dependence of the kit's models. The bias cell set
+``vgm`` from a slice of 5 um fingers, and at the same Vgs and density a 10 um
+finger carries about 25 % more. An earlier trial that fed the bleeds from the
+pfet diode of 5 um fingers moved the current by 6 % for the same reason.
+
+Every mirror now keeps the finger of its reference. The transconductor slice,
+its stacked switch finger and the ``vlo_cm`` replica moved to 10 um fingers, the
+nfet reference diode, the sinks and the LO buffer tails to 12 um fingers, and
+the bleeds have their own 50 um reference finger. The transconductor draws
+1.17 mA at tt again.

@@ -42,7 +42,7 @@ Device          Size                                   Value (tt/ss/ff)   Reason
 XCIN_P, XCIN_N  cap_mim_m3_1, 27 um by 27 um           1.47/1.66/1.30 pF  high-pass corner near 6 MHz with XRIN
 XRIN_P, XRIN_N  res_high_po, w=0.35 l=16               16.9/19.2/14.6 k   light load on the LO pins
 XMP, XMN        nfet_01v8, w=20 l=0.15 nf=4            5 um fingers       short channel for speed, fingers wide enough to match
-XMTAIL          nfet_01v8, w=288 l=0.5 nf=48           12 times vbn       48 mirror fingers of 6 um by 0.5 um at 25 uA
+XMTAIL          nfet_01v8, w=288 l=0.5 nf=24           12 times vbn       24 mirror fingers of 12 um by 0.5 um at 50 uA
 XRVBN, XCVBN    res_high_po w=0.35 l=10, MIM 16 by 16  10.9 k, 0.52 pF    keeps the tail kick off the shared vbn
 XRL_*           res_high_po, w=1 l=3.2, two per side   710/818/605 ohm    0.82 V steps at tt, pair saturated at ss
 XCOUT_P, _N     cap_mim_m3_1, 22 um by 22 um           0.98/1.10/0.87 pF  about ten times the quad gate load

@@ -6,12 +6,16 @@ Design
 
 The cell turns the output currents of the switching quad into the IF voltage
 and buffers it for the baseband. Each quad output is pulled up to ``vdd`` by a
-``res_high_po`` load of about 450 ohm. A MIM capacitor across the two load
-nodes filters the LO-sum product at 3.6 GHz. Two nfet source followers drive
-the IF outputs, and each follower is biased by a 0.5 mA sink mirrored from the
-shared ``vbn`` reference.
+``res_high_po`` load of about 520 ohm. A pfet bleed beside each load carries
+0.4 mA of the quad current past the resistor, so the load drop, and with it
+the follower and sink headroom, no longer scales with the full quad current.
+A MIM capacitor across the two load nodes filters the differential LO-sum
+product at 3.6 GHz, and one MIM capacitor from each load node to ``vdd``
+filters its common-mode part. Two nfet source followers drive the IF outputs,
+each biased by a 0.5 mA sink mirrored from the shared ``vbn`` reference.
 
-The cell is written by hand in ``spice/bqm_load.spice``.
+The cell is written by hand in ``spice/bqm_load.spice``. It is drawn as part
+of ``bqm_core``.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -24,13 +28,16 @@ The cell is written by hand in ``spice/bqm_load.spice``.
      - 1.8 V supply and ground
    * - ``in_p``, ``in_n``
      - input
-     - Quad output nodes, 1.0 mA DC each (about 1.1 mA with the LO running)
+     - Quad output nodes, 1.0 mA DC each (about 1.2 mA with the LO running)
    * - ``out_p``, ``out_n``
      - output
      - IF outputs, for a 10 kohm and 1 pF differential load
    * - ``vbn``
      - bias
-     - Gate of the shared 100 uA reference diode (24 um by 0.5 um, 4 fingers)
+     - Gate of the shared 100 uA reference diode (12 um fingers at 50 uA)
+   * - ``vbleed``
+     - bias
+     - Gate of the bleed reference, one 50 um pfet finger at 50 uA
 
 Sizes
 -----
@@ -43,40 +50,40 @@ Sizes
      - Reason
    * - Loads
      - Two ``res_high_po`` segments in parallel a side, w = 10 um,
-       l = 26.4 um (449 ohm a side at tt)
+       l = 30.6 um
      - Wide segments hold the mismatch near 0.1 % a load
-   * - LO-sum filter
-     - ``cap_mim_m3_1``, 18 um by 18 um (0.66 pF), differential
-     - Differential pole near 270 MHz, well clear of the 20 MHz IF
+   * - Bleeds
+     - ``pfet_01v8``, w = 400 um, l = 0.5 um, 8 fingers of 50 um
+     - 0.4 mA at 1 uA/um, where Vdsat stays near 0.15 V, so the bleed keeps
+       saturation on the load node's IF swing and ripple
+   * - Differential LO-sum filter
+     - ``cap_mim_m3_1``, 18 um by 18 um (0.66 pF)
+     - Differential pole near 230 MHz, well clear of the 20 MHz IF
+   * - Common-mode LO-sum filter
+     - ``cap_mim_m3_1``, 16 um by 16 um (0.52 pF), one a side to ``vdd``
+     - Rejects the quad's common-mode ripple at twice the LO
    * - Followers
-     - ``nfet_01v8``, w = 180 um, l = 0.5 um, 30 fingers of 6 um
+     - ``nfet_01v8``, w = 180 um, l = 0.5 um, 12 fingers of 15 um
      - Low overdrive, so the sinks stay in saturation at ss
    * - Sinks
-     - ``nfet_01v8``, w = 120 um, l = 0.5 um, 20 fingers of 6 um
-     - 0.5 mA at 25 uA a finger from the shared reference
-   * - Wire loads
-     - 10 fF on each of ``in_p``, ``in_n``, ``out_p``, ``out_n``
-     - Routing estimate until the core is drawn
+     - ``nfet_01v8``, w = 120 um, l = 0.5 um, 10 fingers of 12 um
+     - 0.5 mA at the reference diode's own finger and density
 
-The wire loads are plain capacitors named ``cw_*`` at the end of the
-subcircuit. Remove them once the extracted layout replaces the schematic.
-
-The follower width is set by headroom, not by matching. At ss (1.62 V, 85 C,
-high resistance) the load reads 527 ohm, so the follower gates sit near 1.04 V
-and every millivolt of follower overdrive comes out of the sink's drain
-voltage. The body of every nfet is at ``vss``, so the follower threshold also
-carries the body effect.
+The body of every nfet is at ``vss``, so the follower threshold carries the
+body effect. Every mirror keeps the finger width of its reference, because the
+kit's models move the current by several percent between 5 um and 10 um
+fingers at equal density.
 
 Results by corner
 -----------------
 
 Every figure below comes from the schematic, from the testbench
-``benches/blocks/load.sp`` run with
-``signoff sim signoff/bidquadmixer.toml block_load --corner CORNER``.
-The testbench feeds each input with 1.1 mA DC from an ideal current source,
-adds a differential AC current, makes ``vbn`` from an ideal 100 uA source into
-the reference diode, and loads the outputs with 10 kohm (``res_high_po``) and
-1 pF (``cap_mim_m3_1``) differential.
+``benches/blocks/load.sp`` run with ``make block_load CORNER=...``
+(``signoff sim signoff/bidquadmixer.toml block_load --corner CORNER``). The
+testbench feeds each input with 1.1 mA DC from an ideal current source, adds a
+differential AC current, makes ``vbn`` and ``vbleed`` from ideal 100 uA and
+50 uA sources into their reference devices, and loads the outputs with
+10 kohm (``res_high_po``) and 1 pF (``cap_mim_m3_1``) differential.
 
 .. list-table::
    :header-rows: 1
@@ -86,66 +93,61 @@ the reference diode, and loads the outputs with 10 kohm (``res_high_po``) and
      - ss
      - ss_cold
      - ff
+     - ff_hot
    * - Input common mode, ``in_cm_v`` (V)
-     - 1.306
-     - 1.040
-     - 1.070
-     - 1.566
+     - 1.422
+     - 1.181
+     - 1.199
+     - 1.660
+     - 1.287
    * - Output common mode, ``out_cm_v`` (V)
-     - 0.509
-     - 0.294
-     - 0.276
-     - 0.726
+     - 0.609
+     - 0.413
+     - 0.386
+     - 0.807
+     - 0.530
    * - Sink Vds minus Vdsat, ``sink_margin_v`` (V)
-     - 0.391
-     - 0.152
-     - 0.175
-     - 0.627
-   * - Follower Vds minus Vdsat, ``follower_margin_v`` (V)
-     - 1.190
-     - 1.208
-     - 1.260
-     - 1.169
+     - 0.492
+     - 0.272
+     - 0.286
+     - 0.709
+     - 0.392
+   * - Bleed Vds minus Vdsat, ``bleed_margin_v`` (V)
+     - 0.255
+     - 0.302
+     - 0.309
+     - 0.210
+     - 0.199
    * - Transimpedance at 20 MHz, ``zt_if_ohm`` (ohm)
-     - 368
-     - 422
-     - 403
-     - 313
+     - 411
+     - 472
+     - 451
+     - 350
+     - 359
    * - Follower gain at 20 MHz, ``follower_db`` (dB)
-     - -1.70
-     - -1.89
-     - -1.84
-     - -1.58
-   * - IF droop, 1 MHz to 20 MHz, ``if_droop_db`` (dB)
-     - 0.031
-     - 0.055
-     - 0.048
-     - 0.017
-   * - Differential LO-sum rejection at 3.6 GHz, ``lo_sum_rejection_db`` (dB)
-     - 38.9
-     - 42.7
-     - 41.2
-     - 35.0
-   * - Common-mode LO-sum rejection at 3.6 GHz, ``lo_sum_cm_rejection_db`` (dB)
-     - 10.3
-     - 13.1
-     - 12.1
-     - 7.9
-   * - Supply current, ``cell_ma`` (mA)
-     - 3.170
-     - 3.134
-     - 3.123
-     - 3.195
+     - -1.65
+     - -1.79
+     - -1.74
+     - -1.55
+     - -1.76
+   * - Differential LO-sum rejection at 3.6 GHz (dB)
+     - 42.4
+     - 46.2
+     - 44.6
+     - 38.4
+     - 40.1
+   * - Common-mode LO-sum rejection at 3.6 GHz (dB)
+     - 21.7
+     - 24.4
+     - 23.6
+     - 18.9
+     - 19.9
 
 The transimpedance is the differential output voltage over the differential
-input current, taken as the difference of the two input currents. The LO-sum
-rejection figures compare 3.6 GHz with 20 MHz in the same mode. The supply
-current is measured at the cell's ``vdd`` pin, so it includes the 2.2 mA that
-the quad draws through the loads. The rest is the two sinks, which carry
-0.485 mA each at tt and 0.461 mA at ss_cold.
-
-The sinks and followers stay in saturation at all four corners. The tightest
-case is ss, where the sink has 0.29 V across it and 0.15 V above Vdsat.
+input current. The LO-sum rejection figures compare 3.6 GHz with 20 MHz in the
+same mode. The static margins above are larger than the running ones, which
+the conversion bench measures with the LO on and the IF swinging (the
+``headroom`` row).
 
 Offset
 ------
@@ -153,11 +155,9 @@ Offset
 The offset testbench ``benches/blocks/load_offset.sp`` solves the operating
 point of the same circuit with 1.1 mA into each input and prints the
 differential output offset ``offset_mv`` and the load-node offset
-``input_offset_mv``. The following result comes from the schematic, from
-``signoff sim signoff/bidquadmixer.toml block_load_offset --corner tt
---samples 300``, a mismatch Monte Carlo with fixed seeds. The mean and sigma
-were computed from the 300 run logs under
-``build/signoff/bidquadmixer.sim.block_load_offset/``.
+``input_offset_mv``. The result below comes from the schematic, from
+``make load-offset-300`` (300 fixed-seed mismatch samples at tt). The mean
+and sigma were computed from the 300 run logs.
 
 .. list-table::
    :header-rows: 1
@@ -168,100 +168,17 @@ were computed from the 300 run logs under
      - 3 sigma (mV)
      - Range (mV)
    * - ``offset_mv``
-     - 0.08
-     - 0.895
-     - 2.68
-     - -2.91 to 2.16
+     - -0.05
+     - 1.46
+     - 4.39
+     - -4.95 to 3.80
    * - ``input_offset_mv``
-     - 0.04
-     - 0.721
-     - 2.16
-     - -1.96 to 2.15
+     - -0.07
+     - 1.60
+     - 4.79
+     - -5.08 to 3.83
 
-The block's offset budget is 5 mV from the loads, 10 mV from the followers
-and 3 mV from the sinks, 11.6 mV RSS at 3 sigma. The cell meets it with a
-3 sigma offset of 2.68 mV.
-
-The contributions below were computed by hand from the kit's mismatch
-coefficients and checked against the Monte Carlo. The kit varies the
-``res_high_po`` body by 2.06 % over sqrt(w l) and its head by 6.3 % over
-sqrt(w), and the ``nfet_01v8`` threshold by 3.356 mV over sqrt(w l) with small
-geometry factors. It varies nothing else in these devices. Two small-signal
-factors at tt convert device mismatch to output offset. The follower gain of
-0.822 is ``follower_db`` from ``block_load`` at tt. The 106 ohm from a current
-injected at one output to the differential output, and the sink gm/Id of
-13.8 /V, come from a separate operating-point run of the same schematic with
-the tt models, a one-off deck that is not kept in the repository.
-
-.. list-table:: Offset contributions at tt, 3 sigma
-   :header-rows: 1
-
-   * - Source
-     - Device sigma
-     - Output (mV)
-     - Budget (mV)
-   * - Loads
-     - 0.101 % a load
-     - 1.75
-     - 5
-   * - Followers
-     - 0.383 mV threshold
-     - 1.34
-     - 10
-   * - Sinks
-     - 0.469 mV threshold, 13.8 /V gm/Id
-     - 1.41
-     - 3
-   * - RSS
-     -
-     - 2.61
-     - 11.6
-
-The hand RSS is within 3 % of the Monte Carlo sigma, which is inside the
-sampling error of 300 runs. The load term also matches the Monte Carlo
-``input_offset_mv`` sigma (0.709 mV computed, 0.721 mV simulated).
-
-Design iterations
------------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Version
-     - Change
-     - Result
-   * - 1
-     - Followers 60 um wide, 12 fingers, loads l = 27.1 um
-     - Sink margin 0.063 V at ss and 0.099 V at ss_cold (``block_load``,
-       schematic), too little headroom. No Monte Carlo was run.
-   * - 2
-     - Followers widened to 180 um, 30 fingers
-     - Sink margin 0.140 V at ss. ``block_load_offset`` at tt with 300
-       samples gave a sigma of 0.898 mV (2.69 mV at 3 sigma).
-   * - 3
-     - Loads shortened to l = 26.4 um to bring the tt load from 461 ohm to
-       449 ohm, IF load trimmed to 10 kohm and 1 pF
-     - The figures in this document.
-
-Limitations
------------
-
-The filter capacitor sits across the load nodes, so it rejects only the
-differential LO-sum product. A common-mode 3.6 GHz ripple from the quad reaches
-the outputs attenuated by only 8 dB to 13 dB, set by parasitic capacitance.
-If the quad produces a large common-mode ripple, split the filter into two
-capacitors to ``vss``. Note that each capacitor to ground needs twice the value
-of the differential one for the same differential pole, so the total area grows
-fourfold.
-
-The testbench models the quad as an ideal current source, so its output
-capacitance is not included. That capacitance lowers the filter pole. The IF
-droop of 0.055 dB at ss leaves room for it.
-
-In layout, the MIM bottom plate will load one side more than the other. Split
-the filter into two half-size capacitors with opposite orientation to keep the
-load nodes balanced.
-
-The sinks run at 0.28 V to 0.29 V drain voltage at ss and ss_cold, against
-0.73 V to 0.77 V on the reference diode. Their current is therefore 6.6 % (ss)
-and 7.7 % (ss_cold) below the 0.5 mA target, as derived from ``cell_ma``.
+The bleeds now set most of the cell's offset, because their current mismatch
+flows straight into the loads. Before the bleed was added the same run gave
+0.90 mV of sigma. The cell still sits well inside its 11.6 mV share of the
+offset budget at 3 sigma.
