@@ -3,11 +3,12 @@
 CONFIG  ?= signoff/bidquadmixer.toml
 CORNER  ?= tt
 PYTHON  ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := conversion s11 s11_transient mismatch
 BLOCKS  := block_bias block_lo_buffer block_gm block_quad block_load
 
-.PHONY: all test pytest signoff benches blocks $(BENCHES) $(BLOCKS) load-offset-300 mismatch-300 crossings clean
+.PHONY: all test pytest layout signoff benches blocks $(BENCHES) $(BLOCKS) layout-png load-offset-300 mismatch-300 crossings clean
 
 all: test
 
@@ -17,7 +18,16 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+# drawn core and its picture
+layout: build/gds/bqm_core.gds
+
+build/gds/bqm_core.gds: layout/bqm_core.py
+	$(LAYOUT_PYTHON) layout/bqm_core.py $@
+
+layout-png: build/gds/bqm_core.gds layout/plot_core.py
+	$(LAYOUT_PYTHON) layout/plot_core.py $< doc/bqm_core_layout.png
+
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -26,7 +36,7 @@ signoff:
 # one bench at one corner while designing
 benches: $(BENCHES)
 
-$(BENCHES) $(BLOCKS):
+$(BENCHES) $(BLOCKS): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 blocks: $(BLOCKS)
@@ -35,7 +45,7 @@ blocks: $(BLOCKS)
 load-offset-300:
 	signoff sim $(CONFIG) block_load_offset --corner tt --samples 300
 
-mismatch-300:
+mismatch-300: layout
 	signoff sim $(CONFIG) mismatch --corner tt --samples 300 --out build/mismatch-300
 
 # crossings of the specification's ranges that no locked corner holds (make -j4 crossings)
@@ -45,7 +55,7 @@ CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(BLOCKS) convers
 crossings: $(CROSSING_RUNS)
 	@grep -h "^[a-z_]* [a-z_]*:" $(CROSSING_RUNS)
 
-build/crossings/%.log: FORCE
+build/crossings/%.log: FORCE layout
 	@mkdir -p $(@D)
 	signoff sim benches/crossings.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) --out build/crossings/$* > $@ 2>&1
 

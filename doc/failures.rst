@@ -122,3 +122,41 @@ its stacked switch finger and the ``vlo_cm`` replica moved to 10 um fingers, the
 nfet reference diode, the sinks and the LO buffer tails to 12 um fingers, and
 the bleeds have their own 50 um reference finger. The transconductor draws
 1.17 mA at tt again.
+
+Bleed fingers too far from their well tap
+-----------------------------------------
+
+Magic's full DRC flagged rule LU.3 on the bleed pfets: with 50 um fingers and
+taps only at the row ends, p-diffusion lay more than 15 um from an n-tap. Tap
+columns were added at both ends and in the middle of the bleed and follower
+rows, which also splits each row into two point-symmetric halves.
+
+Pfet gate contact too close to the diffusion
+--------------------------------------------
+
+The KLayout deck flagged licon.9 and psdm.5a on the bleed's gate strap, whose
+poly contact sat less than 0.235 um from the p-diffusion. The strap contact was
+raised clear of the diffusion.
+
+Tap column contacts on the rail contacts
+----------------------------------------
+
+The first tap columns started their contacts inside the rail's own contact
+row, which Magic flagged as licon.1 and mcon.1 spacing errors. The column
+contacts now start above the rail.
+
+I/Q phase moved in the first extracted core
+-------------------------------------------
+
+The first extracted core gave 89.30 degrees of I/Q phase at tt against
+90.004 degrees on the schematic (conversion bench). The I and Q LO trunks of
+the same polarity ran side by side with about 3.3 fF between each pair, the
+mirrored bus orders left the I LO trunks longer than the Q ones, and the MIM
+capacitors sat over the bleed's load buses.
+
+The LO and IF trunks are now split by channel while the RF trunks stay split
+by polarity, vss and vdd buses shield the I group from the Q group, the unit
+orders give each I unit the same neighbours as its Q twin, every trunk of a
+net family is drawn to one length, and the capacitors moved over the load
+resistors. The phase now reads 90.00 degrees within 0.02 degrees at all five
+corners, and the four LO nets load the buffers within 0.2 fF of each other.
