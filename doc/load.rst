@@ -7,7 +7,7 @@ Design
 The cell turns the output currents of the switching quad into the IF voltage
 and buffers it for the baseband. Each quad output is pulled up to ``vdd`` by a
 ``res_high_po`` load of about 520 ohm. A pfet bleed beside each load carries
-0.4 mA of the quad current past the resistor, so the load drop, and with it
+0.36 mA of the quad current past the resistor, so the load drop, and with it
 the follower and sink headroom, no longer scales with the full quad current.
 A MIM capacitor across the two load nodes filters the differential LO-sum
 product at 3.6 GHz, and one MIM capacitor from each load node to ``vdd``
@@ -37,7 +37,7 @@ of ``bqm_core``.
      - Gate of the shared 100 uA reference diode (12 um fingers at 50 uA)
    * - ``vbleed``
      - bias
-     - Gate of the bleed reference, one 50 um pfet finger at 50 uA
+     - Gate of the bleed reference, a 55 um pfet at 50 uA
 
 Sizes
 -----
@@ -54,8 +54,8 @@ Sizes
      - Wide segments hold the mismatch near 0.1 % a load
    * - Bleeds
      - ``pfet_01v8``, w = 400 um, l = 0.5 um, 8 fingers of 50 um
-     - 0.4 mA at 1 uA/um, where Vdsat stays near 0.15 V, so the bleed keeps
-       saturation on the load node's IF swing and ripple
+     - 0.36 mA at 0.9 uA/um, where Vdsat stays near 0.15 V, so the bleed
+       keeps saturation on the load node's IF swing and ripple
    * - Differential LO-sum filter
      - ``cap_mim_m3_1``, 18 um by 18 um (0.66 pF)
      - Differential pole near 230 MHz, well clear of the 20 MHz IF
@@ -82,7 +82,7 @@ Every figure below comes from the schematic, from the testbench
 (``signoff sim signoff/bidquadmixer.toml block_load --corner CORNER``). The
 testbench feeds each input with 1.1 mA DC from an ideal current source, adds a
 differential AC current, makes ``vbn`` and ``vbleed`` from ideal 100 uA and
-50 uA sources into their reference devices, and loads the outputs with
+50 uA sources into the bias cell's reference devices, and loads the outputs with
 10 kohm (``res_high_po``) and 1 pF (``cap_mim_m3_1``) differential.
 
 .. list-table::
@@ -95,52 +95,52 @@ differential AC current, makes ``vbn`` and ``vbleed`` from ideal 100 uA and
      - ff
      - ff_hot
    * - Input common mode, ``in_cm_v`` (V)
-     - 1.422
-     - 1.181
-     - 1.199
-     - 1.660
-     - 1.287
+     - 1.405
+     - 1.161
+     - 1.180
+     - 1.646
+     - 1.272
    * - Output common mode, ``out_cm_v`` (V)
-     - 0.609
-     - 0.413
-     - 0.386
-     - 0.807
-     - 0.530
+     - 0.595
+     - 0.396
+     - 0.371
+     - 0.796
+     - 0.518
    * - Sink Vds minus Vdsat, ``sink_margin_v`` (V)
-     - 0.492
-     - 0.272
-     - 0.286
-     - 0.709
-     - 0.392
-   * - Bleed Vds minus Vdsat, ``bleed_margin_v`` (V)
+     - 0.478
      - 0.255
-     - 0.302
-     - 0.309
-     - 0.210
-     - 0.199
+     - 0.271
+     - 0.698
+     - 0.380
+   * - Bleed Vds minus Vdsat, ``bleed_margin_v`` (V)
+     - 0.276
+     - 0.326
+     - 0.332
+     - 0.228
+     - 0.218
    * - Transimpedance at 20 MHz, ``zt_if_ohm`` (ohm)
-     - 411
-     - 472
-     - 451
-     - 350
-     - 359
+     - 412
+     - 473
+     - 452
+     - 351
+     - 360
    * - Follower gain at 20 MHz, ``follower_db`` (dB)
-     - -1.65
-     - -1.79
-     - -1.74
-     - -1.55
-     - -1.76
+     - -1.66
+     - -1.80
+     - -1.75
+     - -1.56
+     - -1.77
    * - Differential LO-sum rejection at 3.6 GHz (dB)
      - 42.4
      - 46.2
-     - 44.6
-     - 38.4
+     - 44.7
+     - 38.5
      - 40.1
    * - Common-mode LO-sum rejection at 3.6 GHz (dB)
      - 21.7
      - 24.4
      - 23.6
-     - 18.9
+     - 19.0
      - 19.9
 
 The transimpedance is the differential output voltage over the differential
@@ -169,14 +169,14 @@ and sigma were computed from the 300 run logs.
      - Range (mV)
    * - ``offset_mv``
      - -0.05
-     - 1.46
-     - 4.39
-     - -4.95 to 3.80
+     - 1.41
+     - 4.21
+     - -4.83 to 3.61
    * - ``input_offset_mv``
-     - -0.07
-     - 1.60
-     - 4.79
-     - -5.08 to 3.83
+     - -0.06
+     - 1.52
+     - 4.56
+     - -4.80 to 3.73
 
 The bleeds now set most of the cell's offset, because their current mismatch
 flows straight into the loads. Before the bleed was added the same run gave

@@ -10,9 +10,9 @@ Vcell vdd vdd_cell 0
 Iref vdd vbn 100u
 XMREF vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
-* bleed reference, one bleed finger at 50 uA
+* bleed reference, as in the bias cell
 Ibleed vbleed 0 50u
-XMBLEED vbleed vbleed vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMBLEED vbleed vbleed vdd vdd sky130_fd_pr__pfet_01v8 w=55 l=0.5 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58
 
 * quad output currents, 1.1 mA each plus a differential signal
 Iinp in_p 0 dc 1.1m ac 0.5

@@ -9,9 +9,9 @@ Vdd vdd 0 {vdd}
 Iref vdd vbn 100u
 XMREF vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
-* bleed reference, one bleed finger at 50 uA
+* bleed reference, as in the bias cell
 Ibleed vbleed 0 50u
-XMBLEED vbleed vbleed vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMBLEED vbleed vbleed vdd vdd sky130_fd_pr__pfet_01v8 w=55 l=0.5 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58
 
 * equal quad currents
 Iinp in_p 0 1.1m
