@@ -160,3 +160,18 @@ orders give each I unit the same neighbours as its Q twin, every trunk of a
 net family is drawn to one length, and the capacitors moved over the load
 resistors. The phase now reads 90.00 degrees within 0.02 degrees at all five
 corners, and the four LO nets load the buffers within 0.2 fF of each other.
+
+Bleed headroom lost in extraction at a crossing
+-----------------------------------------------
+
+On the extracted core the bleed kept 0.098 V above Vdsat at the ss crossing
+with res and cap low, 1.62 V and 85 C, against 0.101 V on the schematic
+(``make crossings``), so the headroom row failed there. That crossing holds
+the highest load common mode, where the bleed has the least drain voltage.
+
+The bleed reference in the bias cell was widened from 50 um to 55 um at the
+same 50 uA, so each 50 um bleed finger carries 45 uA (0.36 mA a side) at a
+lower Vdsat. The bleed now keeps 0.117 V there and the sink keeps 0.159 V at
+the opposite crossing (ff, res and cap high, 1.62 V, 85 C), both on the
+extracted core. The crossing became a corner of the project's configuration,
+so every row is held there in CI.

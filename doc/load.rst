@@ -82,7 +82,7 @@ Every figure below comes from the schematic, from the testbench
 (``signoff sim signoff/bidquadmixer.toml block_load --corner CORNER``). The
 testbench feeds each input with 1.1 mA DC from an ideal current source, adds a
 differential AC current, makes ``vbn`` and ``vbleed`` from ideal 100 uA and
-50 uA sources into the bias cell's reference devices, and loads the outputs with
+50 uA sources into copies of the bias cell's reference devices, and loads the outputs with
 10 kohm (``res_high_po``) and 1 pF (``cap_mim_m3_1``) differential.
 
 .. list-table::
