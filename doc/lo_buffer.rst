@@ -106,7 +106,7 @@ Testbench
 The testbench ``benches/blocks/lo_buffer.sp`` (bench ``block_lo_buffer``) drives
 the buffer with a 0.9 V differential peak trapezoid at 1.8 GHz with 60 ps edges
 from 50 ohm on each side. Each output drives two quad switches
-(``nfet_01v8 w=40 l=0.15 nf=8``) whose drains are held at 1.35 V (1.04 V at the
+(``nfet_01v8 w=40 l=0.15 nf=4``) whose drains are held at 1.35 V (1.04 V at the
 1.62 V corners) and whose sources are fed by 1.5 mA nfet sinks, which stand in
 for the transconductor. ``vbn`` comes from a 100 uA current into the reference
 diode, and ``vlo_in`` and ``vlo_cm`` come from ideal sources because they are
