@@ -1,12 +1,16 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand
-calculation against the requirements, with no simulation. Each case below
-names the run or test that covers it and what that run gave. Every figure
-comes from the schematic (estimated wire loads and junction areas), from the
-command named beside it, on this tree. None comes from an extracted layout or
-from the model, which do not exist yet.
+The plan was reviewed three times, by reading and hand calculation against the
+requirements, with no simulation: before design work, after the first cut, and
+before the core was drawn. Each case below names the run or test that covers
+it and what that run gave. Every figure says where it comes from. "Extracted"
+means the bqm_core layout extracted by Magic with its wiring capacitance,
+with the bias cell, the LO buffers and the coils on the schematic. "Schematic"
+means the hand-written netlists with junction areas and, outside the core,
+estimated wire loads. No figure comes from the model, which does not exist yet.
+The signoff figures are from ``signoff run signoff/bidquadmixer.toml`` in the
+clean-clone CI run of this tree, unless another command is named.
 
 First review
 ------------
@@ -32,42 +36,42 @@ First review
        the LO waveform, at the running gate common mode.
      - ``make block_gm`` prints the transfer balanced and steered at tt.
        The model_agreement row at every corner.
-     - Block run at tt: 0 balanced (as it must be for the difference of
-       the load currents), 33.8 mS at 0.3 V and 35.6 mS at 0.6 V steered.
-       model_agreement not run, because the model is not built.
+     - Block run at tt (schematic): 0 balanced (as it must be for the
+       difference of the load currents), 31.8 mS at 0.3 V and 34.0 mS at
+       0.6 V steered. model_agreement not run, because the model is not
+       built.
    * - 2
      - CI time once the core is drawn: 30 mismatch samples of two
        3-minute extracted transients alone take 180 CPU minutes.
      - serious
      - One transient a mismatch sample, a short s11_transient, faults on
-       short rows, CPU time of each bench recorded.
-     - Timed ``signoff sim`` of each bench and a timed whole run, in the
-       README.
-     - Schematic: conversion 9 s a corner, mismatch 285 CPU s for 30
-       samples, whole ``signoff run`` 50 s wall. The extracted timing is not
-       run, because the core is not drawn.
+       short rows, fingers of 10 um to 15 um (50 um on the bleeds), CPU time
+       of each bench recorded.
+     - Timed ``signoff sim`` of each bench and a timed clean-clone CI run,
+       in the README.
+     - Extracted: conversion 99 CPU s a corner, mismatch about
+       115 CPU s a sample. The whole CI run took 800 s (13.3 min) wall
+       on 8 cores.
    * - 3
      - The gain chain left out the Miller term on Cgd and the follower's
        body effect. ff was named as the worst gain corner.
      - minor
      - Budget corrected and gain recovered on the transconductor side.
-     - Conversion bench at tt and ff. ``make block_load`` for the
+     - Conversion bench at every corner. ``make block_load`` for the
        load and follower at 20 MHz.
-     - Gain 18.50 dB at tt and 18.70 dB at ff. The load falls to 313 ohm
-       of transimpedance at ff against 368 ohm at tt, but the
-       transconductor runs 1.41 mA there with the LO on, so tt is the
-       worst gain corner of this design.
+     - Extracted: lowest gain 16.35 dB at ff_hot, the fifth
+       corner (finding 9), against 18.03 dB at tt. The load reads
+       360 ohm of transimpedance at ff_hot against 412 ohm at tt
+       (``block_load``, schematic).
    * - 4
      - Headroom at ss and ss_cold with the LO running. The switches keep
        only about 0.2 V if the transconductor drain sits one Vgs up.
      - minor
      - A replica stack holds the transconductor drain near 0.3 V.
-     - ``make headroom``: least Vds - Vdsat over 18 LO periods, run once
-       outside CI at ss and ss_cold (and tt and ff for reference).
-     - ss: switch 0.168 V, transconductor 0.228 V, follower 1.14 V, sink
-       0.068 V, replica pfet 0.258 V. ss_cold: 0.284, 0.219, 1.19, 0.096
-       and 0.292 V. Every device keeps a positive margin. The follower sink
-       at ss is the tightest.
+     - The ``headroom`` row (finding 10) at every corner.
+     - Extracted, least margin of all 24 devices: 0.206 V at ss
+       and 0.204 V at ss_cold. The transconductor drain sits at
+       0.31 V at tt (``block_quad``, schematic).
    * - 5
      - With the LO running the quad source node rides up and the
        transconductor current rises 10 to 15 %, so static runs misstate
@@ -76,21 +80,21 @@ First review
      - The model uses the running gate common mode. Supply current and
        headroom are taken with the LO running.
      - Period-averaged transconductor current from the conversion bench
-       beside the .op current of the s11 bench, each corner.
-     - Running against static, per device: tt 1.164 against 0.979 mA
-       (+19 %), ss 1.074 against 0.949 mA (+13 %), ss_cold 1.053 against
-       0.899 mA (+17 %), ff 1.410 against 1.065 mA (+32 %). The rise is
-       larger than the plan expected, most of all at ff.
+       beside the .op current of the s11 bench at tt.
+     - Extracted, per device at tt: 1.151 mA running against
+       0.993 mA static. Finding 13 gives the other corners.
    * - 6
      - The res_high_po head mismatch and the larger nfet threshold mismatch
        at short, narrow channels put the offset above the plan's estimate.
      - minor
      - Loads from parallel wide segments, followers and sinks at
-       L = 0.5 um with fingers of 5 um or more.
-     - ``make load-offset-300``: a 300-sample DC run of bqm_load at tt,
-       outside CI. The dc_offset rows.
-     - bqm_load alone: 2.68 mV at 3 sigma (mean 0.08 mV). Whole mixer, 30
-       samples: 6.93 mV (I) and 5.89 mV (Q) at 3 sigma against 20 mV.
+       L = 0.5 um with fingers of 12 um and 15 um.
+     - ``make load-offset-300``: 300 samples of bqm_load at tt, outside CI
+       (schematic). The dc_offset rows, and ``make mismatch-300``.
+     - bqm_load alone: 4.21 mV at 3 sigma (mean -0.05 mV), most of it from
+       the bleeds. Whole mixer, extracted, 30 samples: -10.73 mV (I)
+       and 11.36 mV (Q) at 3 sigma against 20 mV. The 300-sample
+       run is in the second review's finding 2.
    * - 7
      - ngspice reports the supply current as a negative number in amps,
        which a 12 mA maximum would wrongly pass.
@@ -99,14 +103,18 @@ First review
        in mA, over the gain window with the LO running.
      - ``tests/test_fft.py``: the same supply waveform of 9.4 mA in both
        signs. The supply_current row.
-     - Both signs give 9.4 mA. The mixer draws 9.21 mA at tt.
+     - Both signs give 9.4 mA. The mixer draws 9.35 mA at tt
+       (extracted core).
    * - 8
      - The input-match text had the loaded Q and the resonance wrong.
      - minor
      - Text corrected.
-     - The s11 row at every corner.
-     - -12.11 dB (ff) to -14.05 dB (ss_cold) worst over the band with the
-       LO static. -23.2 dB or better at 1.8 GHz with the LO running.
+     - The s11 and s11_transient rows at every corner.
+     - Extracted: -13.8 dB or better over the band with the LO static
+       (worst at ff_hot), -20.5 dB or better at 1.8 GHz
+       with the LO running. The schematic read -10.8 dB at ff_hot, with
+       its resonance at 1.885 GHz. The core's wiring capacitance on the
+       gates pulled it into the band.
 
 Second review
 -------------
@@ -132,19 +140,32 @@ Second review
        it to 85 to 95 degrees at every corner.
      - The iq_quadrature row. The planted fault ``q_lo_on_i_pins``. The
        extractor tests with IF_Q at +96, -90 and 0 degrees.
-     - 90.003 to 90.007 degrees over the corners. The planted fault fails
-       the row. The tests read each phase back exactly.
+     - Extracted: 89.994 to 90.015 degrees over the corners. The
+       planted fault fails the row. The tests read each phase back exactly.
    * - 2
      - Only the transconductors were common-centroid. Mirrored quads and
        side-by-side loads and followers turn a linear gradient straight
        into I/Q error and offset, which no random-mismatch run shows.
      - serious
-     - The drawn core must interleave the quads, loads and followers too,
-       so that I and Q and the two halves of each share one centroid, and
-       the layout script must assert it.
-     - Not built yet. The rule is in the ``drawn_core`` item of
-       ``signoff/pending``.
-     - Not run.
+     - The drawn core interleaves I+, I-, Q+ and Q- of the
+       transconductors, switches, bleeds, load resistors, followers and
+       sinks in point-symmetric arrays. ``layout/bqm_core.py`` computes the
+       centroid of every device from its drawn gate or resistor-body area
+       and stops with an error if two centroids of a matched set differ by
+       more than 2.5 nm.
+     - ``make layout`` prints the centroids. The iq_imbalance and
+       dc_offset rows on the extracted core, and ``make mismatch-300``
+       (300 samples at tt on the extracted core, outside CI).
+     - Every set shares one centroid on the core's axis (x = 0) to within
+       the 5 nm grid, for example the transconductors at y = 42.64 um and
+       the followers at y = 250.37 um. Without mismatch, the extracted
+       I and Q gains differ by 0.001 dB at tt. Imbalance at the end
+       of mean +/- 3 sigma farther from zero:
+       -0.141 dB from the 30 CI samples and -0.151 dB from 300
+       (mean -0.006 dB). Offset at 3 sigma from 300 samples:
+       -8.08 mV (I, mean -0.08 mV) and 8.65 mV (Q, mean
+       0.21 mV), beside -10.73 mV and 11.36 mV from
+       the 30 CI samples.
    * - 3
      - IIP3 from the transconductor's Taylor coefficients alone ignores the
        switches, load and follower, which clip first at ss.
@@ -154,5 +175,371 @@ Second review
        be compared once with a two-tone transistor transient at ss.
      - Not built yet. The rule is in the ``model_bench`` item of
        ``signoff/pending``.
-     - Not run. The headroom run supports the case: the follower sink at
-       ss keeps only 0.068 V above Vdsat at -30 dBm.
+     - Not run.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 20 20 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Result
+   * - 9
+     - The four corners first locked missed the lowest gain. ff
+       transistors at 1.62 V and 85 C with res and cap low gave 16.38 dB
+       against 18.50 dB at tt on the first cut, so the stretch row would
+       be judged 2 dB high.
+     - serious
+     - The locked limits hold a fifth corner, ff_hot (ff, 1.62 V, 85 C, res
+       and cap low).
+     - Every row at ff_hot in CI. The crossing runs for the rest.
+     - ff_hot is the lowest gain corner: 16.35 dB extracted,
+       against 17.50 dB on the schematic before the layout. The lowest
+       crossing gives 16.52 dB (finding 11).
+   * - 10
+     - With the LO running and -30 dBm of RF, the follower sink kept 68 mV
+       above Vdsat at ss, and at ff with 1.62 V, 85 C and res and cap high
+       it kept 36 mV and the switch 119 mV. Two tones of -20 dBm each
+       compressed the gain by 2.6 dB at ss.
+     - serious
+     - A pfet bleed beside each load carries 0.36 mA of the quad current,
+       the load rose from 450 ohm to 520 ohm, and a MIM capacitor from each
+       load node to vdd filters the common-mode LO-sum ripple. The project
+       row ``headroom`` holds the least Vds - Vdsat of every switch,
+       transconductor, follower, sink and bleed of both channels to 0.1 V
+       at every corner. It is read on the extracted core through
+       one-finger probe devices in the bench (finding 15).
+     - The headroom row at every corner. ``make crossings``.
+     - Extracted: 0.117 V at worst (ss_rc_low_hot, the
+       project's corner) and 0.169 V at ff_hot, the worst locked
+       corner. The two-tone compression was not run
+       again. It belongs to the two-tone transient of finding 12.
+   * - 11
+     - The crossings of the ranges were not run: passives against
+       transistors and the temperature ends at the other supply.
+     - minor
+     - ``make crossings`` runs each block bench and the conversion bench
+       (which carries the headroom figures) at ss with res and cap low
+       (85 C and -20 C), ff with res and cap high (1.62 V at 85 C, 1.98 V
+       at -20 C) and tt at 1.62 V (85 C and -20 C). The corners are in
+       ``benches/crossings.toml``, outside ``signoff/``.
+     - ``make -j8 crossings`` on the final tree, extracted core. The table
+       below.
+     - Every block works and every row holds at every crossing. The bleed
+       lost its margin at ss with res and cap low at 85 C after extraction
+       (0.098 V). The bleed reference was mended, and that crossing is now
+       a corner of ``signoff/bidquadmixer.toml``, so every row is held there
+       in CI.
+   * - 12
+     - The IIP3 row depends on the model alone, and nothing measures the
+       transistors' two-tone response at ss, where the follower sink clips
+       first.
+     - minor
+     - A two-tone transistor transient (1.82 and 1.822 GHz) at ss as a make
+       target outside CI, recorded beside the model's IIP3.
+     - Not built yet. It comes with the model, and is in the
+       ``model_bench`` item of ``signoff/pending``.
+     - Not run.
+   * - 13
+     - The LO-sum capacitor rejected the common-mode 3.6 GHz ripple by 8 to
+       13 dB only, and the transconductor current rose 13 to 32 % with the
+       LO running, so static figures misstate the running ones.
+     - minor
+     - A MIM capacitor from each load node to vdd. The headroom row uses
+       running conditions. The ripple is to be recorded in the datasheet.
+     - ``make block_load`` at every corner. The conversion bench's running
+       currents beside the s11 bench's static ones.
+     - Common-mode rejection 19.0 dB (ff) to 24.4 dB (ss) (schematic).
+       Running against static current per device, extracted:
+       tt 1.151 against 0.993 mA (+16 %), ss 1.046 against 0.934 mA (+12 %), ss_cold 1.020 against 0.880 mA (+16 %), ff 1.351 against 1.075 mA (+26 %), ff_hot 1.210 against 1.030 mA (+17 %), ss_rc_low_hot 1.037 against 0.937 mA (+11 %).
+
+Review of the plan for the drawn core
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 20 20 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Result
+   * - 14
+     - Once bqm_core has its layout every row simulates the extracted
+       netlist, so a fault that patches only the quad's schematic is not
+       seen.
+     - serious
+     - ``quad_uncrossed`` patches ``spice/bqm_quad.spice`` and
+       ``layout/bqm_core.py`` together, and its build remakes the GDS.
+       The layout fault ``q_quad_on_i_lo`` moves the Q quad's gate straps
+       onto the I LO net.
+     - The faults checks of both configurations.
+     - quad_uncrossed fails function_typical on the extracted core.
+       q_quad_on_i_lo fails the LVS of bqm_core, which reports the I LO
+       ports with two gates too many and the Q LO ports with two too few.
+   * - 15
+     - The first headroom bench probed device Vdsat inside the core by
+       name, which the flat, renumbered extracted netlist does not keep,
+       and read only the I channel's plus side.
+     - serious
+     - The conversion bench reads only the core's named nets and ports.
+       Each class's Vdsat comes from a one-finger kit device in the bench
+       that copies the terminal voltages of one core device, for all 24
+       signal-path devices of both channels.
+     - The headroom row on the extracted core at every corner.
+     - It runs on the extracted core at every corner (0.117 V at
+       worst). On the schematic at tt, a one-off deck that is not kept
+       compared each probe's Vdsat with the core device's own over 20 ns
+       for one device of each class. They agreed within 0.7 mV. The
+       internal nets are labelled in the layout's top cell,
+       so they survive a layout fault too.
+   * - 17
+     - The drawn core's configuration, of kind analog, could not include
+       the locked limits, which are of kind models, so its corners would be
+       typed by hand.
+     - serious
+     - A second locked file, ``signoff/bqm_core.limits.toml``, holds the
+       kind, the five corners and the row core_function.
+     - ``signoff run signoff/bqm_core.toml``.
+     - SIGNOFF PASS: zero DRC errors in KLayout's deck and in Magic's,
+       LVS matches (42 devices after merging, 19 ports), core_function
+       16.35 dB at worst (ff_hot, extracted), and the layout fault
+       is caught.
+
+Finding 16 (the model simulates the extracted core) comes with the model.
+
+Crossings
+---------
+
+Extracted core for the conversion bench, schematic for the block benches,
+from ``make -j8 crossings`` on this tree. Gain is the lower of I and Q.
+Headroom is the least Vds - Vdsat of the 24 signal-path devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Conditions
+     - Gain (dB)
+     - Headroom (V)
+     - I/Q phase (deg)
+     - block_gm S11 (dB)
+     - LO at quad (V)
+     - LO pair Vds min (V)
+     - vlo_cm (V)
+     - Static switch margin (V)
+     - Static sink margin (V)
+   * - ss_rc_low_hot
+     - ss, res and cap low, 1.62 V, 85 C
+     - 16.52
+     - 0.117
+     - 90.008
+     - -11.5
+     - 0.683
+     - 0.489
+     - 1.059
+     - 0.720
+     - 0.349
+   * - ss_rc_low_cold
+     - ss, res and cap low, 1.62 V, -20 C
+     - 16.93
+     - 0.118
+     - 90.004
+     - -12.7
+     - 0.661
+     - 0.532
+     - 1.079
+     - 0.783
+     - 0.361
+   * - ff_rc_high_hot
+     - ff, res and cap high, 1.62 V, 85 C
+     - 17.78
+     - 0.159
+     - 90.013
+     - -11.3
+     - 0.820
+     - 0.265
+     - 1.086
+     - 0.554
+     - 0.286
+   * - ff_rc_high_cold
+     - ff, res and cap high, 1.98 V, -20 C
+     - 20.05
+     - 0.278
+     - 90.003
+     - -12.6
+     - 0.837
+     - 0.555
+     - 1.121
+     - 0.948
+     - 0.606
+   * - tt_low_hot
+     - tt, 1.62 V, 85 C
+     - 17.44
+     - 0.201
+     - 90.008
+     - -11.4
+     - 0.767
+     - 0.353
+     - 1.071
+     - 0.635
+     - 0.316
+   * - tt_low_cold
+     - tt, 1.62 V, -20 C
+     - 18.06
+     - 0.199
+     - 90.002
+     - -12.8
+     - 0.747
+     - 0.388
+     - 1.088
+     - 0.701
+     - 0.329
+
+
+Every figure of every crossing run, as ``make crossings`` printed it:
+
+.. code-block:: text
+
+   block_bias ss_rc_low_hot: vgm_v=0.70953, vlo_cm_v=1.0594, vlo_in_v=1.0105, vbleed_v=0.63433
+      vrep_v=0.25391, slice_drain_v=0.23763, replica_pfet_margin_v=0.36177
+      gm_pfet_margin_v=0.71076, bias_ma=0.38127
+   block_lo_buffer ss_rc_low_hot: first_rise=2.0007e-07, first_fall=2.0035e-07, last_fall=2.1979e-07
+      last_rise=2.1951e-07, duty_pct=50.004, lo_swing_v=0.68317
+      drain_swing_v=0.76216, gate_cm_v=1.05, offset_mv=-0.00033214
+      tail_ma=1.1478, cell_ma=1.1472, settle_mv=-0.00020318
+      tail_min_v=0.29213, drain_min_v=0.92132, pair_vds_min_v=0.48932
+      quad_source_v=0.34646, vbn_ripple_mv=0.34809
+   block_gm ss_rc_low_hot: id_gm_ma=0.95066, vd_gm=0.25839, supply_ma=4.2839
+      s11_worst=-17.2..-11.467, gm_load=1.2283e-15..33.088, vsteer=0..0.6
+   block_quad ss_rc_low_hot: source_v=0.25861, load_cm_v=1.3157, steer_pct=99.999
+      steered_source_v=0.4542, switch_vds_v=0.86151, switch_margin_v=0.71984
+   block_load ss_rc_low_hot: in_cm_v=1.2736, out_cm_v=0.48976, sink_margin_v=0.34898
+      follower_margin_v=1.0094, bleed_margin_v=0.21427, cell_ma=3.1699
+      zt_if_ohm=358.9, follower_db=-1.7968, if_droop_db=0.051873
+      lo_sum_rejection_db=40.374, lo_sum_cm_rejection_db=20.59
+   conversion ss_rc_low_hot: gm_i_run_ma=1.0368, gm_q_run_ma=1.0367, switch_margin_v=0.62744
+      gm_margin_v=0.17297, follower_margin_v=0.9279, sink_margin_v=0.31411
+      bleed_margin_v=0.11671, headroom_v=0.11671, cg_i_db=16.523
+      cg_q_db=16.525, cg_min_db=16.523, supply_ma=8.8474
+      iq_phase_deg=90.008
+   block_bias ss_rc_low_cold: vgm_v=0.77575, vlo_cm_v=1.0785, vlo_in_v=1.016, vbleed_v=0.46
+      vrep_v=0.22834, slice_drain_v=0.21452, replica_pfet_margin_v=0.37753
+      gm_pfet_margin_v=0.67948, bias_ma=0.36264
+   block_lo_buffer ss_rc_low_cold: first_rise=2.0007e-07, first_fall=2.0034e-07, last_fall=2.1979e-07
+      last_rise=2.1951e-07, duty_pct=49.995, lo_swing_v=0.66083
+      drain_swing_v=0.73665, gate_cm_v=1.0501, offset_mv=-0.00036857
+      tail_ma=1.1358, cell_ma=1.1353, settle_mv=-0.00012168
+      tail_min_v=0.27314, drain_min_v=0.9524, pair_vds_min_v=0.53164
+      quad_source_v=0.3117, vbn_ripple_mv=0.33356
+   block_gm ss_rc_low_cold: id_gm_ma=0.89839, vd_gm=0.23409, supply_ma=4.0562
+      s11_worst=-17.85..-12.671, gm_load=2.9289e-16..36.38, vsteer=0..0.6
+   block_quad ss_rc_low_cold: source_v=0.23036, load_cm_v=1.323, steer_pct=100
+      steered_source_v=0.43513, switch_vds_v=0.88789
+      switch_margin_v=0.78298
+   block_load ss_rc_low_cold: in_cm_v=1.2878, out_cm_v=0.46085, sink_margin_v=0.36052
+      follower_margin_v=1.0738, bleed_margin_v=0.22412, cell_ma=3.1574
+      zt_if_ohm=343.08, follower_db=-1.7408, if_droop_db=0.046171
+      lo_sum_rejection_db=38.873, lo_sum_cm_rejection_db=19.79
+   conversion ss_rc_low_cold: gm_i_run_ma=1.0062, gm_q_run_ma=1.0062, switch_margin_v=0.71069
+      gm_margin_v=0.1728, follower_margin_v=0.98388, sink_margin_v=0.32885
+      bleed_margin_v=0.11801, headroom_v=0.11801, cg_i_db=16.934
+      cg_q_db=16.936, cg_min_db=16.934, supply_ma=8.6591
+      iq_phase_deg=90.004
+   block_bias ff_rc_high_hot: vgm_v=0.65381, vlo_cm_v=1.0864, vlo_in_v=1.0422, vbleed_v=0.66812
+      vrep_v=0.34408, slice_drain_v=0.30541, replica_pfet_margin_v=0.33937
+      gm_pfet_margin_v=0.77064, bias_ma=0.38657
+   block_lo_buffer ff_rc_high_hot: first_rise=2.0007e-07, first_fall=2.0035e-07, last_fall=2.198e-07
+      last_rise=2.1952e-07, duty_pct=50.004, lo_swing_v=0.82044
+      drain_swing_v=0.89294, gate_cm_v=1.0501, offset_mv=0.0065022
+      tail_ma=1.1532, cell_ma=1.1526, settle_mv=-0.0055897
+      tail_min_v=0.32784, drain_min_v=0.72066, pair_vds_min_v=0.2654
+      quad_source_v=0.44647, vbn_ripple_mv=0.2391
+   block_gm ff_rc_high_hot: id_gm_ma=0.99077, vd_gm=0.3361, supply_ma=4.4497
+      s11_worst=-15.923..-11.319, gm_load=5.8122e-15..27.514, vsteer=0..0.6
+   block_quad ff_rc_high_hot: source_v=0.34747, load_cm_v=1.2188, steer_pct=100
+      steered_source_v=0.54463, switch_vds_v=0.67417
+      switch_margin_v=0.55352
+   block_load ff_rc_high_hot: in_cm_v=1.1598, out_cm_v=0.42366, sink_margin_v=0.286
+      follower_margin_v=1.0794, bleed_margin_v=0.33008, cell_ma=3.1558
+      zt_if_ohm=474.76, follower_db=-1.7725, if_droop_db=0.13635
+      lo_sum_rejection_db=45.977, lo_sum_cm_rejection_db=23.747
+   conversion ff_rc_high_hot: gm_i_run_ma=1.2153, gm_q_run_ma=1.2153, switch_margin_v=0.28556
+      gm_margin_v=0.23423, follower_margin_v=1.0665, sink_margin_v=0.15922
+      bleed_margin_v=0.31459, headroom_v=0.15922, cg_i_db=17.78
+      cg_q_db=17.784, cg_min_db=17.78, supply_ma=9.5607, iq_phase_deg=90.013
+   block_bias ff_rc_high_cold: vgm_v=0.71206, vlo_cm_v=1.1211, vlo_in_v=1.0737, vbleed_v=0.84805
+      vrep_v=0.34068, slice_drain_v=0.31118, replica_pfet_margin_v=0.69305
+      gm_pfet_margin_v=1.1008, bias_ma=0.39985
+   block_lo_buffer ff_rc_high_cold: first_rise=2.0007e-07, first_fall=2.0035e-07, last_fall=2.1979e-07
+      last_rise=2.1951e-07, duty_pct=49.995, lo_swing_v=0.83729
+      drain_swing_v=0.90744, gate_cm_v=1.0501, offset_mv=0.0057522
+      tail_ma=1.1579, cell_ma=1.1574, settle_mv=-0.0053672
+      tail_min_v=0.36739, drain_min_v=1.0923, pair_vds_min_v=0.55488
+      quad_source_v=0.47737, vbn_ripple_mv=0.25386
+   block_gm ff_rc_high_cold: id_gm_ma=1.0361, vd_gm=0.35128, supply_ma=4.6443
+      s11_worst=-15.318..-12.606, gm_load=4.635e-15..36.515, vsteer=0..0.6
+   block_quad ff_rc_high_cold: source_v=0.36174, load_cm_v=1.5977, steer_pct=100
+      steered_source_v=0.58843, switch_vds_v=1.0093, switch_margin_v=0.94769
+   block_load ff_rc_high_cold: in_cm_v=1.5381, out_cm_v=0.70354, sink_margin_v=0.60559
+      follower_margin_v=1.1919, bleed_margin_v=0.33525, cell_ma=3.1925
+      zt_if_ohm=462.67, follower_db=-1.55, if_droop_db=0.12075
+      lo_sum_rejection_db=44.287, lo_sum_cm_rejection_db=22.764
+   conversion ff_rc_high_cold: gm_i_run_ma=1.3574, gm_q_run_ma=1.3574, switch_margin_v=0.58238
+      gm_margin_v=0.27842, follower_margin_v=1.2189, sink_margin_v=0.39213
+      bleed_margin_v=0.36473, headroom_v=0.27842, cg_i_db=20.052
+      cg_q_db=20.055, cg_min_db=20.052, supply_ma=10.227
+      iq_phase_deg=90.003
+   block_bias tt_low_hot: vgm_v=0.67645, vlo_cm_v=1.0708, vlo_in_v=1.0271, vbleed_v=0.65116
+      vrep_v=0.30003, slice_drain_v=0.27438, replica_pfet_margin_v=0.35269
+      gm_pfet_margin_v=0.74594, bias_ma=0.38394
+   block_lo_buffer tt_low_hot: first_rise=2.0007e-07, first_fall=2.0035e-07, last_fall=2.1979e-07
+      last_rise=2.1952e-07, duty_pct=50.004, lo_swing_v=0.76659
+      drain_swing_v=0.84334, gate_cm_v=1.0501, offset_mv=0.0012047
+      tail_ma=1.1521, cell_ma=1.1516, settle_mv=-0.00098352
+      tail_min_v=0.31467, drain_min_v=0.80954, pair_vds_min_v=0.35343
+      quad_source_v=0.40297, vbn_ripple_mv=0.28644
+   block_gm tt_low_hot: id_gm_ma=0.96592, vd_gm=0.30043, supply_ma=4.3476
+      s11_worst=-17.133..-11.423, gm_load=1.7778e-15..31.108, vsteer=0..0.6
+   block_quad tt_low_hot: source_v=0.3049, load_cm_v=1.2654, steer_pct=99.999
+      steered_source_v=0.50014, switch_vds_v=0.7653, switch_margin_v=0.63546
+   block_load tt_low_hot: in_cm_v=1.2148, out_cm_v=0.45514, sink_margin_v=0.31594
+      follower_margin_v=1.046, bleed_margin_v=0.27403, cell_ma=3.1629
+      zt_if_ohm=419.66, follower_db=-1.7792, if_droop_db=0.086889
+      lo_sum_rejection_db=43.346, lo_sum_cm_rejection_db=22.308
+   conversion tt_low_hot: gm_i_run_ma=1.1097, gm_q_run_ma=1.1097, switch_margin_v=0.45898
+      gm_margin_v=0.21126, follower_margin_v=0.98452, sink_margin_v=0.24526
+      bleed_margin_v=0.20054, headroom_v=0.20054, cg_i_db=17.442
+      cg_q_db=17.444, cg_min_db=17.442, supply_ma=9.1487
+      iq_phase_deg=90.008
+   block_bias tt_low_cold: vgm_v=0.74934, vlo_cm_v=1.0878, vlo_in_v=1.0294, vbleed_v=0.47572
+      vrep_v=0.26967, slice_drain_v=0.24969, replica_pfet_margin_v=0.36992
+      gm_pfet_margin_v=0.70735, bias_ma=0.36508
+   block_lo_buffer tt_low_cold: first_rise=2.0007e-07, first_fall=2.0035e-07, last_fall=2.1979e-07
+      last_rise=2.1951e-07, duty_pct=49.995, lo_swing_v=0.74698
+      drain_swing_v=0.82083, gate_cm_v=1.0501, offset_mv=0.00072529
+      tail_ma=1.1414, cell_ma=1.1409, settle_mv=-0.00075565
+      tail_min_v=0.30131, drain_min_v=0.84221, pair_vds_min_v=0.38803
+      quad_source_v=0.37182, vbn_ripple_mv=0.27913
+   block_gm tt_low_cold: id_gm_ma=0.90953, vd_gm=0.27225, supply_ma=4.1032
+      s11_worst=-16.508..-12.836, gm_load=1.8361e-15..35.222, vsteer=0..0.6
+   block_quad tt_low_cold: source_v=0.27115, load_cm_v=1.2736, steer_pct=100
+      steered_source_v=0.48008, switch_vds_v=0.79357
+      switch_margin_v=0.70091
+   block_load tt_low_cold: in_cm_v=1.2312, out_cm_v=0.42779, sink_margin_v=0.32878
+      follower_margin_v=1.1084, bleed_margin_v=0.28142, cell_ma=3.1493
+      zt_if_ohm=400.88, follower_db=-1.7282, if_droop_db=0.077634
+      lo_sum_rejection_db=41.835, lo_sum_cm_rejection_db=21.545
+   conversion tt_low_cold: gm_i_run_ma=1.0912, gm_q_run_ma=1.0912, switch_margin_v=0.53765
+      gm_margin_v=0.20688, follower_margin_v=1.0387, sink_margin_v=0.25629
+      bleed_margin_v=0.1993, headroom_v=0.1993, cg_i_db=18.057
+      cg_q_db=18.058, cg_min_db=18.057, supply_ma=9.0087
+      iq_phase_deg=90.002

@@ -37,7 +37,29 @@ The quadrature order is part of the interface. With the Q LO a quarter period be
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/bidquadmixer.toml` in a clean-clone run of `.ci/run` on this tree (build/signoff/bidquadmixer/spec/values.csv). bqm_core is simulated from its extracted layout (Magic, wiring capacitance only), with the bias cell, the LO buffers and the coils on the schematic. Corners are tt (1.8 V, 27 C), ss (1.62 V, 85 C, high R and C), ss_cold (1.62 V, -20 C, high R and C), ff (1.98 V, -20 C, low R and C), ff_hot (1.62 V, 85 C, low R and C) and the project's own ss_rc_low_hot (ss, 1.62 V, 85 C, low R and C), a crossing where the bleed keeps the least headroom. No figure comes from the model.
+
+| Row | Limit | Worst | Where | Best | Source |
+|---|---|---|---|---|---|
+| Down-conversion, lower of I and Q, typical | at least 12 dB, tt | 18.03 dB | tt |  | extracted core |
+| Down-conversion, lower of I and Q | at least 12 dB | 16.35 dB | ff_hot | 18.70 dB | extracted core |
+| Conversion gain, I | at least 12 dB | 16.35 dB | ff_hot | 18.70 dB | extracted core |
+| Conversion gain, Q | at least 12 dB | 16.35 dB | ff_hot | 18.71 dB | extracted core |
+| S11, 1.7 to 1.9 GHz, LO static | at most -8 dB | -13.80 dB | ff_hot | -15.53 dB | extracted core |
+| S11 at 1.8 GHz, LO running | at most -8 dB | -20.50 dB | ff_hot | -25.87 dB | extracted core |
+| Supply current | at most 12 mA, tt | 9.35 mA | tt |  | extracted core |
+| I/Q imbalance | within 0.5 dB, 3 sigma of 30 | -0.141 dB | tt, 30 samples |  | extracted core |
+| IF DC offset, I | within 20 mV, 3 sigma of 30 | -10.73 mV | tt, 30 samples |  | extracted core |
+| IF DC offset, Q | within 20 mV, 3 sigma of 30 | 11.36 mV | tt, 30 samples |  | extracted core |
+| I/Q phase at the IF (project row) | 85 to 95 deg | 90.015 deg | ff_hot | 89.999 deg | extracted core |
+| Headroom, least Vds - Vdsat (project row) | at least 0.1 V | 0.117 V | ss_rc_low_hot | 0.217 V | extracted core |
+| S11 stretch | at most -10 dB (stretch) | -13.80 dB | ff_hot | -15.53 dB | extracted core |
+| Gain stretch | at least 15 dB (stretch) | 16.35 dB | ff_hot | 18.70 dB | extracted core |
+| Two-tone IIP3 at ss | at least -11 dBm | not measured | | | model not built |
+| DSB noise figure at 20 MHz | at most 15 dB | not measured | | | model not built |
+| Model against transistors | at most 0.5 dB | not measured | | | model not built |
+
+The mismatch rows take 3 sigma about the mean of 30 fixed-seed samples at tt. `make mismatch-300` ran the same bench over 300 samples on the extracted core of this tree, outside CI: imbalance -0.151 dB at the end of mean +/- 3 sigma farther from zero (mean -0.006 dB), offset -8.08 mV for I (mean -0.08 mV) and 8.65 mV for Q (mean 0.21 mV). The stretch rows are printed and gate nothing.
 
 ## Drawn core
 
@@ -49,13 +71,44 @@ From the bottom up, the core holds the gate-bias resistors, the transconductors,
 
 Each net has a met2 bus along each row, with vias from every finger's met1 strap, and met3 trunks in a channel on each side. The RF trunks are split between the sides by polarity and the LO and IF trunks by channel, with vss and vdd buses between the I and Q groups, and every trunk of a net family is drawn to one length. Every port and the internal nets di_p, di_n, dq_p, dq_n, li_p, li_n, lq_p and lq_n are labelled on metal in the top cell, so benches can probe them on the extracted netlist.
 
-CORE_TABLE
+`signoff run signoff/bqm_core.toml` (the drawn core alone, kind analog, in the same clean-clone run) gives SIGNOFF PASS:
+
+| Check | Result |
+|---|---|
+| DRC | no violation in the kit's KLayout deck or in Magic's full rules |
+| LVS | 42 devices (after parallel fingers are merged) and 19 ports match |
+| Extracted netlist | 232 nfet fingers (16 of them dummies), 34 pfet fingers (2 dummies), 24 res_high_po segments, 6 MIM capacitors, 240 wiring capacitors |
+| core_function, lower of I and Q gain, extracted | 16.35 dB at worst (ff_hot), at least 12 dB |
+| Layout fault q_quad_on_i_lo | caught by LVS |
+
+The centroids printed by `make layout`, in um, each shared by every device of its set:
+
+| Set | Devices | Centroid |
+|---|---|---|
+| transconductors | I+, I-, Q+, Q- | (0, 42.6425) |
+| switches | the eight switches of both quads | (0, 73.0925) |
+| bleeds | I+, I-, Q+, Q- | (0, 118.0100) |
+| load resistors | I+, I-, Q+, Q- | (0, 187.8900) |
+| followers | I+, I-, Q+, Q- | (0, 250.3725) |
+| sinks | I+, I-, Q+, Q- | (0, 288.7225) |
+| gate-bias resistors | g_p, g_n | (0, 15.5800) |
+
+Extraction costs about 1.2 dB of gain at tt: 19.21 dB on the schematic (`signoff sim signoff/bidquadmixer.toml conversion --corner tt --schematic`) against 18.03 dB extracted. About 0.9 dB of it comes from the wiring capacitance on the quad source nodes di and dq, most of it fringe between the stripes and gates inside the devices, found in one-off runs, not kept, that removed the extracted capacitance of one net family at a time.
 
 ## Headroom and crossings
 
 The `headroom` row is taken from the conversion transient, with the LO running and -30 dBm of RF, over the 100 ns gain window. A one-finger kit device in the bench, outside the IP, copies the terminal voltages of each switch, transconductor, follower, sink and bleed of both channels through controlled sources, so it runs at that device's current density and its Vdsat is the device's. Only the core's named nets and ports are read, which survive extraction. The row holds the least Vds - Vdsat of all 24 devices to 0.1 V at every corner.
 
-HEADROOM_TABLE
+On the extracted core the least margin is 0.117 V (ss_rc_low_hot). The crossings of the specification's ranges that no locked corner holds were run once with `make -j8 crossings` on this tree: the conversion bench on the extracted core, each block bench on its schematic. Every block works and every row holds there. The static switch and sink margins are from the quad and load block benches, the headroom from the conversion transient.
+
+| Crossing | Conditions | Gain (dB) | Headroom (V) | I/Q phase (deg) | block_gm S11 (dB) | LO at quad (V) | LO pair Vds min (V) | vlo_cm (V) | Static switch margin (V) | Static sink margin (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_rc_low_hot | ss, res and cap low, 1.62 V, 85 C | 16.52 | 0.117 | 90.008 | -11.5 | 0.683 | 0.489 | 1.059 | 0.720 | 0.349 |
+| ss_rc_low_cold | ss, res and cap low, 1.62 V, -20 C | 16.93 | 0.118 | 90.004 | -12.7 | 0.661 | 0.532 | 1.079 | 0.783 | 0.361 |
+| ff_rc_high_hot | ff, res and cap high, 1.62 V, 85 C | 17.78 | 0.159 | 90.013 | -11.3 | 0.820 | 0.265 | 1.086 | 0.554 | 0.286 |
+| ff_rc_high_cold | ff, res and cap high, 1.98 V, -20 C | 20.05 | 0.278 | 90.003 | -12.6 | 0.837 | 0.555 | 1.121 | 0.948 | 0.606 |
+| tt_low_hot | tt, 1.62 V, 85 C | 17.44 | 0.201 | 90.008 | -11.4 | 0.767 | 0.353 | 1.071 | 0.635 | 0.316 |
+| tt_low_cold | tt, 1.62 V, -20 C | 18.06 | 0.199 | 90.002 | -12.8 | 0.747 | 0.388 | 1.088 | 0.701 | 0.329 |
 
 ## Set-up
 
@@ -113,7 +166,19 @@ The conversion transient settles for 60 ns and takes the gain over the next 100 
 
 ## CPU time
 
-CPU_TABLE
+Measured on this machine (8 cores) with `/usr/bin/time` around `signoff sim ... --corner CORNER` on the extracted core, and around `.ci/run` on a clean clone with an empty HOME. ngspice runs on one thread a run.
+
+| Run | CPU | Wall |
+|---|---|---|
+| conversion, one corner | 99 s | 99 s |
+| s11, one corner | 5.3 s | 5.0 s |
+| s11_transient, one corner | 27 s | 27 s |
+| mismatch, one sample (the 300-sample run's CPU over 300) | 115 s | |
+| block benches, one corner (schematic) | 1 to 6 s | 1 to 7 s |
+| `signoff run signoff/bidquadmixer.toml` | about 4,000 s (the CI run's CPU less the core's run) | about 660 s (its checks' times) |
+| `signoff run signoff/bqm_core.toml`, in a separate run | 623 s | 136 s |
+| `.ci/run`, packages included | 4689 s | 800 s (13.3 min) |
+| `make mismatch-300`, outside CI | 34526 s | 4417 s (73.6 min) |
 
 ## Layout of the tree
 
