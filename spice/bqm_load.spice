@@ -15,7 +15,7 @@ XRLN2 vdd in_n vss sky130_fd_pr__res_high_po w=10 l=30.6
 XMBP in_p vbleed vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=8 ad=58 as=72.5 pd=402.32 ps=502.9
 XMBN in_n vbleed vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=8 ad=58 as=72.5 pd=402.32 ps=502.9
 
-* LO-sum filter, pole near 270 MHz
+* LO-sum filter, differential pole near 230 MHz
 XCF in_p in_n sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * common-mode LO-sum filter
