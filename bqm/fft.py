@@ -214,6 +214,18 @@ def s11_transient(waves, off, on):
 
 # command line
 
+def check_finite(figures):
+    """Refuse a set of figures in which any is not finite, before one is printed."""
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise ExtractionError(f"{name} is {value}")
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
 def parse_arguments(argv):
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
@@ -251,16 +263,12 @@ def main(argv=None):
         else:
             figures = s11_transient(waves, args.off, args.on)
 
-        # refuse to print a partial or non-finite set
-        for name, value in figures.items():
-            if not np.isfinite(value):
-                raise ExtractionError(f"{name} is {value}")
+        check_finite(figures)
     except ExtractionError as exc:
         print(f"bqm.fft {args.bench}: {exc}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    print_figures(figures)
     return 0
 
 

@@ -2,7 +2,6 @@
 
 import json
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -10,13 +9,13 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from figure_lines import parse_figures
 
 from bqm import fft
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 WAVEFORMS = json.loads((CASES / "waveforms.json").read_text())
-FIGURE_LINE = re.compile(r"^([a-z0-9_]+) = (-?\d+\.\d+)$")
 TOLERANCE = {"iq_phase_deg": 0.1, "s11_db": 0.05}
 
 
@@ -64,15 +63,6 @@ def run(argv, capsys):
     code = fft.main(argv)
     out, err = capsys.readouterr()
     return code, out, err
-
-
-def parse_figures(out):
-    figures = {}
-    for line in out.splitlines():
-        match = FIGURE_LINE.match(line)
-        assert match, f"not a figure line: {line!r}"
-        figures[match[1]] = float(match[2])
-    return figures
 
 
 def cases_with(key):

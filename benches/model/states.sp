@@ -1,0 +1,112 @@
+bidquadmixer model: core blocks at static LO states
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/spice/bqm_coil.spice
+.include $ROOT/benches/bqm_bench.spice
+
+* supply and reference
+vsupply vdd 0 {vdd}
+iref vdd ibias 100u
+
+* RF: unit EMF behind 100 ohm differential
+vrf sp sn dc 0 ac 1
+rsp sp rf_p 50
+rsn sn rf_n 50
+
+* bias, coils and core wired as in the mixer
+xbias vdd 0 ibias vbleed vgm vlo_cm vlo_in bqm_bias
+xlg_p rf_p g_p bqm_coil l=10.5n
+xlg_n rf_n g_n bqm_coil l=10.5n
+xls_ip si_p 0 bqm_coil l=1.5n
+xls_in si_n 0 bqm_coil l=1.5n
+xls_qp sq_p 0 bqm_coil l=1.5n
+xls_qn sq_n 0 bqm_coil l=1.5n
+xcore vdd 0 ibias vbleed vgm g_p g_n si_p si_n sq_p sq_n loi_p loi_n loq_p loq_n
++ if_i_p if_i_n if_q_p if_q_n bqm_core
+cw_loi_p loi_p 0 20f
+cw_loi_n loi_n 0 20f
+cw_loq_p loq_p 0 20f
+cw_loq_n loq_n 0 20f
+
+* LO buffers with their inputs in the LO source's 50 ohm
+xlo_i vdd 0 lo_i_p lo_i_n loi_p loi_n ibias vlo_in vlo_cm bqm_lo_buffer
+xlo_q vdd 0 lo_q_p lo_q_n loq_p loq_n ibias vlo_in vlo_cm bqm_lo_buffer
+rlo_ip lo_i_p 0 50
+rlo_in lo_i_n 0 50
+rlo_qp lo_q_p 0 50
+rlo_qn lo_q_n 0 50
+
+* buffer and quad gates held at one LO state
+* 1 H chokes set the DC of each gate and leave the buffers' own impedance at RF and IF.
+lchoke_ip loi_p hold_ip 1
+lchoke_in loi_n hold_in 1
+lchoke_qp loq_p hold_qp 1
+lchoke_qn loq_n hold_qn 1
+vloi_p hold_ip 0 dc 1.1
+vloi_n hold_in 0 dc 1.1
+vloq_p hold_qp 0 dc 1.1
+vloq_n hold_qn 0 dc 1.1
+lchoke_bip xlo_i.gate_p hold_bip 1
+lchoke_bin xlo_i.gate_n hold_bin 1
+lchoke_bqp xlo_q.gate_p hold_bqp 1
+lchoke_bqn xlo_q.gate_n hold_bqn 1
+vbufi_p hold_bip 0 dc 1
+vbufi_n hold_bin 0 dc 1
+vbufq_p hold_bqp 0 dc 1
+vbufq_n hold_bqn 0 dc 1
+
+* core nets held on the running LO trajectory
+* The quad sources and the loads carry the LO run's voltages at each state through 1 MH chokes, so
+* every device is linearised where it runs; the holds are opened for the sweep and the sensitivities.
+lhold_di_p xcore.di_p hold_di_p 1e6
+lhold_di_n xcore.di_n hold_di_n 1e6
+lhold_dq_p xcore.dq_p hold_dq_p 1e6
+lhold_dq_n xcore.dq_n hold_dq_n 1e6
+lhold_li_p xcore.li_p hold_li_p 1e6
+lhold_li_n xcore.li_n hold_li_n 1e6
+lhold_lq_p xcore.lq_p hold_lq_p 1e6
+lhold_lq_n xcore.lq_n hold_lq_n 1e6
+rhold_di_p hold_di_p set_di_p 1e-3
+rhold_di_n hold_di_n set_di_n 1e-3
+rhold_dq_p hold_dq_p set_dq_p 1e-3
+rhold_dq_n hold_dq_n set_dq_n 1e-3
+rhold_li_p hold_li_p set_li_p 1e-3
+rhold_li_n hold_li_n set_li_n 1e-3
+rhold_lq_p hold_lq_p set_lq_p 1e-3
+rhold_lq_n hold_lq_n set_lq_n 1e-3
+vhold_di_p set_di_p 0 dc 0.5
+vhold_di_n set_di_n 0 dc 0.5
+vhold_dq_p set_dq_p 0 dc 0.5
+vhold_dq_n set_dq_n 0 dc 0.5
+vhold_li_p set_li_p 0 dc 1.2
+vhold_li_n set_li_n 0 dc 1.2
+vhold_lq_p set_lq_p 0 dc 1.2
+vhold_lq_n set_lq_n 0 dc 1.2
+
+* Norton short of each load at RF
+* The load nodes are shorted through 1 F and the current is read by a noiseless CCVS in volts per amp.
+vsense_i xcore.li_p short_i 0
+cshort_i short_i xcore.li_n 1
+hsense_i sense_i 0 vsense_i 1
+vsense_q xcore.lq_p short_q 0
+cshort_q short_q xcore.lq_n 1
+hsense_q sense_q 0 vsense_q 1
+
+* test current into the quad sources
+itest_i 0 xcore.di_p dc 0 ac 0
+itest_q 0 xcore.dq_p dc 0 ac 0
+
+* test current into the loads
+iinj_i xcore.li_n xcore.li_p dc 0 ac 0
+iinj_q xcore.lq_n xcore.lq_p dc 0 ac 0
+
+* baseband loads
+xif_i if_i_p if_i_n 0 bench_if_load
+xif_q if_q_p if_q_n 0 bench_if_load
+
+.control
+set num_threads=1
+set numdgt=10
+$STEPS
+.endc
+.end

@@ -1,0 +1,40 @@
+bidquadmixer model: conversion transient on the same netlist
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/spice/bqm_coil.spice
+.include $ROOT/spice/bqm.spice
+.include $ROOT/benches/bqm_bench.spice
+
+* supply and reference
+vsupply vdd 0 {vdd}
+iref vdd ibias 100u
+
+* RF: -30 dBm available at 1.82 GHz, floating 100 ohm differential
+vrf sp sn sin(0 28.28m 1.82G)
+rsp sp rf_p 50
+rsn sn rf_n 50
+
+* LO: Q a quarter period behind I
+xlo_i lo_i_p lo_i_n bench_lo
+xlo_q lo_q_p lo_q_n bench_lo delay=138.8889p
+
+* mixer and baseband loads
+xdut vdd 0 rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n ibias if_i_p if_i_n if_q_p if_q_n bqm
+xif_i if_i_p if_i_n 0 bench_if_load
+xif_q if_q_p if_q_n 0 bench_if_load
+
+.control
+set num_threads=1
+save rf_p rf_n if_i_p if_i_n if_q_p if_q_n
+tran 5p 160n 0 5p
+
+* write the gain window for the extractor
+let rf = v(rf_p) - v(rf_n)
+let if_i = v(if_i_p) - v(if_i_n)
+let if_q = v(if_q_p) - v(if_q_n)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata transient.dat rf if_i if_q
+.endc
+.end
