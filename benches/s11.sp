@@ -42,5 +42,11 @@ let s11 = 2 * (v(rf_p) - v(rf_n)) - 1
 let s11mag = db(s11)
 meas ac s11_db max s11mag
 meas ac s11_1g8_db find s11mag at=1.8G
+
+* write the band for the datasheet
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata s11.dat s11mag
 .endc
 .end

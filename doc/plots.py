@@ -1,0 +1,365 @@
+# Datasheet plots
+
+import argparse
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from bqm import fft  # noqa: E402
+
+BAND_HZ = (1.7e9, 1.9e9)
+SPECTRUM_START_S = 60e-9
+SPECTRUM_SAMPLES = 20000
+SPECTRUM_RANGE_HZ = (10e6, 10e9)
+MARGINS = ("switch_margin_v", "gm_margin_v", "follower_margin_v", "sink_margin_v", "bleed_margin_v")
+PLOTS = ("s11", "gain", "iip3", "spectrum", "headroom")
+FIGURE_SIZE = (6, 3.5)
+DPI = 100
+EXTRACTED = re.compile(r"(?m)^\* bqm_core, extracted by ")
+
+
+class PlotError(Exception):
+    pass
+
+
+# configuration
+
+def read_config(path):
+    """Corners and [[spec]] rows of a configuration, its included files first."""
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PlotError(f"cannot read {path}: {error}") from None
+
+    corners, rows = [], []
+    included = config.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        more_corners, more_rows = read_config(ROOT / name)
+        corners += more_corners
+        rows += more_rows
+    corners += [corner["name"] for corner in config.get("corner", [])]
+    rows += config.get("spec", [])
+    return corners, rows
+
+
+def find_row(rows, figure, bound):
+    """The one binding row that puts `bound` (min or max) on `figure`."""
+    found = [row for row in rows if row.get("figure") == figure and bound in row and not row.get("stretch")]
+    if len({row[bound] for row in found}) != 1:
+        raise PlotError(f"the configuration has {len(found)} rows with a {bound} on {figure}, not one")
+    return found[0]
+
+
+# run folders
+
+def run_folder(spec, bench, corner):
+    folder = spec / bench / corner
+    if not folder.is_dir():
+        raise PlotError(f"{folder}: no run of bench {bench} at {corner}")
+    return folder
+
+
+def read_text(path):
+    try:
+        return path.read_text(errors="replace")
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error.strerror}") from None
+
+
+def read_figure(path, name):
+    """The number on the one line 'name = number' of a log."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S*)", read_text(path))
+    if not found:
+        raise PlotError(f"{path}: no line '{name} = ...'")
+    if len(found) > 1:
+        raise PlotError(f"{path}: {name} is printed {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise PlotError(f"{path}: {name} is {found[0]!r}, not a number")
+    return value
+
+
+def netlist_source(folder):
+    """Whether a deck's run simulated the extracted core or its schematic."""
+    return "extracted layout" if EXTRACTED.search(read_text(folder / "cells.spice")) else "schematic"
+
+
+def common_source(sources):
+    """The one netlist of every corner of a plot. Mixed runs are refused because a caption names one."""
+    if len(set(sources.values())) != 1:
+        listed = ", ".join(f"{corner} {source}" for corner, source in sources.items())
+        raise PlotError(f"the runs mix netlists ({listed})")
+    return next(iter(sources.values()))
+
+
+def read_s11_curve(path):
+    """Frequency and S11 in dB from the wrdata file of the s11 bench."""
+    lines = read_text(path).splitlines()
+    header = lines[0].split() if lines else []
+    if header != ["frequency", "s11mag"]:
+        raise PlotError(f"{path}: header is '{' '.join(header)}', not 'frequency s11mag'")
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2, comments=None)
+    except ValueError as error:
+        raise PlotError(f"{path}: {error}") from None
+
+    # check the band and the values
+    if data.shape[0] < 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        raise PlotError(f"{path}: expected rows of two finite numbers")
+    frequency, s11_db = data[:, 0], data[:, 1]
+    if np.any(np.diff(frequency) <= 0) or not np.allclose([frequency[0], frequency[-1]], BAND_HZ, rtol=1e-6):
+        raise PlotError(f"{path}: sweep runs {frequency[0]:.6g} to {frequency[-1]:.6g} Hz, "
+                        f"not {BAND_HZ[0]:.6g} to {BAND_HZ[1]:.6g} Hz")
+    return frequency, s11_db
+
+
+# readers, one for each plot
+
+def read_s11(spec, corners, rows):
+    curves, sources = {}, {}
+    for corner in corners:
+        folder = run_folder(spec, "s11", corner)
+        curves[corner] = read_s11_curve(folder / "s11.dat")
+        sources[corner] = netlist_source(folder)
+
+        # check the curve against the figure that was judged
+        worst = read_figure(folder / "run.log", "s11_db")
+        if abs(curves[corner][1].max() - worst) > 1e-3:
+            raise PlotError(f"{folder}: s11.dat peaks at {curves[corner][1].max():.4f} dB "
+                            f"but run.log gives s11_db = {worst:.4f}")
+    return {"curves": curves, "source": common_source(sources),
+            "limit": find_row(rows, "s11.s11_db", "max")["max"]}
+
+
+def read_gain(spec, corners, rows):
+    gains, sources = {}, {}
+    for corner in corners:
+        folder = run_folder(spec, "conversion", corner)
+        gains[corner] = [read_figure(folder / "post.log", name) for name in ("cg_i_db", "cg_q_db")]
+        sources[corner] = netlist_source(folder)
+    limits = {find_row(rows, f"conversion.{name}", "min")["min"] for name in ("cg_i_db", "cg_q_db")}
+    if len(limits) != 1:
+        raise PlotError(f"I and Q gain have different limits ({sorted(limits)})")
+    return {"gains": gains, "source": common_source(sources), "limit": limits.pop()}
+
+
+def read_iip3(spec, corners, rows):
+    values = {}
+    for corner in corners:
+        values[corner] = read_figure(run_folder(spec, "model", corner) / "command.log", "iip3_dbm")
+    row = find_row(rows, "model.iip3_dbm", "min")
+    held = row.get("corners", corners)
+    if unknown := [corner for corner in held if corner not in corners]:
+        raise PlotError(f"the IIP3 row holds at {', '.join(unknown)}, which is not among the corners")
+    return {"values": values, "source": "model", "limit": row["min"], "held": held}
+
+
+def read_spectrum(spec, corners, rows):
+    folder = run_folder(spec, "conversion", "tt")
+    try:
+        waves = fft.read_waveform(folder / "conversion.dat", ["if_i"])
+        start, stop = SPECTRUM_START_S, SPECTRUM_START_S + fft.GAIN_WINDOW_S
+        fft.check_window(waves["time"], start, stop, [fft.IF_HZ, fft.LO_HZ, fft.RF_HZ])
+    except fft.ExtractionError as error:
+        raise PlotError(str(error)) from None
+
+    # resample the window evenly and take the rms of each bin
+    # The window holds whole periods of every tone, so no taper is applied.
+    time = start + np.arange(SPECTRUM_SAMPLES) * (stop - start) / SPECTRUM_SAMPLES
+    values = np.interp(time, waves["time"], waves["if_i"])
+    rms = np.abs(np.fft.rfft(values)) / SPECTRUM_SAMPLES * math.sqrt(2)
+    rms[0] /= math.sqrt(2)
+    frequency = np.fft.rfftfreq(SPECTRUM_SAMPLES, (stop - start) / SPECTRUM_SAMPLES)
+    level = 20 * np.log10(np.maximum(rms, 1e-12))
+    return {"frequency": frequency, "level": level, "source": netlist_source(folder), "window": (start, stop)}
+
+
+def read_headroom(spec, corners, rows):
+    margins, sources = {}, {}
+    for corner in corners:
+        folder = run_folder(spec, "conversion", corner)
+        margins[corner] = [read_figure(folder / "run.log", name) for name in ("headroom_v", *MARGINS)]
+        sources[corner] = netlist_source(folder)
+    return {"margins": margins, "source": common_source(sources),
+            "limit": find_row(rows, "conversion.headroom_v", "min")["min"]}
+
+
+# drawing
+
+def new_figure(title, source, corners):
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE, dpi=DPI)
+    axes.set_title(f"{title}\n{source}, corner{'s' * (len(corners) > 1)} {', '.join(corners)}", fontsize=9)
+    axes.tick_params(labelsize=8)
+    axes.grid(True, color="0.88", linewidth=0.6)
+    axes.set_axisbelow(True)
+    return figure, axes
+
+
+def corner_axis(axes, corners):
+    axes.set_xticks(range(len(corners)), corners)
+    axes.set_xlim(-0.6, len(corners) - 0.4)
+
+
+def draw_s11(data, corners):
+    figure, axes = new_figure("S11, 100 ohm differential, LO static", data["source"], corners)
+    for corner in corners:
+        frequency, s11_db = data["curves"][corner]
+        axes.plot(frequency / 1e9, s11_db, linewidth=1.2, label=corner)
+    axes.axhline(data["limit"], color="red", linestyle="--", linewidth=1, label=f"limit {data['limit']:g} dB")
+    axes.set_xlim(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9)
+    axes.set_ylim(top=data["limit"] + 2)
+    axes.set_xlabel("Frequency (GHz)", fontsize=8)
+    axes.set_ylabel("S11 (dB)", fontsize=8)
+    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
+    return figure
+
+
+def draw_gain(data, corners):
+    figure, axes = new_figure("Conversion gain, RF 1.82 GHz, IF 20 MHz", data["source"], corners)
+    place = np.arange(len(corners))
+    for offset, (channel, color) in enumerate([("I", "tab:blue"), ("Q", "tab:orange")]):
+        gains = [data["gains"][corner][offset] for corner in corners]
+        bars = axes.bar(place + (offset - 0.5) * 0.36, gains, 0.36, color=color, label=channel)
+        axes.bar_label(bars, fmt="%.2f", fontsize=6, padding=1)
+    axes.axhline(data["limit"], color="red", linestyle="--", linewidth=1, label=f"limit {data['limit']:g} dB")
+    corner_axis(axes, corners)
+    axes.set_ylim(0, max(max(gains) for gains in data["gains"].values()) + 5)
+    axes.set_ylabel("Gain (dB)", fontsize=8)
+    axes.legend(fontsize=7, ncol=3, loc="upper center")
+    return figure
+
+
+def draw_iip3(data, corners):
+    figure, axes = new_figure("Two-tone IIP3, available power", data["source"], corners)
+    values = [data["values"][corner] for corner in corners]
+    axes.plot(range(len(corners)), values, "o", color="tab:blue", label="IIP3")
+    for place, value in enumerate(values):
+        axes.annotate(f"{value:.1f}", (place, value), textcoords="offset points", xytext=(0, 6),
+                      ha="center", fontsize=7)
+
+    # draw the limit only where the row holds
+    for corner in data["held"]:
+        place = corners.index(corner)
+        axes.hlines(data["limit"], place - 0.35, place + 0.35, color="red", linestyle="--", linewidth=1.5,
+                    label=f"limit {data['limit']:g} dBm ({', '.join(data['held'])})")
+    corner_axis(axes, corners)
+    low, high = min(values + [data["limit"]]), max(values + [data["limit"]])
+    axes.set_ylim(low - 3, high + 3)
+    axes.set_ylabel("IIP3 (dBm)", fontsize=8)
+    handles, labels = axes.get_legend_handles_labels()
+    unique = dict(zip(labels, handles))
+    axes.legend(unique.values(), unique.keys(), fontsize=7, loc="lower right")
+    return figure
+
+
+def draw_spectrum(data, corners):
+    start, stop = data["window"]
+    figure, axes = new_figure(f"IF spectrum, differential I output, {start * 1e9:g} to {stop * 1e9:g} ns",
+                              data["source"], ["tt"])
+    frequency, level = data["frequency"], data["level"]
+    shown = (frequency >= SPECTRUM_RANGE_HZ[0]) & (frequency <= SPECTRUM_RANGE_HZ[1])
+    floor = level[shown].max() - 120
+    axes.vlines(frequency[shown] / 1e6, floor, level[shown], linewidth=0.8, color="tab:blue")
+    axes.set_xscale("log")
+
+    # mark the IF tone
+    tone = int(np.argmin(np.abs(frequency - fft.IF_HZ)))
+    axes.plot(frequency[tone] / 1e6, level[tone], "v", color="red", markersize=6)
+    axes.annotate(f"{fft.IF_HZ / 1e6:g} MHz, {level[tone]:.1f} dBV", (frequency[tone] / 1e6, level[tone]),
+                  textcoords="offset points", xytext=(8, 2), fontsize=7, color="red")
+
+    axes.set_xlim(SPECTRUM_RANGE_HZ[0] / 1e6, SPECTRUM_RANGE_HZ[1] / 1e6)
+    axes.set_ylim(floor, level[shown].max() + 10)
+    axes.set_xlabel("Frequency (MHz)", fontsize=8)
+    axes.set_ylabel("Level (dBV rms)", fontsize=8)
+    return figure
+
+
+def draw_headroom(data, corners):
+    figure, axes = new_figure("Headroom, least Vds - Vdsat over the gain window", data["source"], corners)
+    names = ("headroom", "switch", "gm", "follower", "sink", "bleed")
+    colors = ("black", "tab:blue", "tab:orange", "tab:green", "tab:purple", "tab:brown")
+    width = 0.8 / len(names)
+    place = np.arange(len(corners))
+    for index, (name, color) in enumerate(zip(names, colors)):
+        values = [data["margins"][corner][index] for corner in corners]
+        axes.bar(place + (index - (len(names) - 1) / 2) * width, values, width, color=color, label=name)
+    axes.axhline(data["limit"], color="red", linestyle="--", linewidth=1, label=f"limit {data['limit']:g} V")
+    corner_axis(axes, corners)
+    axes.set_ylim(0, max(max(values) for values in data["margins"].values()) * 1.4)
+    axes.set_ylabel("Margin (V)", fontsize=8)
+    axes.legend(fontsize=7, ncol=4, loc="upper right")
+    return figure
+
+
+READERS = {"s11": read_s11, "gain": read_gain, "iip3": read_iip3, "spectrum": read_spectrum, "headroom": read_headroom}
+DRAWERS = {"s11": draw_s11, "gain": draw_gain, "iip3": draw_iip3, "spectrum": draw_spectrum, "headroom": draw_headroom}
+FILES = {"s11": "bqm_s11.png", "gain": "bqm_conversion_gain.png", "iip3": "bqm_iip3.png",
+         "spectrum": "bqm_if_spectrum.png", "headroom": "bqm_headroom.png"}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw the datasheet plots from a sign-off run.")
+    parser.add_argument("spec", nargs="?", type=Path, default=ROOT / "build/signoff/bidquadmixer/spec",
+                        help="spec folder of the run (default build/signoff/bidquadmixer/spec)")
+    parser.add_argument("out", nargs="?", type=Path, default=ROOT / "doc", help="folder for the PNGs (default doc)")
+    parser.add_argument("--config", type=Path, default=ROOT / "signoff/bidquadmixer.toml",
+                        help="configuration that gives the corners and limits")
+    parser.add_argument("--only", help=f"some of the plots, with commas between them: {', '.join(PLOTS)}")
+    args = parser.parse_args(argv)
+
+    chosen = args.only.split(",") if args.only else list(PLOTS)
+    if unknown := [name for name in chosen if name not in PLOTS]:
+        parser.error(f"no plot {', '.join(unknown)}; there are {', '.join(PLOTS)}")
+
+    # read every plot's data before drawing any, so that a failed run leaves the old PNGs alone
+    errors, found = [], {}
+    try:
+        corners, rows = read_config(args.config)
+        if not args.spec.is_dir():
+            raise PlotError(f"{args.spec}: no such spec folder")
+    except PlotError as error:
+        print(f"plots: error: {error}", file=sys.stderr)
+        return 1
+    print(f"plots: {args.spec}, corners {', '.join(corners)}")
+    for name in chosen:
+        try:
+            found[name] = READERS[name](args.spec, corners, rows)
+            print(f"  read {name} ({found[name]['source']})")
+        except PlotError as error:
+            errors.append(f"{name}: {error}")
+            print(f"  read {name}: failed")
+    if errors:
+        for error in errors:
+            print(f"plots: error: {error}", file=sys.stderr)
+        print(f"plots: {len(errors)} of {len(chosen)} plots lack data, nothing written", file=sys.stderr)
+        return 1
+
+    # draw and write
+    args.out.mkdir(parents=True, exist_ok=True)
+    for name in chosen:
+        path = args.out / FILES[name]
+        figure = DRAWERS[name](found[name], corners)
+        figure.tight_layout()
+        figure.savefig(path, dpi=DPI)
+        plt.close(figure)
+        print(f"  wrote {path} ({path.stat().st_size // 1024} kB)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
