@@ -5,10 +5,10 @@ CORNER  ?= tt
 PYTHON  ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := conversion s11 s11_transient mismatch
+BENCHES := conversion s11 s11_transient mismatch model
 BLOCKS  := block_bias block_lo_buffer block_gm block_quad block_load
 
-.PHONY: all test pytest layout signoff benches blocks $(BENCHES) $(BLOCKS) layout-png load-offset-300 mismatch-300 crossings clean
+.PHONY: all test pytest layout signoff benches blocks $(BENCHES) $(BLOCKS) layout-png load-offset-300 mismatch-300 mismatch-corners two-tone crossings plots clean
 
 all: test
 
@@ -41,12 +41,38 @@ $(BENCHES) $(BLOCKS): layout
 
 blocks: $(BLOCKS)
 
+# datasheet plots from the last sign-off run
+plots:
+	$(PYTHON) doc/plots.py build/signoff/bidquadmixer/spec doc
+
 # long runs, recorded in doc/, not part of CI
 load-offset-300:
 	signoff sim $(CONFIG) block_load_offset --corner tt --samples 300
 
 mismatch-300: layout
 	signoff sim $(CONFIG) mismatch --corner tt --samples 300 --out build/mismatch-300
+
+# 30 samples at the slow and the fast-hot corner, beside the model's imbalance and offset
+MISMATCH_CORNERS := ss ff_hot
+
+mismatch-corners: $(foreach corner,$(MISMATCH_CORNERS),build/mismatch-$(corner).log)
+
+build/mismatch-%.log: FORCE layout
+	@mkdir -p $(@D)
+	signoff sim $(CONFIG) mismatch --corner $* --samples 30 --out build/mismatch-$* > $@ 2>&1
+	@grep -h "^mismatch" $@
+
+# two-tone IIP3 on transistors at tt and ss, beside the model's
+# Each corner runs its two input levels side by side, so run this target without -j.
+TWO_TONE_CORNERS := tt ss
+
+two-tone: $(foreach corner,$(TWO_TONE_CORNERS),build/two_tone-$(corner).log)
+
+build/two_tone-%.log: FORCE layout
+	@mkdir -p $(@D)
+	signoff sim benches/cross_checks.toml two_tone --corner $* --out build/two_tone-$* > $@ 2>&1
+	$(PYTHON) -m bqm.two_tone --start 60e-9 --slope build/two_tone-$*/spec/two_tone/*/ >> $@ 2>&1
+	@grep -h "^two_tone\|_slope_" $@
 
 # crossings of the specification's ranges that no locked corner holds (make -j4 crossings)
 CROSSINGS := ss_rc_low_hot ss_rc_low_cold ff_rc_high_hot ff_rc_high_cold tt_low_hot tt_low_cold
