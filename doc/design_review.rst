@@ -8,9 +8,10 @@ it and what that run gave. Every figure says where it comes from. "Extracted"
 means the bqm_core layout extracted by Magic with its wiring capacitance,
 with the bias cell, the LO buffers and the coils on the schematic. "Schematic"
 means the hand-written netlists with junction areas and, outside the core,
-estimated wire loads. No figure comes from the model, which does not exist yet.
-The signoff figures are from ``signoff run signoff/bidquadmixer.toml`` in the
-clean-clone CI run of this tree, unless another command is named.
+estimated wire loads. "Model" means ``bqm/model.py`` through the model bench,
+which simulates the same extracted core. The signoff figures are from
+``signoff run signoff/bidquadmixer.toml`` on this tree, unless another command
+is named.
 
 First review
 ------------
@@ -38,8 +39,13 @@ First review
        The model_agreement row at every corner.
      - Block run at tt (schematic): 0 balanced (as it must be for the
        difference of the load currents), 31.8 mS at 0.3 V and 34.0 mS at
-       0.6 V steered. model_agreement not run, because the model is not
-       built.
+       0.6 V steered. The quasi-static model alone read 1.54 dB above the
+       transistors at tt. With the nets held on the LO run's trajectory, the
+       load read with the quads commutating and the quad source node solved
+       as a time-varying node, it reads 0.39 dB high at tt, 0.19 dB at ss,
+       0.13 dB at ss_cold, 0.20 dB at ss_rc_low_hot, 0.62 dB at ff and
+       0.59 dB at ff_hot. The row fails at ff and ff_hot and is listed in
+       ``signoff/pending`` with the four attempts.
    * - 2
      - CI time once the core is drawn: 30 mismatch samples of two
        3-minute extracted transients alone take 180 CPU minutes.
@@ -62,7 +68,8 @@ First review
      - Extracted: lowest gain 16.35 dB at ff_hot, the fifth
        corner (finding 9), against 18.03 dB at tt. The load reads
        360 ohm of transimpedance at ff_hot against 412 ohm at tt
-       (``block_load``, schematic).
+       (``block_load``, schematic). The model also puts the lowest gain at
+       ff_hot (16.94 dB).
    * - 4
      - Headroom at ss and ss_cold with the LO running. The switches keep
        only about 0.2 V if the transconductor drain sits one Vgs up.
@@ -82,7 +89,10 @@ First review
      - Period-averaged transconductor current from the conversion bench
        beside the .op current of the s11 bench at tt.
      - Extracted, per device at tt: 1.151 mA running against
-       0.993 mA static. Finding 13 gives the other corners.
+       0.993 mA static. Finding 13 gives the other corners. The model's
+       static states alone gave 1.24 mA steered and 0.98 mA balanced, so it
+       now holds the quad sources and loads on the LO run's trajectory,
+       where the mean is 1.14 mA at tt (model bench).
    * - 6
      - The res_high_po head mismatch and the larger nfet threshold mismatch
        at short, narrow channels put the offset above the plan's estimate.
@@ -173,9 +183,12 @@ Second review
      - The model is to take its coefficients from a sweep through the
        transconductor, steered quad, load and loaded follower together, and
        be compared once with a two-tone transistor transient at ss.
-     - Not built yet. The rule is in the ``model_bench`` item of
-       ``signoff/pending``.
-     - Not run.
+     - The model bench fits each LO state's transconductor and quad
+       current to the input, with the loads held, and the follower and sink
+       at the steered state with the loads free. The two-tone target of
+       finding 12 is the comparison.
+     - Model: 0.80 dBm at ss, -0.94 dBm at tt. The comparison in finding
+       12 shows the model 3.6 dB (tt) to 7.8 dB (ss) optimistic.
 
 Review of the first cut
 -----------------------
@@ -243,16 +256,31 @@ Review of the first cut
      - minor
      - A two-tone transistor transient (1.82 and 1.822 GHz) at ss as a make
        target outside CI, recorded beside the model's IIP3.
-     - Not built yet. It comes with the model, and is in the
-       ``model_bench`` item of ``signoff/pending``.
-     - Not run.
+     - ``make two-tone``: the whole mixer on the extracted core at tt and
+       ss, -30 and -25 dBm a tone, 500 ns of whole periods after 60 ns of
+       settling. Its extractor is tested in ``tests/test_two_tone.py``.
+     - Transistors, worse of I and Q at -30 dBm a tone: -4.58 dBm at tt
+       and -7.00 dBm at ss (IM3 slope 2.83 and 2.81 between the levels).
+       The model reads -0.94 and 0.80 dBm. A two-tone run that saved the
+       load nodes put the same IM3 there as at the output (-51.0 against
+       -50.9 dBc at tt), and holding the load nodes 0.3 V apart moved the
+       quad's conversion by 0.3 % at tt and ss (one-off runs, not kept).
+       The product therefore comes from the transconductor and quad. Three
+       forms of the model were tried at tt: a single sweep at the steered
+       state (3.19 dBm), a sweep at each of the 32 LO states with the loads
+       held (-0.94 dBm, the one kept), and a single-tone compression
+       transient at 1.82 GHz at each LO state, one-off and not kept
+       (1.81 dBm). None comes within 1 dB, so the product forms while the
+       quads commutate, which no static LO state holds. The gap is listed
+       in ``signoff/pending``. The transistors meet the -11 dBm row at ss
+       by 4 dB.
    * - 13
      - The LO-sum capacitor rejected the common-mode 3.6 GHz ripple by 8 to
        13 dB only, and the transconductor current rose 13 to 32 % with the
        LO running, so static figures misstate the running ones.
      - minor
      - A MIM capacitor from each load node to vdd. The headroom row uses
-       running conditions. The ripple is to be recorded in the datasheet.
+       running conditions. The ripple is recorded in the datasheet.
      - ``make block_load`` at every corner. The conversion bench's running
        currents beside the s11 bench's static ones.
      - Common-mode rejection 19.0 dB (ff) to 24.4 dB (ss) (schematic).
@@ -301,6 +329,18 @@ Review of the plan for the drawn core
        for one device of each class. They agreed within 0.7 mV. The
        internal nets are labelled in the layout's top cell,
        so they survive a layout fault too.
+   * - 16
+     - A model bench that lists bqm_gm, bqm_quad and bqm_load stops once
+       they are inside the drawn core, and a model built on the schematic
+       misses the extraction's loss, about 1.2 dB at tt.
+     - serious
+     - The model bench lists bqm_core, bqm_bias and bqm_lo_buffer, includes
+       the extracted core through ``$SIGNOFF_NETLIST``, and reaches it
+       through its ports, its named nets and the coils outside it. Its
+       transistor reference is a conversion transient on the same netlist.
+     - The model bench at every corner, in CI.
+     - It runs on the extracted core at all six corners. Its conversion
+       transient gives the conversion bench's own gain at tt (18.03 dB).
    * - 17
      - The drawn core's configuration, of kind analog, could not include
        the locked limits, which are of kind models, so its corners would be
@@ -314,7 +354,77 @@ Review of the plan for the drawn core
        16.35 dB at worst (ff_hot, extracted), and the layout fault
        is caught.
 
-Finding 16 (the model simulates the extracted core) comes with the model.
+Matching, model against transistors
+-----------------------------------
+
+The model's imbalance and offset come from each device's sensitivity (one
+threshold or resistance step on all fingers of the device, on the extracted
+core) and the kit's own mismatch expressions for each finger. The transistor
+figures are 3 sigma about the mean of fixed-seed mismatch transients on the
+extracted core: ``make mismatch-300`` at tt and ``make mismatch-corners`` (30
+samples) at ss and ff_hot, summarised with ``python3 -m bqm.samples``. The
+image rejection is the one that the 3-sigma gain and phase errors leave
+together, untrimmed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Source
+     - Imbalance (dB)
+     - Offset I (mV)
+     - Offset Q (mV)
+     - Phase error (deg)
+     - Image rejection (dB)
+   * - tt
+     - transistors, 300 samples
+     - 0.151
+     - 8.08
+     - 8.65
+     - 0.81
+     - 39.0
+   * - tt
+     - model
+     - 0.153
+     - 5.67
+     - 5.67
+     - not modelled
+     -
+   * - ss
+     - transistors, 30 samples
+     - 0.134
+     - 11.28
+     - 12.16
+     - 0.77
+     - 39.8
+   * - ss
+     - model
+     - 0.165
+     - 5.86
+     - 5.86
+     - not modelled
+     -
+   * - ff_hot
+     - transistors, 30 samples
+     - 0.117
+     - 10.07
+     - 10.54
+     - 0.72
+     - 40.8
+   * - ff_hot
+     - model
+     - 0.113
+     - 4.87
+     - 4.87
+     - not modelled
+     -
+
+The imbalance agrees within 0.03 dB. The model's offset is 65 % of the
+300-sample figure at tt and about half of the 30-sample figures at ss and
+ff_hot. It counts the loads, bleeds, followers and sinks and the shift of
+each switch pair's LO crossings, and leaves out LO self-mixing and the
+products of transconductor mismatch with switch mismatch, so it reads low.
+Its figures are printed by the model bench without a row.
 
 Crossings
 ---------

@@ -175,3 +175,78 @@ lower Vdsat. The bleed now keeps 0.117 V there and the sink keeps 0.159 V at
 the opposite crossing (ff, res and cap high, 1.62 V, 85 C), both on the
 extracted core. The crossing became a corner of the project's configuration,
 so every row is held there in CI.
+
+Model gain read 1.5 dB high
+---------------------------
+
+The first model held the quad gates at each LO state with ideal sources and
+took the load's transimpedance from .ac with the quad static. At tt it read
+19.56 dB against 18.03 dB from the transistors of the same extracted netlist
+(one-off runs of the model bench at tt, not kept).
+
+Three effects were found, one at a time, and each is now part of the model:
+
+- The transconductor current followed the static operating point of each
+  state, 1.24 mA a device steered and 0.98 mA balanced, where the running
+  mean is 1.14 mA. The quad source nodes and the loads are now held on the
+  LO run's trajectory through chokes, and the quad gates are driven through
+  the LO buffers. This moved the gain by 0.2 dB.
+- The load was read with the quad static, so the quad source capacitance
+  never saw the IF voltage. In operation the quad commutates the IF back
+  onto that node at every LO edge, which loads the output like a switched
+  capacitor. The transimpedance now comes from a 20 MHz test current in the
+  LO run, 740 ohm against 789 ohm static. This moved the gain by 0.55 dB.
+- The quad source node does not follow the switching. Its charge is solved
+  as a periodically time-varying node over the sidebands of the RF, which
+  lowers the fundamental by 0.43 dB.
+
+The model now reads 18.43 dB at tt, 0.40 dB above the transistors.
+
+Model run ran out of memory
+---------------------------
+
+The states deck kept every operating-point, .ac and .noise plot of its 32
+states. Six corners side by side took 4 GB each and the kernel stopped one
+run. Each state now drops its plots after printing, and the deck runs in
+21 s and 0.36 GB at tt.
+
+LO run starved the transconductors
+----------------------------------
+
+The first LO run terminated the RF port with 50 ohm from each pin to ground.
+The port is the transconductors' only bias path apart from the 10 kohm gate
+resistors, so the gates fell to ground and the devices carried 20 uA. The
+port is now terminated with 100 ohm across the pins and floats as in the
+mixer.
+
+Model states slowed at tt and ff
+--------------------------------
+
+The states deck released its held nets for the IIP3 sweeps by raising a
+series resistor from 1 mohm to 1e15 ohm, and swept the RF EMF in 101 points
+at each LO state. With the ngspice settings of the sign-off (HSPICE
+compatibility), nearly every sweep point at tt and ff fell back to gmin
+stepping, and the model took 494 s at tt and 573 s at ff against about 240 s
+at the other corners (wall time inside ``make signoff``). The released
+resistor is now 1e9 ohm, which leaks a few nA, and each sweep has 41 points,
+which give the same IIP3 within 0.01 dB. The model now
+takes 343 s at tt and 385 s at ff. The gmin stepping itself remains.
+
+Model read half a printed line
+------------------------------
+
+ngspice writes its convergence notes to stderr, unbuffered, in the middle of
+the values it prints to stdout. With both in one log a value was cut in two
+and the model stopped with a missing value at three corners. The model keeps
+stderr in a separate file and checks both for errors.
+
+Model offset counted the transconductors
+----------------------------------------
+
+The first offset estimate took each device's effect on the IF output from a
+static operating point with the quad steered. The transconductors' threshold
+mismatch then gave 5.2 mV of offset sigma a device, and the model read 23 mV
+at 3 sigma against 8.1 mV and 8.6 mV from ``make mismatch-300``. With the LO
+running their DC mismatch current is commutated to the LO frequency, so they
+are now left out of the offset and kept in the imbalance. The model reads
+5.7 mV at tt.

@@ -4,7 +4,9 @@ bidquadmixer is a fully differential, double-balanced Gilbert-cell I/Q down-conv
 
 Each channel has a resistively loaded LO buffer, an inductively source-degenerated common-source transconductor, an nfet switching quad and a res_high_po load with a pfet bleed and a source-follower IF buffer. One bias cell serves both channels. The I and Q transconductors share one input: their gates sit in parallel behind one gate-coil pair, and each device has its own source coil.
 
-The core (transconductors, quads, loads and followers of both channels) is drawn as one common-centroid pair, passes DRC and LVS, and every row is simulated on its extracted layout. The bias cell and the LO buffers stay schematic. The model and the datasheet do not exist yet, so the sign-off verdict of the whole mixer is SIGNOFF OPEN and the open items are listed in `signoff/pending`. The drawn core alone gives SIGNOFF PASS.
+The core (transconductors, quads, loads and followers of both channels) is drawn as one common-centroid pair, passes DRC and LVS, and every row is simulated on its extracted layout. The bias cell and the LO buffers stay schematic. A Python model (`bqm/model.py`) gives IIP3 and the noise figure from block simulations of the same extracted core at each corner. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+
+The model reads the conversion gain 0.13 to 0.62 dB above the transistors, which misses the 0.5 dB agreement limit at ff and ff_hot. That row stays in `signoff/pending`, so the sign-off verdict of the whole mixer is SIGNOFF OPEN. The drawn core alone gives SIGNOFF PASS.
 
 ## Block diagram
 
@@ -37,7 +39,7 @@ The quadrature order is part of the interface. With the Q LO a quarter period be
 
 ## Results
 
-Every figure below comes from `signoff run signoff/bidquadmixer.toml` in a clean-clone run of `.ci/run` on this tree (build/signoff/bidquadmixer/spec/values.csv). bqm_core is simulated from its extracted layout (Magic, wiring capacitance only), with the bias cell, the LO buffers and the coils on the schematic. Corners are tt (1.8 V, 27 C), ss (1.62 V, 85 C, high R and C), ss_cold (1.62 V, -20 C, high R and C), ff (1.98 V, -20 C, low R and C), ff_hot (1.62 V, 85 C, low R and C) and the project's own ss_rc_low_hot (ss, 1.62 V, 85 C, low R and C), a crossing where the bleed keeps the least headroom. No figure comes from the model.
+Every figure below comes from `signoff run signoff/bidquadmixer.toml` in a clean-clone run of `.ci/run` on this tree (build/signoff/bidquadmixer/spec/values.csv). bqm_core is simulated from its extracted layout (Magic, wiring capacitance only), with the bias cell, the LO buffers and the coils on the schematic. Corners are tt (1.8 V, 27 C), ss (1.62 V, 85 C, high R and C), ss_cold (1.62 V, -20 C, high R and C), ff (1.98 V, -20 C, low R and C), ff_hot (1.62 V, 85 C, low R and C) and the project's own ss_rc_low_hot (ss, 1.62 V, 85 C, low R and C), a crossing where the bleed keeps the least headroom. The last three rows come from the model bench, which simulates the same extracted core.
 
 | Row | Limit | Worst | Where | Best | Source |
 |---|---|---|---|---|---|
@@ -55,11 +57,13 @@ Every figure below comes from `signoff run signoff/bidquadmixer.toml` in a clean
 | Headroom, least Vds - Vdsat (project row) | at least 0.1 V | 0.117 V | ss_rc_low_hot | 0.217 V | extracted core |
 | S11 stretch | at most -10 dB (stretch) | -13.80 dB | ff_hot | -15.53 dB | extracted core |
 | Gain stretch | at least 15 dB (stretch) | 16.35 dB | ff_hot | 18.70 dB | extracted core |
-| Two-tone IIP3 at ss | at least -11 dBm | not measured | | | model not built |
-| DSB noise figure at 20 MHz | at most 15 dB | not measured | | | model not built |
-| Model against transistors | at most 0.5 dB | not measured | | | model not built |
+| Two-tone IIP3, available power | at least -11 dBm, ss | 0.81 dBm | ss |  | model |
+| DSB noise figure at 20 MHz (estimate) | at most 15 dB | 5.95 dB | ff_hot | 4.65 dB | model |
+| Model against transistors, conversion gain | at most 0.5 dB | 0.62 dB (missed) | ff | 0.13 dB | model and extracted core |
 
 The mismatch rows take 3 sigma about the mean of 30 fixed-seed samples at tt. `make mismatch-300` ran the same bench over 300 samples on the extracted core of this tree, outside CI: imbalance -0.151 dB at the end of mean +/- 3 sigma farther from zero (mean -0.006 dB), offset -8.08 mV for I (mean -0.08 mV) and 8.65 mV for Q (mean 0.21 mV). The stretch rows are printed and gate nothing.
+
+The noise figure is an estimate from .noise with the switches held static at 16 LO states, because ngspice has no periodic noise analysis. The datasheet says how it is built. The two-tone transient on the extracted core (`make two-tone`, outside CI) gives -7.00 dBm at ss and -4.58 dBm at tt at -30 dBm a tone, so the model's IIP3 reads 3.6 to 7.8 dB high. Both meet the IIP3 row. The gap is listed in `signoff/pending`.
 
 ## Drawn core
 
@@ -120,13 +124,13 @@ Run the sign-off on every configuration in `signoff/` (this builds the layout fi
 make signoff
 ```
 
-Run the tests (the extractor's pytest tests, then the same sign-off):
+Run the tests (the pytest tests of the extractors, the model and the plot script, then the same sign-off):
 
 ```
 make test
 ```
 
-While designing, run one bench at one corner, for example `make conversion CORNER=ss`, or a block bench such as `make block_gm`. The longer runs, recorded in `doc/design_review.rst`, are `make -j8 crossings` (each block bench and the conversion bench at the crossings of the specification's ranges, from `benches/crossings.toml`), `make mismatch-300` and `make load-offset-300`.
+While designing, run one bench at one corner, for example `make conversion CORNER=ss`, `make model CORNER=ff`, or a block bench such as `make block_gm`. The longer runs, recorded in `doc/design_review.rst`, are `make -j8 crossings` (each block bench and the conversion bench at the crossings of the specification's ranges, from `benches/crossings.toml`), `make mismatch-300`, `make -j2 mismatch-corners` (30 samples at ss and ff_hot), `make two-tone` (the two-tone transient at tt and ss, from `benches/cross_checks.toml`) and `make load-offset-300`. `make plots` draws the datasheet's plots from the last `make signoff`.
 
 ## Blocks
 
@@ -150,6 +154,7 @@ The transconductor devices are 240 um by 0.15 um in 24 fingers of 10 um, each wi
 | s11 | `benches/s11.sp`, .ac with the LO pins at DC | s11_db (worst over the band), s11_1g8_db, gm_i_op_ma, gm_q_op_ma |
 | s11_transient | `benches/s11_transient.sp`, then `bqm.fft` | s11_db at 1.8 GHz, LO running |
 | mismatch | `benches/mismatch.sp`, then `bqm.fft`, one transient a sample | offset_i_mv, offset_q_mv, imbalance_db, cg_i_db, cg_q_db, iq_phase_deg |
+| model | `python3 -m bqm.model`, decks in `benches/model/` | iip3_dbm, nf_dsb_db, cg_error_db, the model's and the transistors' gains by channel, offset and imbalance at 3 sigma |
 | block_* | `benches/blocks/*.sp` | one leaf cell each, with its next stage as load |
 
 The conversion transient settles for 60 ns and takes the gain over the next 100 ns, which holds 182 RF periods, 180 LO periods and 2 IF periods. RF is -30 dBm available at 1.82 GHz, and the LO is 1.8 GHz. The mismatch transient reads the offsets with the RF port terminated from 50 to 60 ns (18 LO periods), turns the RF on at 60 ns and takes the gains from 70 to 170 ns. The s11_transient run reads the LO leakage at the port from 20 to 30 ns, turns the RF on at 30 ns and takes S11 from 35 to 45 ns, after subtracting the leakage.
@@ -163,6 +168,7 @@ The conversion transient settles for 60 ns and takes the gain over the next 100 
 | quad_uncrossed | the second switch pair of each quad on the wrong outputs, in `spice/bqm_quad.spice` and `layout/bqm_core.py` together, with the GDS rebuilt | function_typical (the mixer stops converting) |
 | q_lo_on_i_pins | the Q LO buffer on the I LO pins, in `spice/bqm.spice` | iq_quadrature |
 | q_quad_on_i_lo | the Q quad's gate straps on the I LO net, in `layout/bqm_core.py`, with the GDS rebuilt | LVS of bqm_core |
+| gm_slice_two_fingers | the transconductor bias slice of two fingers instead of three, in `spice/bqm_bias.spice` | iip3 (the follower and switches lose headroom at ss, and the model's IIP3 there fell to -12.73 dBm in a run of the model bench on a patched copy) |
 
 ## CPU time
 
@@ -173,6 +179,8 @@ Measured on this machine (8 cores) with `/usr/bin/time` around `signoff sim ... 
 | conversion, one corner | 99 s | 99 s |
 | s11, one corner | 5.3 s | 5.0 s |
 | s11_transient, one corner | 27 s | 27 s |
+| model, one corner (conversion transient, LO run, states deck) | | 205 s (ss) to 385 s (ff), each on one core inside `make signoff` |
+| two-tone, one corner, two levels side by side (outside CI) | 290 to 325 s a level | 5 to 5.5 min |
 | mismatch, one sample (the 300-sample run's CPU over 300) | 115 s | |
 | block benches, one corner (schematic) | 1 to 6 s | 1 to 7 s |
 | `signoff run signoff/bidquadmixer.toml` | about 4,000 s (the CI run's CPU less the core's run) | about 660 s (its checks' times) |
@@ -186,11 +194,11 @@ Measured on this machine (8 cores) with `/usr/bin/time` around `signoff sim ... 
 |---|---|
 | `spice/` | one hand-written subcircuit a file: bqm_bias, bqm_lo_buffer, bqm_gm, bqm_quad, bqm_load (the leaf cells), bqm_coil, bqm_core and bqm |
 | `layout/` | the klayout.db script that draws bqm_core, and the script that pictures it |
-| `benches/` | ngspice decks, the shared bench parts in `bqm_bench.spice`, the block benches in `blocks/`, and the configuration of the crossing corners |
-| `bqm/` | the FFT gain extractor |
+| `benches/` | ngspice decks, the shared bench parts in `bqm_bench.spice`, the block benches in `blocks/`, the model's decks in `model/`, and the configurations of the crossing corners and the cross-checks |
+| `bqm/` | the FFT gain extractor, the model, the two-tone extractor and the mismatch sample summary |
 | `signoff/` | the locked limits, the two configurations and the pending list |
-| `tests/` | extractor tests, their cases, and the planted faults in `faults/` |
-| `doc/` | the design review table, the block notes, the design failure notes and the layout picture |
+| `tests/` | tests of the extractors, the model and the plot script, their cases, and the planted faults in `faults/` |
+| `doc/` | the datasheet and its plots with the script that draws them, the design review table, the block notes and the design failure notes |
 
 ## Open items
 
