@@ -56,8 +56,8 @@ First review
      - Timed ``signoff sim`` of each bench and a timed clean-clone CI run,
        in the README.
      - Extracted: conversion 99 CPU s a corner, mismatch about
-       115 CPU s a sample. The whole CI run took 800 s (13.3 min) wall
-       on 8 cores.
+       115 CPU s a sample, the model bench 205 s to 385 s a corner. The
+       whole CI run took 1416 s (23.6 min) wall on 8 cores.
    * - 3
      - The gain chain left out the Miller term on Cgd and the follower's
        body effect. ff was named as the worst gain corner.

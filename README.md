@@ -183,9 +183,9 @@ Measured on this machine (8 cores) with `/usr/bin/time` around `signoff sim ... 
 | two-tone, one corner, two levels side by side (outside CI) | 290 to 325 s a level | 5 to 5.5 min |
 | mismatch, one sample (the 300-sample run's CPU over 300) | 115 s | |
 | block benches, one corner (schematic) | 1 to 6 s | 1 to 7 s |
-| `signoff run signoff/bidquadmixer.toml` | about 4,000 s (the CI run's CPU less the core's run) | about 660 s (its checks' times) |
+| `signoff run signoff/bidquadmixer.toml` | about 6,800 s (the CI run's CPU less the core's run) | about 1,240 s (its checks' times: spec 951 s, faults 292 s) |
 | `signoff run signoff/bqm_core.toml`, in a separate run | 623 s | 136 s |
-| `.ci/run`, packages included | 4689 s | 800 s (13.3 min) |
+| `.ci/run`, packages included | 7573 s | 1416 s (23.6 min) |
 | `make mismatch-300`, outside CI | 34526 s | 4417 s (73.6 min) |
 
 ## Layout of the tree
