@@ -28,8 +28,8 @@ class ExtractionError(Exception):
 
 # waveform file
 
-def read_waveform(path, names):
-    """Read an ngspice wrdata file into a dict of columns, keyed by vector name."""
+def read_waveform(path, names, scale="time"):
+    """Read an ngspice wrdata file into a dict of columns, keyed by vector name, its scale first."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -38,8 +38,8 @@ def read_waveform(path, names):
 
     # check the header
     header = lines[0].split() if lines else []
-    if not header or header[0] != "time":
-        raise ExtractionError(f"{path}: first line must be a header starting with 'time'")
+    if not header or header[0] != scale:
+        raise ExtractionError(f"{path}: first line must be a header starting with '{scale}'")
     missing = [name for name in names if name not in header]
     if missing:
         raise ExtractionError(f"{path}: missing column {', '.join(missing)} (header: {' '.join(header)})")
@@ -55,16 +55,16 @@ def read_waveform(path, names):
     if data.shape[1] != len(header):
         raise ExtractionError(f"{path}: rows have {data.shape[1]} fields, header has {len(header)}")
 
-    # reject NaN and time running backwards
+    # reject NaN and a scale running backwards
     bad = np.argwhere(~np.isfinite(data))
     if bad.size:
         row, column = bad[0]
         raise ExtractionError(f"{path}: line {rows[row]}: {header[column]} is {data[row, column]}")
     back = np.flatnonzero(np.diff(data[:, 0]) < 0)
     if back.size:
-        raise ExtractionError(f"{path}: line {rows[back[0] + 1]}: time is not monotonic")
+        raise ExtractionError(f"{path}: line {rows[back[0] + 1]}: {scale} is not monotonic")
 
-    columns = {"time": data[:, 0]}
+    columns = {scale: data[:, 0]}
     for name in names:
         columns[name] = data[:, header.index(name)]
     return columns

@@ -56,11 +56,9 @@ class ModelError(Exception):
 
 def switching_fundamental(transfer):
     """Coefficient of the LO fundamental that moves RF to the lower IF, from N equally spaced samples over one LO period."""
-    transfer = np.asarray(transfer, dtype=complex)
-    if transfer.ndim != 1 or transfer.size < 4:
+    if np.ndim(transfer) != 1 or np.size(transfer) < 4:
         raise ModelError("the LO period needs at least four samples")
-    phase = 2j * np.pi * np.arange(transfer.size) / transfer.size
-    return np.mean(transfer * np.exp(phase))
+    return fourier(transfer, -1)
 
 
 def fourier(samples, order):
@@ -146,7 +144,6 @@ def iip3_amplitude(cubic_ratio):
     """Input amplitude at which the extrapolated third-order product equals the fundamental."""
     if cubic_ratio == 0:
         raise ModelError("the cubic term is zero, IIP3 is unbounded")
-    cubic_ratio = abs(cubic_ratio)
     return math.sqrt(4.0 / (3.0 * abs(cubic_ratio)))
 
 
@@ -248,33 +245,17 @@ def take(values, names, where):
     return [values[name] for name in names]
 
 
-def read_table(path, names):
-    """An ngspice wrdata transient as columns, failing on a missing, short or garbled file."""
+def read_table(path, names, scale="time"):
+    """An ngspice wrdata table as columns, failing on a missing, short or garbled file."""
     try:
-        return fft.read_waveform(path, names)
+        return fft.read_waveform(path, names, scale)
     except fft.ExtractionError as exc:
         raise ModelError(str(exc)) from None
 
 
 def read_sweep(path, names):
     """An ngspice wrdata DC sweep as columns, keyed by vector name."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as exc:
-        raise ModelError(f"cannot read {path}: {exc.strerror}") from None
-    header = lines[0].split() if lines else []
-    missing = [name for name in names if name not in header[1:]]
-    if not header or missing:
-        raise ModelError(f"{path}: missing column {', '.join(missing) or 'header'}")
-    try:
-        data = np.loadtxt(lines[1:], ndmin=2, comments=None)
-    except ValueError:
-        raise ModelError(f"{path}: {fft.find_garbled(lines, len(header))}") from None
-    if data.shape[0] < 2 or data.shape[1] != len(header):
-        raise ModelError(f"{path}: {data.shape[0]} rows of {data.shape[1]} fields, header has {len(header)}")
-    if not np.all(np.isfinite(data)):
-        raise ModelError(f"{path}: a value is not finite")
-    return {name: data[:, header.index(name)] for name in names}
+    return read_table(path, names, scale="v-sweep")
 
 
 # extracted core
@@ -399,8 +380,10 @@ def noise_role(path, devices):
         if len(parts) < 2 or parts[1] not in devices:
             raise ModelError(f"noise from {path}, which is not a device of the core")
         role = classify(devices[parts[1]])[0]
-        if role in ("transconductor", "gate_bias"):
-            return {"transconductor": "transconductor", "gate_bias": "input_network"}[role]
+        if role == "transconductor":
+            return "transconductor"
+        if role == "gate_bias":
+            return "input_network"
         return "if_side"
     return "if_side"
 
@@ -494,28 +477,32 @@ def evaluate(expression, names):
 
 def kit_sigma(files, factor, model, width, length):
     """One standard deviation of a finger's threshold (V) or a resistor part's value (relative), from the kit's own expressions."""
-    globals_ = kit_parameters(files)
-    names = KitNames(globals_)
+    names = KitNames(kit_parameters(files))
     names.update({"mismatch_factor": factor, "mc_mm_switch": 1.0, "MC_MM_SWITCH": 1.0, "mult": 1.0,
                   "w": width, "l": length})
-    for key, value in globals_.items():
-        names[key] = value
+
+    def one_sigma_and_nominal(value):
+        """The value with the mismatch draw at one sigma, then at zero."""
+        results = []
+        for draw in (1.0, 0.0):
+            names["agauss"] = draw
+            results.append(value())
+        return results
 
     if model in ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"):
         text = subcircuit_text(files, "models_fet.spice", model)
-        for name, expression in re.findall(r"^\+\s*(swx_\w+)\s*=\s*(\{[^}]*\})", text, flags=re.MULTILINE):
-            names["agauss"] = 0.0
-            names[name] = evaluate(expression, names)
+        parameters = re.findall(r"^\+\s*(swx_\w+)\s*=\s*(\{[^}]*\})", text, flags=re.MULTILINE)
         delvto = re.search(r"delvto\s*=\s*(\{[^}]*\})", text)
         if not delvto:
             raise ModelError(f"{model} has no delvto")
-        spread = []
-        for draw in (1.0, 0.0):
-            names["agauss"] = draw
-            for name, expression in re.findall(r"^\+\s*(swx_\w+)\s*=\s*(\{[^}]*\})", text, flags=re.MULTILINE):
+
+        def threshold():
+            for name, expression in parameters:
                 names[name] = evaluate(expression, names)
-            spread.append(evaluate(delvto.group(1), names))
-        return {"vth": spread[0] - spread[1]}
+            return evaluate(delvto.group(1), names)
+
+        drawn, nominal = one_sigma_and_nominal(threshold)
+        return {"vth": drawn - nominal}
 
     if model == "sky130_fd_pr__res_high_po":
         text = subcircuit_text(files, "models_resistors.spice", model)
@@ -524,11 +511,8 @@ def kit_sigma(files, factor, model, width, length):
             rsh = re.search(rf"\.model\s+{part}_model\s+r\s*\n\+\s*rsh\s*=\s*(\{{[^}}]*\}})", text)
             if not rsh:
                 raise ModelError(f"{model} has no {part} sheet resistance")
-            values = []
-            for draw in (1.0, 0.0):
-                names["agauss"] = draw
-                values.append(evaluate(rsh.group(1), names))
-            sigma[part] = values[0] / values[1] - 1.0
+            drawn, nominal = one_sigma_and_nominal(lambda: evaluate(rsh.group(1), names))
+            sigma[part] = drawn / nominal - 1.0
         return sigma
     raise ModelError(f"no mismatch model for {model}")
 
@@ -777,7 +761,7 @@ def build_steps(states, groups, devices):
             paths = [fet_path(name, devices[name]["model"]) for name in names]
             steps += alter_each(paths, "delvto", f"+ {VTH_STEP_V:.6g}") + small_signal(f"d_{key}")
             steps += alter_each(paths, "delvto", f"- {VTH_STEP_V:.6g}")
-    return "\n".join(steps), peak
+    return "\n".join(steps)
 
 
 def read_small_signal(values, prefix):
@@ -956,18 +940,16 @@ def run(folder):
 
     # LO drive at the quad gates
     run_ngspice(write_deck("lo.sp", folder, stop=f"{LO_RUN_S * 1e9:.6g}n"), folder)
-    states, _ = lo_states(folder)
+    states, running = lo_states(folder)
 
     # core at the LO states, IIP3 sweep and sensitivities
-    steps, _ = build_steps(states, groups, devices)
-    run_ngspice(write_deck("states.sp", folder, steps=steps), folder)
-    return evaluate_runs(folder, devices, groups, files, factor, temperature)
+    run_ngspice(write_deck("states.sp", folder, steps=build_steps(states, groups, devices)), folder)
+    return evaluate_runs(folder, devices, groups, files, factor, temperature, states, running)
 
 
-def evaluate_runs(folder, devices, groups, files, factor, temperature):
-    """Model figures from the runs that simulate() left in the folder."""
+def evaluate_runs(folder, devices, groups, files, factor, temperature, states, running):
+    """Model figures from the runs that run() left in the folder."""
     transistors, _ = transistor_gains(folder)
-    states, running = lo_states(folder)
     try:
         text = (Path(folder) / "states.log").read_text()
     except OSError as exc:
