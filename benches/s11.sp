@@ -5,6 +5,7 @@ bidquadmixer input match, LO static
 .include ../spice/bqm_quad.spice
 .include ../spice/bqm_load.spice
 .include ../spice/bqm_coil.spice
+.include ../spice/bqm_gate_res.spice
 .include ../spice/bqm_core.spice
 .include ../spice/bqm.spice
 .include bqm_bench.spice

@@ -375,6 +375,9 @@ def noise_role(path, devices):
         return "input_network"
     if head.startswith("xif_"):
         return "baseband"
+    if head == "xgate":
+        # the transconductor gates' poly sits in the input network, the switch gates' on the IF side
+        return "input_network" if path.split(".")[-1] in ("rg_p", "rg_n") else "if_side"
     if head == "xcore":
         parts = path.split(".")
         if len(parts) < 2 or parts[1] not in devices:

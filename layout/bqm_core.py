@@ -40,8 +40,8 @@ COLUMNS = {
 # nets whose trunks are drawn to one length
 FAMILIES = [["g_p", "g_n"], ["di_p", "di_n", "dq_p", "dq_n"], ["si_p", "si_n", "sq_p", "sq_n"],
             ["loi_p", "loi_n", "loq_p", "loq_n"], ["li_p", "li_n", "lq_p", "lq_n"], ["if_i_p", "if_i_n", "if_q_p", "if_q_n"]]
-COLUMN_WIDTHS = [2000, 1000, 500, 500, 500, 500, 500, 500]
-TRUNK_WIDTHS = {"vss": 1000, "vdd": 2000}
+COLUMN_WIDTHS = [3000, 1000, 500, 500, 500, 500, 500, 500]
+TRUNK_WIDTHS = {"vss": 1000, "vdd": 2000, "g_p": 3000, "g_n": 3000}
 HALF_WIDTH = 19500
 CHANNEL_GAP = 1000
 
@@ -70,7 +70,10 @@ class Drawing:
         self.trans = db.Trans()
         self.units = []
         self.bodies = []
+        self.straps = []
+        self.gate_buses = []
         self.joints = defaultdict(list)
+        self.labels = {}
 
     def box(self, layer, left, bottom, right, top):
         shape = self.trans * db.Box(left, bottom, right, top)
@@ -95,6 +98,7 @@ class Drawing:
             for row in range(rows):
                 x, y = x0 + column * pitch, y0 + row * pitch
                 self.box(layer, x, y, x + size, y + size)
+        return columns * rows
 
     def stack(self, lower, upper, left, bottom, right, top):
         """Metal pads from lower to upper over the box, with a cut array between each pair."""
@@ -112,10 +116,13 @@ class Drawing:
         half = max(TRUNK_WIDTHS.get(net, 500), 500) // 2
         far = x - half if side == "left" else x + half
         self.box(layer, min(edge, far), y - height // 2, max(edge, far), y + height // 2)
+
+        # make the landing pad tall enough to enclose its cuts, whatever the wire's height
+        pad = max(height, 400) // 2
         if layer == "met4":
-            self.stack("met3", "met4", x - half, y - height // 2, x + half, y + height // 2)
+            self.stack("met3", "met4", x - half, y - pad, x + half, y + pad)
         else:
-            self.stack(layer, "met3", x - half, y - height // 2, x + half, y + height // 2)
+            self.stack(layer, "met3", x - half, y - pad, x + half, y + pad)
         self.joints[net, side].append((y - height // 2, y + height // 2))
 
     def extent(self, net):
@@ -131,28 +138,74 @@ class Drawing:
             self.box("met3", x - half, low, x + half, high)
 
     def trunk_middle(self, net, side):
+        if net in self.labels:
+            return column_x(COLUMNS[net], side), self.labels[net]
         low, high = self.extent(net)
         return column_x(COLUMNS[net], side), (low + high) // 2 // GRID * GRID
 
 
 # device drawing
 
-def mos_row(d, kind, x0, y, length, width, units, sd_buses, gate_buses, rail):
+class Gates:
+    """How a row's gates are contacted and bussed.
+
+    lower is None for fingers contacted at their upper end only. A list of nets contacts both ends, with
+    the lower straps on gate buses of their own below the row. "shared" contacts both ends and drops the
+    lower straps onto the row below's upper buses; its tap rail then runs on li, with met1 only at the
+    row ends, so that the drops can cross it.
+    """
+
+    def __init__(self, lower=None, contact_rows=1, bus_width=GATE_BUS_WIDTH):
+        self.lower = lower
+        self.strap = 360 + (contact_rows - 1) * 340
+        # A strap at both ends comes down to the poly-to-diffusion spacing, which shortens each finger's
+        # narrow neck from 130 nm to 75 nm; its contacts stay 240 nm from the diffusion.
+        self.neck = 130 if lower is None else 75
+        self.bus_width = bus_width
+        self.pitch = bus_width + 400
+
+    def depth(self):
+        """How far the row's tap rail and implants reach below its diffusion."""
+        if self.lower is None:
+            return 895
+        if self.lower == "shared":
+            return 1035 + self.strap
+        return 1245 + self.strap + (len(self.lower) - 1) * self.pitch + self.bus_width // 2
+
+
+ONE_END = Gates()
+
+
+def gate_strap(d, left, right, low, high, contacts):
+    """A poly strap across a unit's fingers with contacts up to met1 in the span given; returns their counts."""
+    bottom, top = contacts
+    d.box("poly", left, low, right, high)
+    licons = d.cuts("licon", left + 50, bottom, right - 50, top)
+    d.box("li", left - 30, bottom, right + 30, top)
+    mcons = d.cuts("mcon", left, bottom, right, top)
+    d.box("met1", left - 60, bottom - 30, right + 60, top + 30)
+    return licons, mcons
+
+
+def mos_row(d, kind, x0, y, length, width, units, sd_buses, gate_buses, rail, gates=ONE_END, below=None):
     """One row of transistor units, each on its own diffusion, with its tap rail below and buses.
 
     A unit entry of None places a tap column, which keeps long fingers within latch-up reach of a tap.
+    below gives the y of each upper gate bus of the row underneath, for lower straps that share them.
     """
     top = y + width
+    base = y + 895 - gates.depth()
+    both = gates.lower is not None
     x = x0
     strips, tabs, columns = [], [], []
     for unit in units:
         if unit is None:
             columns.append((x, x + 500))
-            d.box("tap", x, y - 770, x + 500, top)
-            d.cuts("licon", x + 165, y - 200, x + 335, top - 120)
-            d.box("li", x + 165, y - 400, x + 335, top - 40)
-            d.cuts("mcon", x + 165, y - 200, x + 335, top - 120)
-            d.box("met1", x + 120, y - 770, x + 380, top - 60)
+            d.box("tap", x, base - 770, x + 500, top)
+            d.cuts("licon", x + 165, base - 200, x + 335, top - 120)
+            d.box("li", x + 165, base - 400, x + 335, top - 40)
+            d.cuts("mcon", x + 165, base - 200, x + 335, top - 120)
+            d.box("met1", x + 120, base - 770, x + 380, top - 60)
             x += 500 + 270
             continue
         device, fingers, nets, gate = unit
@@ -161,19 +214,26 @@ def mos_row(d, kind, x0, y, length, width, units, sd_buses, gate_buses, rail):
         if device:
             d.units.append((device, diff))
 
-        # draw the fingers and the gate strap
+        # draw the fingers and the gate straps
         for finger in range(fingers):
             left = x + SD + finger * (length + SD)
-            d.box("poly", left, y - 130, left + length, top + 490)
-        strap_left, strap_right = x + SD, x + unit_width - SD
+            d.box("poly", left, y - 130, left + length, top + 130)
+        if both and device is not None:
+            # Span the whole unit, so that each strap holds three contacts to a row rather than one.
+            strap_left, strap_right = x, x + unit_width
+        else:
+            strap_left, strap_right = x + SD, x + unit_width - SD
         if strap_right - strap_left < 330:
             middle = (strap_left + strap_right) // 2
             strap_left, strap_right = middle - 165, middle + 165
-        d.box("poly", strap_left, top + 130, strap_right, top + 490)
-        d.cuts("licon", strap_left + 50, top + 240, strap_right - 50, top + 410)
-        d.box("li", strap_left - 30, top + 240, strap_right + 30, top + 410)
-        d.cuts("mcon", strap_left, top + 240, strap_right, top + 410)
-        d.box("met1", strap_left - 60, top + 210, strap_right + 60, top + 440)
+        if device is None:
+            gate_strap(d, strap_left, strap_right, top + 130, top + 490, (top + 240, top + 410))
+        else:
+            reach = 130 + gates.strap
+            ends = [gate_strap(d, strap_left, strap_right, top + gates.neck, top + reach, (top + 240, top + reach - 80))]
+            if both:
+                ends.append(gate_strap(d, strap_left, strap_right, y - reach, y - gates.neck, (y - reach + 80, y - 240)))
+            d.straps.append((device, gate, diff, ends, gates.neck))
 
         # contact the source and drain stripes
         centres = []
@@ -184,7 +244,7 @@ def mos_row(d, kind, x0, y, length, width, units, sd_buses, gate_buses, rail):
             d.cuts("mcon", centre - 85, y + 100, centre + 85, top - 100)
             d.box("met1", centre - 130, y + 40, centre + 130, top - 40)
             if nets[index] == rail:
-                d.box("met1", centre - 130, y - 300, centre + 130, y + 40)
+                d.box("met1", centre - 130, base - 300, centre + 130, y + 40)
             strips.append((centre, nets[index]))
             centres.append(centre)
 
@@ -196,23 +256,31 @@ def mos_row(d, kind, x0, y, length, width, units, sd_buses, gate_buses, rail):
         x += unit_width + 270
     right = x - 270
 
-    # lay the tap rail below the row
-    d.box("tap", x0, y - 770, right, y - 270)
-    d.cuts("licon", x0 + 120, y - 605, right - 120, y - 435)
-    d.box("li", x0 + 40, y - 685, right - 40, y - 355)
-    d.cuts("mcon", x0 + 120, y - 605, right - 120, y - 435)
-    d.box("met1", x0, y - 770, right, y - 270)
+    # lay the tap rail below the row, on li alone between its ends where lower straps drop across it
+    d.box("tap", x0, base - 770, right, base - 270)
+    d.cuts("licon", x0 + 120, base - 605, right - 120, base - 435)
+    d.box("li", x0 + 40, base - 685, right - 40, base - 355)
+    ends = [(x0, right)] if gates.lower != "shared" else [(x0, x0 + 1200), (right - 1200, right)]
+    for left, right_edge in ends:
+        d.cuts("mcon", left + 120, base - 605, right_edge - 120, base - 435)
+        d.box("met1", left, base - 770, right_edge, base - 270)
 
-    # add implants around the tap columns, the well and the strap contact mask
+    # add implants around the tap columns, the well and the strap contact masks
     well_select, tap_select = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
-    taps = db.Region(db.Box(x0 - 125, y - 895, right + 125, y - 135))
+    taps = db.Region(db.Box(x0 - 125, base - 895, right + 125, base - 135))
     for left, right_edge in columns:
-        taps.insert(db.Box(left - 135, y - 895, right_edge + 135, top + 125))
+        taps.insert(db.Box(left - 135, base - 895, right_edge + 135, top + 125))
     d.region(tap_select, taps)
     d.region(well_select, db.Region(db.Box(x0 - 125, y - 135, right + 125, top + 125)) - taps)
     if kind == "p":
-        d.box("nwell", x0 - 180, y - 950, right + 180, top + 180)
-    d.box("npc", x0 + SD - 200, top + 140, right - SD + 200, top + 510)
+        d.box("nwell", x0 - 180, base - 950, right + 180, top + 180)
+    upper_strap = top + 130 + gates.strap
+    d.box("npc", x0 + SD - 200, top + 140, right - SD + 200, upper_strap + 20)
+    if both:
+        npc = db.Region(db.Box(x0 + SD - 200, y - 150 - gates.strap, right - SD + 200, y - 140))
+        for left, right_edge in columns:
+            npc -= db.Region(db.Box(left - 150, y - 150 - gates.strap, right_edge + 150, y - 140))
+        d.region("npc", npc)
 
     # run source and drain buses over the fingers
     joints = []
@@ -226,18 +294,74 @@ def mos_row(d, kind, x0, y, length, width, units, sd_buses, gate_buses, rail):
                 d.stack("met1", "met2", centre - 130, middle - bus // 2, centre + 130, middle + bus // 2)
         joints.append((net, middle, bus))
 
-    # run gate buses above the straps
-    for slot, net in enumerate(gate_buses):
-        middle = top + 830 + slot * GATE_BUS_PITCH
-        d.box("met2", x0, middle - GATE_BUS_WIDTH // 2, right, middle + GATE_BUS_WIDTH // 2)
-        for centre, owner in tabs:
-            if owner == net:
-                d.box("met1", centre - 130, top + 210, centre + 130, middle + 160)
-                d.cuts("via", centre - 75, middle - 75, centre + 75, middle + 75)
-        joints.append((net, middle, GATE_BUS_WIDTH))
+    # run gate buses above the upper straps and below the lower ones
+    half = gates.bus_width // 2
+    upper = {net: upper_strap + 340 + slot * gates.pitch for slot, net in enumerate(gate_buses)}
+    lower = {}
+    if isinstance(gates.lower, list):
+        lower = {net: y - 130 - gates.strap - 340 - slot * gates.pitch for slot, net in enumerate(gates.lower)}
+    for buses, edge, step in ((upper, top + 210, 1), (lower, y - 210, -1)):
+        for net, middle in buses.items():
+            d.box("met2", x0, middle - half, right, middle + half)
+            joints.append((net, middle, gates.bus_width))
+            d.gate_buses.append((net, middle, right - x0, gates.bus_width, sum(owner == net for _, owner in tabs)))
+    drops = [(upper, top + 210, 1)] + [(lower or below, y - 210, -1)] * both
+    for buses, edge, step in drops:
+        for centre, net in tabs:
+            middle = buses[net]
+            d.box("met1", centre - 130, min(edge, middle + step * 160), centre + 130, max(edge, middle + step * 160))
+            d.cuts("via", centre - 75, middle - 75, centre + 75, middle + 75)
 
-    ceiling = top + 830 + (len(gate_buses) - 1) * GATE_BUS_PITCH + GATE_BUS_WIDTH // 2
-    return {"left": x0, "right": right, "rail": (rail, y - 520, 500), "buses": joints, "top": ceiling}
+    ceiling = max(upper.values()) + half
+    return {"left": x0, "right": right, "rail": (rail, base - 520, 500), "buses": joints, "top": ceiling,
+            "gate_buses": upper}
+
+
+def units_for(devices, pattern, fingers, rail, columns=False):
+    """A row's units with a dummy finger at each end, and tap columns at the ends and middle when asked."""
+    dummy = (None, 1, [rail, rail], rail)
+    live = [(name, fingers, *devices[name]) for name in pattern]
+    if columns:
+        half = len(live) // 2
+        return [None, dummy, *live[:half], None, *live[half:], dummy, None]
+    return [dummy, *live, dummy]
+
+
+def row_width(units, length):
+    return sum(500 + 270 if unit is None else unit[1] * length + (unit[1] + 1) * SD + 270 for unit in units) - 270
+
+
+def join_row(d, row):
+    """Take a row's rail and buses out to their trunks."""
+    rail, y, height = row["rail"]
+    for side in sides(rail):
+        d.join(rail, side, "met1", row["left"] if side == "left" else row["right"], y, height)
+    for net, y, height in row["buses"]:
+        if net in COLUMNS:
+            for side in sides(net):
+                d.join(net, side, "met2", row["left"] if side == "left" else row["right"], y, height)
+
+
+def array(d, kind, y, length, width, rows, sd_buses, gate_buses, rail, title, gates=None):
+    """Rows of units, stacked upward from y and centred on x = 0, each with its own bus order and gate style.
+
+    y is where the first row's diffusion would start with no buses below it.
+    """
+    drawn = []
+    gates = gates or [ONE_END] * len(rows)
+    y += gates[0].depth() - 895
+    for index, (units, sd_order, gate_order) in enumerate(zip(rows, sd_buses, gate_buses)):
+        x0 = -row_width(units, length) // 2 // GRID * GRID
+        below = drawn[-1]["gate_buses"] if gates[index].lower == "shared" else None
+        row = mos_row(d, kind, x0, y, length, width, units, sd_order, gate_order, rail, gates[index], below)
+        join_row(d, row)
+        drawn.append(row)
+        if index + 1 < len(rows):
+            # a row that shares the buses below puts its rail just above them
+            gap = 75 if gates[index + 1].lower == "shared" else ROW_GAP
+            y = row["top"] + gap + gates[index + 1].depth()
+    print(f"{title}: {len(rows)} row{'s' * (len(rows) > 1)}, {row_width(rows[0], length) / 1000:.2f} um wide")
+    return drawn
 
 
 def resistor(d, device, left, bottom, width, length):
@@ -276,44 +400,6 @@ def mim(d, left, bottom, size):
 
 
 # core placement
-
-def units_for(devices, pattern, fingers, rail, columns=False):
-    """A row's units with a dummy finger at each end, and tap columns at the ends and middle when asked."""
-    dummy = (None, 1, [rail, rail], rail)
-    live = [(name, fingers, *devices[name]) for name in pattern]
-    if columns:
-        half = len(live) // 2
-        return [None, dummy, *live[:half], None, *live[half:], dummy, None]
-    return [dummy, *live, dummy]
-
-
-def row_width(units, length):
-    return sum(500 + 270 if unit is None else unit[1] * length + (unit[1] + 1) * SD + 270 for unit in units) - 270
-
-
-def join_row(d, row):
-    """Take a row's rail and buses out to their trunks."""
-    rail, y, height = row["rail"]
-    for side in sides(rail):
-        d.join(rail, side, "met1", row["left"] if side == "left" else row["right"], y, height)
-    for net, y, height in row["buses"]:
-        if net in COLUMNS:
-            for side in sides(net):
-                d.join(net, side, "met2", row["left"] if side == "left" else row["right"], y, height)
-
-
-def array(d, kind, y, length, width, rows, sd_buses, gate_buses, rail, title):
-    """Rows of units, stacked upward from y and centred on x = 0, each with its own bus order."""
-    drawn = []
-    for units, sd_order, gate_order in zip(rows, sd_buses, gate_buses):
-        x0 = -row_width(units, length) // 2 // GRID * GRID
-        row = mos_row(d, kind, x0, y, length, width, units, sd_order, gate_order, rail)
-        join_row(d, row)
-        drawn.append(row)
-        y = row["top"] + ROW_GAP + 895
-    print(f"{title}: {len(rows)} row{'s' * (len(rows) > 1)}, {row_width(rows[0], length) / 1000:.2f} um wide")
-    return drawn
-
 
 def point_symmetric(first_row):
     return [first_row, list(reversed(first_row))]
@@ -359,13 +445,18 @@ def transconductors(d, y):
     # Each I unit then has the same kinds of neighbours as its Q twin, down to the row ends.
     half = ["gm_ip", "gm_qp", "gm_in", "gm_qn"] * 3
     twin = {"gm_ip": "gm_qp", "gm_qp": "gm_ip", "gm_in": "gm_qn", "gm_qn": "gm_in"}
-    rows = [units_for(gm, sequence, 2, "vss") for sequence in point_symmetric(half + [twin[name] for name in reversed(half)])]
+    # Four rows of 5 um fingers: the second pair repeats the first, so the centroids stay put.
+    rows = [units_for(gm, sequence, 2, "vss") for sequence in point_symmetric(half + [twin[name] for name in reversed(half)])] * 2
 
     # keep drains away from the gate bars, and p drains away from n drains
     sd_buses = [["si_p", "di_p", "dq_p", "sq_p", "sq_n", "dq_n", "di_n", "si_n"],
-                ["sq_p", "dq_p", "di_p", "si_p", "si_n", "di_n", "dq_n", "sq_n"]]
-    gate_buses = [["g_p", "vss", "g_n"], ["g_n", "vss", "g_p"]]
-    return array(d, "n", y, 150, 10000, rows, sd_buses, gate_buses, "vss", "transconductors")
+                ["sq_p", "dq_p", "di_p", "si_p", "si_n", "di_n", "dq_n", "sq_n"]] * 2
+    gate_buses = [["g_p", "vss", "g_n"], ["g_n", "vss", "g_p"]] * 2
+    # Contact both ends of every finger. The lower straps of each row drop onto the upper buses of the row
+    # below, where the unit underneath is its twin on the same gate net.
+    first = Gates(["g_n", "vss", "g_p"], contact_rows=3, bus_width=1500)
+    gates = [first] + [Gates("shared", contact_rows=3, bus_width=1500)] * 3
+    return array(d, "n", y, 150, 5000, rows, sd_buses, gate_buses, "vss", "transconductors", gates)
 
 
 def quads(d, y):
@@ -380,13 +471,16 @@ def quads(d, y):
     # Give each I switch the same kinds of neighbours as its Q twin, and let I drains and LO gates face Q ones
     # of either polarity about equally. Same-polarity neighbours alone pulled the I and Q LO toward each other.
     pattern = ["sw_i1", "sw_q3", "sw_i2", "sw_i4", "sw_q4", "sw_q2", "sw_i3", "sw_q1"]
-    rows = [units_for(quad, sequence, 2, "vss") for sequence in point_symmetric(pattern)]
+    # Tap columns keep the tops of the 10 um fingers within latch-up reach of a tap, with the rail pushed below
+    # the lower gate buses.
+    rows = [units_for(quad, sequence, 2, "vss", columns=True) for sequence in point_symmetric(pattern)]
 
     # keep the RF sources away from the LO gate bars, with a vss shield between the I and Q LO
     sd_buses = [["di_p", "dq_p", "li_p", "li_n", "dq_n", "di_n", "lq_n", "lq_p"],
                 ["dq_p", "di_p", "lq_p", "lq_n", "di_n", "dq_n", "li_n", "li_p"]]
     gate_buses = [["loi_p", "loi_n", "vss", "loq_n", "loq_p"], ["loq_p", "loq_n", "vss", "loi_n", "loi_p"]]
-    return array(d, "n", y, 150, 10000, rows, sd_buses, gate_buses, "vss", "quads")
+    gates = [Gates(order) for order in gate_buses]
+    return array(d, "n", y, 150, 10000, rows, sd_buses, gate_buses, "vss", "quads", gates)
 
 
 def bleeds(d, y):
@@ -479,7 +573,12 @@ def draw_core():
 
     # stack the blocks upward in signal order, RF at the bottom
     y = gate_resistors(d) + ROW_GAP + 895
-    y = transconductors(d, y)[-1]["top"] + ROW_GAP + 895
+    rows = transconductors(d, y)
+
+    # land the RF gate ports at the middle of the transconductor gate buses, where their current goes
+    spans = [middle for row in rows for net, middle, _ in row["buses"] if net == "g_p"]
+    d.labels["g_p"] = d.labels["g_n"] = (min(spans) + max(spans)) // 2 // GRID * GRID
+    y = rows[-1]["top"] + ROW_GAP + 895
     y = quads(d, y)[-1]["top"] + ROW_GAP + 950
     load_bottom = bleeds(d, y)[-1]["top"] + 1500
     load_top = loads(d, load_bottom)
@@ -512,6 +611,74 @@ def centroids(d):
                 sums[owner][1] += area * box.center().x
                 sums[owner][2] += area * box.center().y
     return {owner: (x / area / 1000, y / area / 1000) for owner, (area, x, y) in sums.items()}
+
+
+# gate resistance
+# Sheet and contact resistances from Magic's sky130A tech file (ohm a square, ohm a cut).
+POLY_OHM, MET2_OHM, MET3_OHM = 48.2, 0.125, 0.047
+LICON_OHM, MCON_OHM, VIA_OHM = 152.0, 9.3, 4.5
+GATE_NETS = ["g_p", "g_n", "loi_p", "loi_n", "loq_p", "loq_n", "li_p", "li_n", "lq_p", "lq_n", "vbn", "vbleed"]
+
+
+def unit_resistance(fingers, ends, neck):
+    """A unit's gate resistance from its fingers' (width, length) and neck in nm and each strap's (licons, mcons).
+
+    A finger fed at one end acts as R/3 of its poly, and fed at both as R/12, each behind a poly neck
+    from the diffusion to the strap. Each strap's contacts and the via to its bus are in series.
+    """
+    both = len(ends) == 2
+    admittance = 0.0
+    for width, length in fingers:
+        body = POLY_OHM * width / length
+        neck_ohm = POLY_OHM * neck / length
+        admittance += 1.0 / (neck_ohm / 2 + body / 12 if both else neck_ohm + body / 3)
+    straps = [LICON_OHM / licons + MCON_OHM / mcons + VIA_OHM for licons, mcons in ends]
+    return 1.0 / admittance + 1.0 / sum(1.0 / strap for strap in straps)
+
+
+def gate_resistance(d):
+    """Each gate net's resistance from the drawn fingers, straps, gate buses and trunks, in ohm."""
+    gates = db.Region(d.cell.begin_shapes_rec(d.layout.layer(*LAYERS["poly"]))) & \
+        db.Region(d.cell.begin_shapes_rec(d.layout.layer(*LAYERS["diff"])))
+    units = defaultdict(list)
+    fingers = defaultdict(int)
+    both = {}
+    for device, net, diff, ends, neck in d.straps:
+        drawn = [(polygon.bbox().height(), polygon.bbox().width()) for polygon in gates.each()
+                 if diff.contains(polygon.bbox().p1) and diff.contains(polygon.bbox().p2)]
+        units[net].append(unit_resistance(drawn, ends, neck))
+        fingers[net] += len(drawn)
+        both[net] = len(ends) == 2
+
+    # gate buses in parallel, each tapped along its length and fed from one side or both
+    buses = defaultdict(float)
+    for net, _, length, width, taps in d.gate_buses:
+        if taps:
+            feed = 3 if len(sides(net)) == 1 else 12
+            buses[net] += 1.0 / (MET2_OHM * length / width / feed)
+
+    # trunk from its middle, where the port is labelled, to the mean of the net's joins
+    figures = {}
+    for net in GATE_NETS:
+        if not units[net] or net not in buses:
+            raise SystemExit(f"gate resistance: no drawn finger on {net}")
+        side = sides(net)[0]
+        joints = [(low + high) / 2 for low, high in d.joints.get((net, side), [])]
+        joints = [y for y in joints if any(owner == net and y == middle for owner, middle, *_ in d.gate_buses)]
+        trunk = 0.0
+        if joints:
+            middle = d.trunk_middle(net, side)[1]
+            travel = sum(abs(y - middle) for y in joints) / len(joints)
+            trunk = MET3_OHM * travel / TRUNK_WIDTHS.get(net, 500)
+        total = 1.0 / sum(1.0 / unit for unit in units[net]) + 1.0 / buses[net] + trunk
+        figures[net] = (total, fingers[net], both[net])
+    return figures
+
+
+def print_gate_resistance(figures):
+    print("gate resistance, from the drawn poly, contacts, buses and trunks:")
+    for net, (ohm, count, both) in figures.items():
+        print(f"  {net:6} {ohm:8.2f} ohm  ({count} fingers, contacted at {'both ends' if both else 'one end'})")
 
 
 MATCHED = {
@@ -547,6 +714,7 @@ def main():
     failed = check_centroids(d)
     if failed:
         raise SystemExit(f"common centroid broken: centroids differ by more than 2.5 nm in {', '.join(failed)}")
+    print_gate_resistance(gate_resistance(d))
 
     # report the size and write the GDS
     box = d.cell.bbox()

@@ -17,11 +17,11 @@ XM11 vbleed vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 
 XM12 vbleed vbleed vdd vdd sky130_fd_pr__pfet_01v8 w=55 l=0.5 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58
 
 * transconductor gate bias
-* 125 uA into a 3-finger slice of the transconductor, its running density
+* 125 uA into a 6-finger slice of the transconductor, its running density
 XM4 vgm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 * one switch finger on top holds the slice drain where the quad holds the transconductor drain
 XM5 vgm vlo_cm vgx vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM10 vgx vgm vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XM10 vgx vgm vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 
 * switch gate common mode
 * one 10 um switch finger at 125 uA, the balanced density of the quad

@@ -17,12 +17,17 @@ rsp sp rf_p 50
 rsn sn rf_n 50
 
 * coils
-xlg_p rf_p g_p bqm_coil l=10.5n
-xlg_n rf_n g_n bqm_coil l=10.5n
+xlg_p rf_p g_p bqm_coil l=8.2n
+xlg_n rf_n g_n bqm_coil l=8.2n
 xls_ip si_p 0 bqm_coil l=1.5n
 xls_in si_n 0 bqm_coil l=1.5n
 xls_qp sq_p 0 bqm_coil l=1.5n
 xls_qn sq_n 0 bqm_coil l=1.5n
+
+* gate wiring of the drawn core, from its extraction, which the 8.2 nH coils are tuned against
+cw_g_p g_p 0 117f
+cw_g_n g_n 0 117f
+cw_g g_p g_n 53f
 
 * transconductors and quads, LO held at a static differential
 xgm_i 0 vgm g_p g_n di_p di_n si_p si_n bqm_gm

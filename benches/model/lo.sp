@@ -2,6 +2,7 @@ bidquadmixer model: LO drive and running load, RF port terminated
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/bqm_coil.spice
+.include $ROOT/spice/bqm_gate_res.spice
 .include $ROOT/spice/bqm.spice
 .include $ROOT/benches/bqm_bench.spice
 

@@ -2,6 +2,7 @@ bidquadmixer model: core blocks at static LO states
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/bqm_coil.spice
+.include $ROOT/spice/bqm_gate_res.spice
 .include $ROOT/benches/bqm_bench.spice
 
 * supply and reference
@@ -13,24 +14,25 @@ vrf sp sn dc 0 ac 1
 rsp sp rf_p 50
 rsn sn rf_n 50
 
-* bias, coils and core wired as in the mixer
+* bias, coils, gate resistance and core wired as in the mixer
 xbias vdd 0 ibias vbleed vgm vlo_cm vlo_in bqm_bias
-xlg_p rf_p g_p bqm_coil l=10.5n
-xlg_n rf_n g_n bqm_coil l=10.5n
+xlg_p rf_p gc_p bqm_coil l=8.2n
+xlg_n rf_n gc_n bqm_coil l=8.2n
 xls_ip si_p 0 bqm_coil l=1.5n
 xls_in si_n 0 bqm_coil l=1.5n
 xls_qp sq_p 0 bqm_coil l=1.5n
 xls_qn sq_n 0 bqm_coil l=1.5n
 xcore vdd 0 ibias vbleed vgm g_p g_n si_p si_n sq_p sq_n loi_p loi_n loq_p loq_n
 + if_i_p if_i_n if_q_p if_q_n bqm_core
-cw_loi_p loi_p 0 20f
-cw_loi_n loi_n 0 20f
-cw_loq_p loq_p 0 20f
-cw_loq_n loq_n 0 20f
+xgate gc_p gc_n bi_p bi_n bq_p bq_n g_p g_n loi_p loi_n loq_p loq_n bqm_gate_res
+cw_loi_p bi_p 0 20f
+cw_loi_n bi_n 0 20f
+cw_loq_p bq_p 0 20f
+cw_loq_n bq_n 0 20f
 
 * LO buffers with their inputs in the LO source's 50 ohm
-xlo_i vdd 0 lo_i_p lo_i_n loi_p loi_n ibias vlo_in vlo_cm bqm_lo_buffer
-xlo_q vdd 0 lo_q_p lo_q_n loq_p loq_n ibias vlo_in vlo_cm bqm_lo_buffer
+xlo_i vdd 0 lo_i_p lo_i_n bi_p bi_n ibias vlo_in vlo_cm bqm_lo_buffer
+xlo_q vdd 0 lo_q_p lo_q_n bq_p bq_n ibias vlo_in vlo_cm bqm_lo_buffer
 rlo_ip lo_i_p 0 50
 rlo_in lo_i_n 0 50
 rlo_qp lo_q_p 0 50
