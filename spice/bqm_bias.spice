@@ -12,9 +12,9 @@ XM2 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=2
 XM3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
 
 * load bleed bias
-* 55/0.5 at 50 uA, so each 50 um bleed finger carries 45 uA, a low density that keeps its Vdsat near 0.15 V
+* 60/0.5 at 50 uA, so each 50 um bleed finger carries 42 uA, a low density that keeps its Vdsat near 0.15 V
 XM11 vbleed vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM12 vbleed vbleed vdd vdd sky130_fd_pr__pfet_01v8 w=55 l=0.5 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58
+XM12 vbleed vbleed vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * transconductor gate bias
 * 125 uA into a 6-finger slice of the transconductor, its running density

@@ -9,7 +9,7 @@ XRLP2 vdd in_p vss sky130_fd_pr__res_high_po w=10 l=30.6
 XRLN1 vdd in_n vss sky130_fd_pr__res_high_po w=10 l=30.6
 XRLN2 vdd in_n vss sky130_fd_pr__res_high_po w=10 l=30.6
 
-* bleed, 0.36 mA a side
+* bleed, 0.33 mA a side
 * The pfets carry part of the quad current past the loads, so the load drop and the
 * follower and sink headroom no longer shrink with the load value.
 XMBP in_p vbleed vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=8 ad=58 as=72.5 pd=402.32 ps=502.9

@@ -12,7 +12,7 @@ XMREF vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.
 
 * bleed reference, as in the bias cell
 Ibleed vbleed 0 50u
-XMBLEED vbleed vbleed vdd vdd sky130_fd_pr__pfet_01v8 w=55 l=0.5 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58
+XMBLEED vbleed vbleed vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * quad output currents, 1.1 mA each plus a differential signal
 Iinp in_p 0 dc 1.1m ac 0.5
