@@ -5,10 +5,10 @@ CORNER  ?= tt
 PYTHON  ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := conversion s11 s11_transient mismatch model
+BENCHES := conversion band_edge s11 s11_transient mismatch model
 BLOCKS  := block_bias block_lo_buffer block_gm block_quad block_load
 
-.PHONY: all test pytest layout signoff benches blocks $(BENCHES) $(BLOCKS) layout-png load-offset-300 mismatch-300 mismatch-corners two-tone crossings plots clean
+.PHONY: all test pytest layout signoff benches blocks $(BENCHES) $(BLOCKS) layout-png load-offset-300 mismatch-300 mismatch-corners two-tone band band-plot crossings plots clean
 
 all: test
 
@@ -73,6 +73,22 @@ build/two_tone-%.log: FORCE layout
 	signoff sim benches/cross_checks.toml two_tone --corner $* --out build/two_tone-$* > $@ 2>&1
 	$(PYTHON) -m bqm.two_tone --start 60e-9 --slope build/two_tone-$*/spec/two_tone/*/ >> $@ 2>&1
 	@grep -h "^two_tone\|_slope_" $@
+
+# gain across the band at every corner, the LO 20 MHz below the RF (make -j8 band)
+BAND_CORNERS := tt ss ss_cold ff ff_hot ss_rc_low_hot
+BAND_RF := 1.72e9 1.76e9 1.80e9 1.84e9 1.88e9 1.90e9
+BAND_RUNS := $(foreach corner,$(BAND_CORNERS),$(foreach rf,$(BAND_RF),build/band/$(corner)@$(rf).log))
+
+band: $(BAND_RUNS)
+	@grep -h "^band_edge" $(BAND_RUNS)
+
+build/band/%.log: FORCE layout
+	@mkdir -p $(@D)
+	signoff sim $(CONFIG) band_edge --corner $(word 1,$(subst @, ,$*)) --at rf_hz=$(word 2,$(subst @, ,$*)) \
+	  --at lo_hz=$$($(PYTHON) -c "print($(word 2,$(subst @, ,$*)) - 20e6)") --out build/band/$* > $@ 2>&1
+
+band-plot:
+	$(PYTHON) doc/plots.py --band build/band doc --config $(CONFIG)
 
 # crossings of the specification's ranges that no locked corner holds (make -j4 crossings)
 CROSSINGS := ss_rc_low_hot ss_rc_low_cold ff_rc_high_hot ff_rc_high_cold tt_low_hot tt_low_cold

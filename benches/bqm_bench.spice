@@ -6,12 +6,12 @@ XR1 a b vss sky130_fd_pr__res_high_po w=1.41 l=42.15
 XC1 a b sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 .ends bench_if_load
 
-* LO source: 0.9 V differential peak through 50 ohm, 60 ps edges
+* LO source: 0.9 V differential peak through 50 ohm, 60 ps edges, 1.8 GHz unless told
 * Each side starts at its mid level so that the operating point matches the running average
 * and the AC-coupled buffer inputs start settled.
-.subckt bench_lo out_p out_n delay=0
-vp sp 0 pwl(0 0 30p 0.45 247.7778p 0.45 307.7778p -0.45 525.5556p -0.45 555.5556p 0) r=0 td={delay}
-vn sn 0 pwl(0 0 30p -0.45 247.7778p -0.45 307.7778p 0.45 525.5556p 0.45 555.5556p 0) r=0 td={delay}
+.subckt bench_lo out_p out_n delay=0 period=555.5556p
+vp sp 0 pwl(0 0 30p 0.45 {period/2-30p} 0.45 {period/2+30p} -0.45 {period-30p} -0.45 {period} 0) r=0 td={delay}
+vn sn 0 pwl(0 0 30p -0.45 {period/2-30p} -0.45 {period/2+30p} 0.45 {period-30p} 0.45 {period} 0) r=0 td={delay}
 rp sp out_p 50
 rn sn out_n 50
 .ends bench_lo

@@ -17,6 +17,7 @@ SAMPLES_PER_PERIOD = 8
 
 COLUMNS = {
     "conversion": ("rf", "if_i", "if_q", "idd"),
+    "band_edge": ("rf", "if_i", "if_q"),
     "mismatch": ("rf", "if_i", "if_q"),
     "s11_transient": ("vs", "vport"),
 }
@@ -158,20 +159,28 @@ def iq_phase_deg(if_i, if_q):
     return phase + 360.0 if phase <= -180.0 else phase
 
 
-def iq_gains(waves, start):
-    """I and Q conversion gain and their phase over the gain window from `start`."""
+def iq_gains(waves, start, rf_hz=RF_HZ, lo_hz=LO_HZ):
+    """I and Q conversion gain and their phase over the gain window from `start`, the IF at rf_hz - lo_hz."""
+    if not rf_hz > lo_hz > 0:
+        raise ExtractionError(f"RF {rf_hz:.6g} Hz must lie above the LO {lo_hz:.6g} Hz")
+    if_hz = rf_hz - lo_hz
     stop = start + GAIN_WINDOW_S
     time = waves["time"]
-    check_window(time, start, stop, [RF_HZ, LO_HZ, IF_HZ])
+    check_window(time, start, stop, [rf_hz, lo_hz, if_hz])
 
-    rf = phasor(time, waves["rf"], RF_HZ, start, stop)
-    if_i = phasor(time, waves["if_i"], IF_HZ, start, stop)
-    if_q = phasor(time, waves["if_q"], IF_HZ, start, stop)
+    rf = phasor(time, waves["rf"], rf_hz, start, stop)
+    if_i = phasor(time, waves["if_i"], if_hz, start, stop)
+    if_q = phasor(time, waves["if_q"], if_hz, start, stop)
 
     return gain_db(if_i, rf), gain_db(if_q, rf), iq_phase_deg(if_i, if_q)
 
 
 # benches
+
+def band_edge(waves, start, rf_hz, lo_hz):
+    cg_i, cg_q, phase = iq_gains(waves, start, rf_hz, lo_hz)
+    return {"cg_i_db": cg_i, "cg_q_db": cg_q, "cg_min_db": min(cg_i, cg_q), "iq_phase_deg": phase}
+
 
 def conversion(waves, start):
     cg_i, cg_q, phase = iq_gains(waves, start)
@@ -236,6 +245,11 @@ def parse_arguments(argv):
     bench = benches.add_parser("conversion", parents=[common])
     bench.add_argument("--start", type=float, required=True, help="gain window start (s)")
 
+    bench = benches.add_parser("band_edge", parents=[common])
+    bench.add_argument("--start", type=float, required=True, help="gain window start (s)")
+    bench.add_argument("--rf", type=float, required=True, help="RF frequency (Hz)")
+    bench.add_argument("--lo", type=float, required=True, help="LO frequency (Hz)")
+
     bench = benches.add_parser("mismatch", parents=[common])
     bench.add_argument("--offset-start", type=float, required=True, help="offset window start (s)")
     bench.add_argument("--offset-stop", type=float, required=True, help="offset window stop (s)")
@@ -258,6 +272,8 @@ def main(argv=None):
 
         if args.bench == "conversion":
             figures = conversion(waves, args.start)
+        elif args.bench == "band_edge":
+            figures = band_edge(waves, args.start, args.rf, args.lo)
         elif args.bench == "mismatch":
             figures = mismatch(waves, args.offset_start, args.offset_stop, args.start)
         else:

@@ -18,6 +18,8 @@ sys.path.insert(0, str(ROOT))
 from bqm import fft  # noqa: E402
 
 BAND_HZ = (1.7e9, 1.9e9)
+BAND_RF_HZ = (1.72e9, 1.76e9, 1.80e9, 1.84e9, 1.88e9, 1.90e9)
+BAND_IF_HZ = 20e6
 SPECTRUM_START_S = 60e-9
 SPECTRUM_SAMPLES = 20000
 SPECTRUM_RANGE_HZ = (10e6, 10e9)
@@ -26,6 +28,8 @@ PLOTS = ("s11", "gain", "iip3", "spectrum", "headroom")
 FIGURE_SIZE = (6, 3.5)
 DPI = 100
 EXTRACTED = re.compile(r"(?m)^\* bqm_core, extracted by ")
+BAND_RUN = re.compile(r"(?P<corner>\w+)@(?P<rf>[^@]+)")
+BAND_POINT = re.compile(r"(?P<corner>\w+?)_lo_hz_(?P<lo>[^_]+)_rf_hz_(?P<rf>[^_]+)")
 
 
 class PlotError(Exception):
@@ -127,6 +131,42 @@ def read_s11_curve(path):
     return frequency, s11_db
 
 
+def read_hz(path, text):
+    """A frequency in Hz from a folder's name."""
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value) or value <= 0:
+        raise PlotError(f"{path}: {text!r} in the name is not a frequency")
+    return value
+
+
+def band_point(folder):
+    """Corner, RF frequency and run folder of one run of make band, its two folder names checked against each other."""
+    outer = BAND_RUN.fullmatch(folder.name)
+    if not outer:
+        raise PlotError(f"{folder}: name is not CORNER@RF_HZ")
+    corner, rf_hz = outer["corner"], read_hz(folder, outer["rf"])
+    bench = folder / "spec" / "band_edge"
+    runs = sorted(path for path in bench.iterdir() if path.is_dir()) if bench.is_dir() else []
+    if len(runs) != 1:
+        raise PlotError(f"{bench}: {len(runs)} run folders of bench band_edge, not one")
+
+    # check the run's own name: the same corner and RF, the LO one IF below
+    run = runs[0]
+    inner = BAND_POINT.fullmatch(run.name)
+    if not inner:
+        raise PlotError(f"{run}: name is not CORNER_lo_hz_LO_rf_hz_RF")
+    lo_hz, inner_rf_hz = read_hz(run, inner["lo"]), read_hz(run, inner["rf"])
+    if inner["corner"] != corner or not math.isclose(inner_rf_hz, rf_hz, rel_tol=1e-9):
+        raise PlotError(f"{run}: name gives {inner['corner']} at {inner_rf_hz:.6g} Hz "
+                        f"but its outer folder {folder.name} gives {corner} at {rf_hz:.6g} Hz")
+    if not math.isclose(rf_hz - lo_hz, BAND_IF_HZ, rel_tol=1e-6):
+        raise PlotError(f"{run}: LO at {lo_hz:.6g} Hz is not {BAND_IF_HZ / 1e6:g} MHz below the RF")
+    return corner, rf_hz, run
+
+
 # readers, one for each plot
 
 def read_s11(spec, corners, rows):
@@ -196,6 +236,49 @@ def read_headroom(spec, corners, rows):
         sources[corner] = netlist_source(folder)
     return {"margins": margins, "source": common_source(sources),
             "limit": find_row(rows, "conversion.headroom_v", "min")["min"]}
+
+
+def read_band(band, corners, rows):
+    """Lower of I and Q gain at each corner and RF frequency, from the run folders of make band."""
+    points, sources, where = {corner: {} for corner in corners}, {corner: {} for corner in corners}, {}
+    for folder in sorted(path for path in band.iterdir() if path.is_dir()):
+        corner, rf_hz, run = band_point(folder)
+        if corner not in corners:
+            raise PlotError(f"{folder}: {corner} is not a corner of the configuration")
+        known = [hz for hz in BAND_RF_HZ if math.isclose(hz, rf_hz, rel_tol=1e-9)]
+        if not known:
+            raise PlotError(f"{folder}: RF {rf_hz:.6g} Hz is not one of the band's frequencies "
+                            f"({', '.join(f'{hz:.6g}' for hz in BAND_RF_HZ)})")
+        if (corner, known[0]) in where:
+            raise PlotError(f"{where[corner, known[0]]} and {run} both run {corner} at {known[0]:.6g} Hz")
+        where[corner, known[0]] = run
+
+        # take the lower channel, checked against the figure that was judged
+        gains = [read_figure(run / "post.log", name) for name in ("cg_i_db", "cg_q_db")]
+        judged = read_figure(run / "post.log", "cg_min_db")
+        if abs(min(gains) - judged) > 1e-3:
+            raise PlotError(f"{run / 'post.log'}: cg_min_db = {judged:.4f} "
+                            f"but the lower of cg_i_db and cg_q_db is {min(gains):.4f}")
+        points[corner][known[0]] = min(gains)
+        sources[corner][known[0]] = netlist_source(run)
+
+    # every corner at every frequency
+    missing = [f"{corner} at {', '.join(f'{hz / 1e9:g}' for hz in BAND_RF_HZ if hz not in points[corner])} GHz"
+               for corner in corners if len(points[corner]) < len(BAND_RF_HZ)]
+    if missing:
+        raise PlotError(f"{band}: no run of {'; '.join(missing)}")
+    curves = {corner: (np.array(BAND_RF_HZ), np.array([points[corner][hz] for hz in BAND_RF_HZ]))
+              for corner in corners}
+
+    # name a corner once where its runs agree, so that a mixed band lists only the odd points
+    named = {}
+    for corner in corners:
+        if len(set(sources[corner].values())) == 1:
+            named[corner] = sources[corner][BAND_RF_HZ[0]]
+        else:
+            named.update({f"{corner} at {hz / 1e9:g} GHz": sources[corner][hz] for hz in BAND_RF_HZ})
+    return {"curves": curves, "source": common_source(named),
+            "limit": find_row(rows, "band_edge.cg_min_db", "min")["min"]}
 
 
 # drawing
@@ -306,32 +389,62 @@ def draw_headroom(data, corners):
     return figure
 
 
-READERS = {"s11": read_s11, "gain": read_gain, "iip3": read_iip3, "spectrum": read_spectrum, "headroom": read_headroom}
-DRAWERS = {"s11": draw_s11, "gain": draw_gain, "iip3": draw_iip3, "spectrum": draw_spectrum, "headroom": draw_headroom}
+def draw_band(data, corners):
+    figure, axes = new_figure(f"Conversion gain, lower of I and Q, LO {BAND_IF_HZ / 1e6:g} MHz below the RF",
+                              data["source"], corners)
+    for corner in corners:
+        frequency, gain = data["curves"][corner]
+        axes.plot(frequency / 1e9, gain, marker="o", markersize=3, linewidth=1.2, label=corner)
+    axes.axhline(data["limit"], color="red", linestyle="--", linewidth=1, label=f"limit {data['limit']:g} dB")
+    axes.set_xticks([hz / 1e9 for hz in BAND_RF_HZ], [f"{hz / 1e9:.2f}" for hz in BAND_RF_HZ])
+    axes.set_xlim(BAND_HZ[0] / 1e9 - 0.01, BAND_HZ[1] / 1e9 + 0.01)
+    gains = np.concatenate([gain for frequency, gain in data["curves"].values()])
+    axes.set_ylim(min(gains.min(), data["limit"]) - 2, max(gains.max(), data["limit"]) + 2)
+    axes.set_xlabel("RF frequency (GHz)", fontsize=8)
+    axes.set_ylabel("Gain (dB)", fontsize=8)
+    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
+    return figure
+
+
+READERS = {"s11": read_s11, "gain": read_gain, "iip3": read_iip3, "spectrum": read_spectrum, "headroom": read_headroom,
+           "band": read_band}
+DRAWERS = {"s11": draw_s11, "gain": draw_gain, "iip3": draw_iip3, "spectrum": draw_spectrum, "headroom": draw_headroom,
+           "band": draw_band}
 FILES = {"s11": "bqm_s11.png", "gain": "bqm_conversion_gain.png", "iip3": "bqm_iip3.png",
-         "spectrum": "bqm_if_spectrum.png", "headroom": "bqm_headroom.png"}
+         "spectrum": "bqm_if_spectrum.png", "headroom": "bqm_headroom.png", "band": "bqm_band_gain.png"}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the datasheet plots from a sign-off run.")
-    parser.add_argument("spec", nargs="?", type=Path, default=ROOT / "build/signoff/bidquadmixer/spec",
-                        help="spec folder of the run (default build/signoff/bidquadmixer/spec)")
+    parser = argparse.ArgumentParser(description="Draw the datasheet plots from a sign-off run, "
+                                                 "or with --band the gain across the band from make band.")
+    parser.add_argument("spec", nargs="?", type=Path,
+                        help="spec folder of the run (default build/signoff/bidquadmixer/spec), "
+                             "or with --band the folder of make band's runs (default build/band)")
     parser.add_argument("out", nargs="?", type=Path, default=ROOT / "doc", help="folder for the PNGs (default doc)")
     parser.add_argument("--config", type=Path, default=ROOT / "signoff/bidquadmixer.toml",
                         help="configuration that gives the corners and limits")
     parser.add_argument("--only", help=f"some of the plots, with commas between them: {', '.join(PLOTS)}")
+    parser.add_argument("--band", action="store_true",
+                        help=f"draw only {FILES['band']}, one curve per corner, from make band's runs")
     args = parser.parse_args(argv)
 
-    chosen = args.only.split(",") if args.only else list(PLOTS)
-    if unknown := [name for name in chosen if name not in PLOTS]:
-        parser.error(f"no plot {', '.join(unknown)}; there are {', '.join(PLOTS)}")
+    if args.spec is None:
+        args.spec = ROOT / ("build/band" if args.band else "build/signoff/bidquadmixer/spec")
+    if args.band:
+        if args.only:
+            parser.error("--only does not go with --band")
+        chosen = ["band"]
+    else:
+        chosen = args.only.split(",") if args.only else list(PLOTS)
+        if unknown := [name for name in chosen if name not in PLOTS]:
+            parser.error(f"no plot {', '.join(unknown)}; there are {', '.join(PLOTS)}")
 
     # read every plot's data before drawing any, so that a failed run leaves the old PNGs alone
     errors, found = [], {}
     try:
         corners, rows = read_config(args.config)
         if not args.spec.is_dir():
-            raise PlotError(f"{args.spec}: no such spec folder")
+            raise PlotError(f"{args.spec}: no such {'band' if args.band else 'spec'} folder")
     except PlotError as error:
         print(f"plots: error: {error}", file=sys.stderr)
         return 1

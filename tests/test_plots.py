@@ -1,6 +1,7 @@
 # Datasheet plot tests
 
 import importlib.util
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "doc" / "plots.py"
 CORNERS = ("tt", "ss", "ss_cold", "ff", "ff_hot", "ss_rc_low_hot")
 PNGS = ("bqm_s11.png", "bqm_conversion_gain.png", "bqm_iip3.png", "bqm_if_spectrum.png", "bqm_headroom.png")
+BAND_RF = ("1.72e9", "1.76e9", "1.80e9", "1.84e9", "1.88e9", "1.90e9")
 EXTRACTED_CELLS = "* The cells of bench {bench}\n* bqm_core, extracted by Magic\n.subckt bqm_core vdd vss\n.ends bqm_core\n"
 SCHEMATIC_CELLS = "* The cells of bench {bench}\n* bqm_core\n.subckt bqm_core vdd vss\n.ends bqm_core\n"
 
@@ -104,6 +106,7 @@ def test_complete_run(run, tmp_path, capsys):
         assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n", name
         assert path.stat().st_size < 100_000, name
         assert f"wrote {path}" in printed
+    assert sorted(path.name for path in out.iterdir()) == sorted(PNGS)
     assert "read s11 (extracted layout)" in printed
     assert "read iip3 (model)" in printed
 
@@ -122,6 +125,7 @@ def test_limits_from_configuration():
     assert plots.find_row(rows, "s11.s11_db", "max")["max"] == -8
     assert plots.find_row(rows, "model.iip3_dbm", "min")["corners"] == ["ss"]
     assert plots.find_row(rows, "conversion.headroom_v", "min")["min"] == 0.1
+    assert plots.find_row(rows, "band_edge.cg_min_db", "min")["min"] == 12
 
 
 def test_spectrum_level(run):
@@ -231,3 +235,239 @@ def test_partial_errors_write_nothing(run, tmp_path, capsys):
     assert code != 0
     assert "1 of 5 plots lack data, nothing written" in errors
     assert not out.exists()
+
+
+# band runs, laid out as make band leaves them
+
+def band_gains(corner, rf):
+    """I and Q gain of a synthetic band run: I is the lower at 1.72, 1.80 and 1.88 GHz, Q at the others."""
+    offset = CORNERS.index(corner) * 0.4 if corner in CORNERS else 0
+    gain = 18 - offset - (float(rf) - 1.8e9) / 0.1e9
+    step = -0.25 if rf in BAND_RF and BAND_RF.index(rf) % 2 else 0.25
+    return gain, gain + step
+
+
+def write_band_run(band, corner, rf, cells=EXTRACTED_CELLS):
+    rf_hz = float(rf)
+    folder = band / f"{corner}@{rf}" / "spec" / "band_edge" / f"{corner}_lo_hz_{rf_hz - 20e6!r}_rf_hz_{rf_hz!r}"
+    folder.mkdir(parents=True)
+    cg_i, cg_q = band_gains(corner, rf)
+    (folder / "post.log").write_text(f"cg_i_db = {cg_i:.4f}\ncg_q_db = {cg_q:.4f}\ncg_min_db = {min(cg_i, cg_q):.4f}\n"
+                                     "iq_phase_deg = 90.0120\n")
+    (folder / "cells.spice").write_text(cells.format(bench="band_edge"))
+    (folder / "run.sp").write_text(f"* band_edge at {corner}\n.end\n")
+    return folder
+
+
+@pytest.fixture
+def band(tmp_path):
+    band = tmp_path / "band"
+    for corner in CORNERS:
+        for rf in BAND_RF:
+            write_band_run(band, corner, rf)
+            (band / f"{corner}@{rf}.log").write_text("band_edge done\n")
+    return band
+
+
+def draw_band(band, out, capsys):
+    code = plots.main(["--band", str(band), str(out)])
+    printed, errors = capsys.readouterr()
+    return code, printed, errors
+
+
+def band_folder(band, corner, rf):
+    return next((band / f"{corner}@{rf}" / "spec" / "band_edge").iterdir())
+
+
+def test_band_lower_channel(band):
+    _, rows = plots.read_config(ROOT / "signoff" / "bidquadmixer.toml")
+    found = plots.read_band(band, list(CORNERS), rows)
+    assert found["source"] == "extracted layout"
+    assert found["limit"] == 12
+    for corner in CORNERS:
+        frequency, gain = found["curves"][corner]
+        assert frequency.tolist() == [float(rf) for rf in BAND_RF]
+        assert gain.tolist() == pytest.approx([min(band_gains(corner, rf)) for rf in BAND_RF], abs=1e-4)
+
+    # I is the lower channel at 1.72 GHz, Q at 1.76 GHz
+    frequency, gain = found["curves"]["ss"]
+    assert gain[0] == pytest.approx(18 - 0.4 + 0.8, abs=1e-4)
+    assert gain[1] == pytest.approx(18 - 0.4 + 0.4 - 0.25, abs=1e-4)
+
+
+def test_band_command_line(band, tmp_path):
+    out = tmp_path / "png"
+    done = subprocess.run([sys.executable, str(SCRIPT), "--band", str(band), str(out)],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+    assert sorted(path.name for path in out.iterdir()) == ["bqm_band_gain.png"]
+    path = out / "bqm_band_gain.png"
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert path.stat().st_size < 100_000
+    assert "read band (extracted layout)" in done.stdout
+    assert f"wrote {path}" in done.stdout
+
+
+def test_band_schematic_run_is_named(band, tmp_path, capsys):
+    for corner in CORNERS:
+        for rf in BAND_RF:
+            (band_folder(band, corner, rf) / "cells.spice").write_text(SCHEMATIC_CELLS.format(bench="band_edge"))
+    code, printed, errors = draw_band(band, tmp_path / "png", capsys)
+    assert code == 0, errors
+    assert "read band (schematic)" in printed
+
+
+def test_band_only_refused(band, tmp_path, capsys):
+    with pytest.raises(SystemExit) as stopped:
+        plots.main(["--band", str(band), str(tmp_path / "png"), "--only", "gain"])
+    assert stopped.value.code == 2
+    assert "--only does not go with --band" in capsys.readouterr().err
+
+
+# broken band runs
+
+def remove_run(band, corner, rf):
+    shutil.rmtree(band / f"{corner}@{rf}")
+
+
+@pytest.mark.parametrize("removed, message", [
+    ([("ss_cold", rf) for rf in BAND_RF], "no run of ss_cold at 1.72, 1.76, 1.8, 1.84, 1.88, 1.9 GHz"),
+    ([("ff", "1.84e9")], "no run of ff at 1.84 GHz"),
+    ([("tt", "1.90e9"), ("ss_rc_low_hot", "1.72e9")], "no run of tt at 1.9 GHz; ss_rc_low_hot at 1.72 GHz"),
+])
+def test_band_missing_run(band, tmp_path, capsys, removed, message):
+    for corner, rf in removed:
+        remove_run(band, corner, rf)
+    out = tmp_path / "png"
+    code, printed, errors = draw_band(band, out, capsys)
+    assert code != 0
+    assert message in errors
+    assert "1 of 1 plots lack data, nothing written" in errors
+    assert not out.exists()
+
+
+def test_band_missing_folder(tmp_path, capsys):
+    code, printed, errors = draw_band(tmp_path / "nothing", tmp_path / "png", capsys)
+    assert code != 0
+    assert "no such band folder" in errors
+
+
+def test_band_missing_post_log(band, tmp_path, capsys):
+    path = band_folder(band, "ff_hot", "1.80e9") / "post.log"
+    path.unlink()
+    code, printed, errors = draw_band(band, tmp_path / "png", capsys)
+    assert code != 0
+    assert "cannot read" in errors and str(path) in errors
+
+
+@pytest.mark.parametrize("name", ["cg_i_db", "cg_q_db", "cg_min_db"])
+def test_band_missing_figure(band, tmp_path, capsys, name):
+    path = band_folder(band, "ss", "1.88e9") / "post.log"
+    edit(path, f"{name} = ", "other_figure = ")
+    code, printed, errors = draw_band(band, tmp_path / "png", capsys)
+    assert code != 0
+    assert f"no line '{name} = ...'" in errors and str(path) in errors
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("cg_i_db = 18.0000", "cg_i_db = 18.00.00", "cg_i_db is '18.00.00', not a number"),
+    ("cg_q_db = 17.7500", "cg_q_db = nan", "cg_q_db is 'nan', not a number"),
+    ("cg_q_db = 17.7500", "cg_q_db = failed", "cg_q_db is 'failed', not a number"),
+    ("iq_phase_deg", "cg_i_db", "cg_i_db is printed 2 times, not once"),
+    ("cg_min_db = 17.7500", "cg_min_db = 18.0000", "cg_min_db = 18.0000 but the lower of cg_i_db and cg_q_db is 17.7500"),
+])
+def test_band_garbled_figure(band, tmp_path, capsys, old, new, message):
+    path = band_folder(band, "ss", "1.76e9") / "post.log"
+    edit(path, old, new)
+    out = tmp_path / "png"
+    code, printed, errors = draw_band(band, out, capsys)
+    assert code != 0
+    assert message in errors and str(path) in errors
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("outer, message", [
+    ("tt-1.72e9", "name is not CORNER@RF_HZ"),
+    ("tt@1.72e9@2", "name is not CORNER@RF_HZ"),
+    ("tt@fast", "'fast' in the name is not a frequency"),
+    ("tt@nan", "'nan' in the name is not a frequency"),
+    ("tt@1.74e9", "name gives tt at 1.72e+09 Hz but its outer folder tt@1.74e9 gives tt at 1.74e+09 Hz"),
+    ("ss@1.72e9x", "'1.72e9x' in the name is not a frequency"),
+])
+def test_band_garbled_outer_name(band, tmp_path, capsys, outer, message):
+    (band / "tt@1.72e9").rename(band / outer)
+    code, printed, errors = draw_band(band, tmp_path / "png", capsys)
+    assert code != 0
+    assert message in errors
+
+
+@pytest.mark.parametrize("inner, message", [
+    ("tt_rf_hz_1720000000.0", "name is not CORNER_lo_hz_LO_rf_hz_RF"),
+    ("tt", "name is not CORNER_lo_hz_LO_rf_hz_RF"),
+    ("tt_lo_hz_1700000000.0_rf_hz_1.72e9GHz", "'1.72e9GHz' in the name is not a frequency"),
+    ("ss_lo_hz_1700000000.0_rf_hz_1720000000.0", "name gives ss at 1.72e+09 Hz but its outer folder tt@1.72e9"),
+    ("tt_lo_hz_1700000000.0_rf_hz_1760000000.0", "name gives tt at 1.76e+09 Hz but its outer folder tt@1.72e9"),
+    ("tt_lo_hz_1680000000.0_rf_hz_1720000000.0", "LO at 1.68e+09 Hz is not 20 MHz below the RF"),
+])
+def test_band_garbled_inner_name(band, tmp_path, capsys, inner, message):
+    folder = band_folder(band, "tt", "1.72e9")
+    folder.rename(folder.parent / inner)
+    code, printed, errors = draw_band(band, tmp_path / "png", capsys)
+    assert code != 0
+    assert message in errors and "tt@1.72e9" in errors
+
+
+def test_band_unknown_corner(band, tmp_path, capsys):
+    write_band_run(band, "tt_cold", "1.72e9")
+    code, printed, errors = draw_band(band, tmp_path / "png", capsys)
+    assert code != 0
+    assert "tt_cold is not a corner of the configuration" in errors
+
+
+def test_band_unknown_frequency(band, tmp_path, capsys):
+    for corner in CORNERS:
+        write_band_run(band, corner, "1.74e9")
+    code, printed, errors = draw_band(band, tmp_path / "png", capsys)
+    assert code != 0
+    assert "RF 1.74e+09 Hz is not one of the band's frequencies" in errors
+
+
+@pytest.mark.parametrize("spelling", ["1.72e+09", "1720000000.0", "1.7200e9"])
+def test_band_same_point_twice(band, tmp_path, capsys, spelling):
+    # the second spelling sorts before or after the first one, so both orders are met
+    shutil.copytree(band / "ff@1.72e9", band / f"ff@{spelling}")
+    code, printed, errors = draw_band(band, tmp_path / "png", capsys)
+    assert code != 0
+    assert "both run ff at 1.72e+09 Hz" in errors
+    assert "ff@1.72e9" in errors and f"ff@{spelling}" in errors
+
+
+@pytest.mark.parametrize("runs, message", [
+    (0, "0 run folders of bench band_edge, not one"),
+    (2, "2 run folders of bench band_edge, not one"),
+])
+def test_band_run_folder_count(band, tmp_path, capsys, runs, message):
+    folder = band_folder(band, "ss_cold", "1.88e9")
+    if runs:
+        shutil.copytree(folder, folder.parent / "ss_cold_lo_hz_1860000000.0_rf_hz_1880000000.0_again")
+    else:
+        shutil.rmtree(folder)
+    code, printed, errors = draw_band(band, tmp_path / "png", capsys)
+    assert code != 0
+    assert message in errors and "ss_cold@1.88e9" in errors
+
+
+def test_band_mixed_netlists(band, tmp_path, capsys):
+    (band_folder(band, "ff", "1.84e9") / "cells.spice").write_text(SCHEMATIC_CELLS.format(bench="band_edge"))
+    code, printed, errors = draw_band(band, tmp_path / "png", capsys)
+    assert code != 0
+    assert "the runs mix netlists" in errors and "ff at 1.84 GHz schematic" in errors
+    assert "ff at 1.8 GHz extracted layout" in errors and "ss_cold extracted layout" in errors
+
+
+def test_band_schematic_corner(band, tmp_path, capsys):
+    for rf in BAND_RF:
+        (band_folder(band, "ss_cold", rf) / "cells.spice").write_text(SCHEMATIC_CELLS.format(bench="band_edge"))
+    code, printed, errors = draw_band(band, tmp_path / "png", capsys)
+    assert code != 0
+    assert "the runs mix netlists (tt extracted layout, ss extracted layout, ss_cold schematic, " in errors

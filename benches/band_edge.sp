@@ -1,0 +1,49 @@
+bidquadmixer conversion gain at the upper band edge
+.include ../spice/bqm_bias.spice
+.include ../spice/bqm_lo_buffer.spice
+.include ../spice/bqm_gm.spice
+.include ../spice/bqm_quad.spice
+.include ../spice/bqm_load.spice
+.include ../spice/bqm_coil.spice
+.include ../spice/bqm_gate_res.spice
+.include ../spice/bqm_core.spice
+.include ../spice/bqm.spice
+.include bqm_bench.spice
+
+* RF at the upper band edge, the LO 20 MHz below; make band sets both across the band
+.param rf_hz=1.9G
+.param lo_hz=1.88G
+
+* supply and reference
+vsupply vdd 0 {vdd}
+iref vdd ibias 100u
+
+* RF: -30 dBm available, floating 100 ohm differential
+vrf sp sn sin(0 28.28m {rf_hz})
+rsp sp rf_p 50
+rsn sn rf_n 50
+
+* LO: Q a quarter period behind I
+xlo_i lo_i_p lo_i_n bench_lo period={1/lo_hz}
+xlo_q lo_q_p lo_q_n bench_lo period={1/lo_hz} delay={0.25/lo_hz}
+
+* mixer and baseband loads
+xdut vdd 0 rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n ibias if_i_p if_i_n if_q_p if_q_n bqm
+xif_i if_i_p if_i_n 0 bench_if_load
+xif_q if_q_p if_q_n 0 bench_if_load
+
+.control
+set num_threads=1
+save rf_p rf_n if_i_p if_i_n if_q_p if_q_n
+tran 5p 160n 0 5p
+
+* write the gain window for the extractor
+let rf = v(rf_p) - v(rf_n)
+let if_i = v(if_i_p) - v(if_i_n)
+let if_q = v(if_q_p) - v(if_q_n)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata band_edge.dat rf if_i if_q
+.endc
+.end
