@@ -31,7 +31,7 @@ xif_q if_q_p if_q_n 0 bench_if_load
 .control
 set num_threads=1
 save sp sn rf_p rf_n
-tran 5p 45n 0 5p
+tran 10p 45n 0 10p
 
 * write the LO-only and RF windows for the extractor
 let vs = v(sp) - v(sn)

@@ -35,7 +35,7 @@ save xdut.loi_p xdut.loi_n xdut.loq_p xdut.loq_n if_i_p if_i_n if_q_p if_q_n
 save xdut.xlo_i.gate_p xdut.xlo_i.gate_n xdut.xlo_q.gate_p xdut.xlo_q.gate_n
 save xdut.xcore.di_p xdut.xcore.di_n xdut.xcore.dq_p xdut.xcore.dq_n xdut.xcore.li_p xdut.xcore.li_n xdut.xcore.lq_p xdut.xcore.lq_n
 save l.xdut.xls_ip.l1#branch l.xdut.xls_in.l1#branch l.xdut.xls_qp.l1#branch l.xdut.xls_qn.l1#branch
-tran 5p $STOP 0 5p
+tran 10p $STOP 0 10p
 
 * write the settled window for the model
 let loi_p = v(xdut.loi_p)

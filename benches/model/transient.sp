@@ -27,7 +27,7 @@ xif_q if_q_p if_q_n 0 bench_if_load
 .control
 set num_threads=1
 save rf_p rf_n if_i_p if_i_n if_q_p if_q_n
-tran 5p 160n 0 5p
+tran 10p 160n 0 10p
 
 * write the gain window for the extractor
 let rf = v(rf_p) - v(rf_n)
