@@ -660,8 +660,10 @@ def gate_resistance(d):
     # trunk from its middle, where the port is labelled, to the mean of the net's joins
     figures = {}
     for net in GATE_NETS:
+        # a net left without fingers gets no figure, so that a miswired layout still builds for LVS to judge
         if not units[net] or net not in buses:
-            raise SystemExit(f"gate resistance: no drawn finger on {net}")
+            figures[net] = None
+            continue
         side = sides(net)[0]
         joints = [(low + high) / 2 for low, high in d.joints.get((net, side), [])]
         joints = [y for y in joints if any(owner == net and y == middle for owner, middle, *_ in d.gate_buses)]
@@ -677,7 +679,11 @@ def gate_resistance(d):
 
 def print_gate_resistance(figures):
     print("gate resistance, from the drawn poly, contacts, buses and trunks:")
-    for net, (ohm, count, both) in figures.items():
+    for net, figure in figures.items():
+        if figure is None:
+            print(f"  {net:6} no drawn finger")
+            continue
+        ohm, count, both = figure
         print(f"  {net:6} {ohm:8.2f} ohm  ({count} fingers, contacted at {'both ends' if both else 'one end'})")
 
 

@@ -84,7 +84,9 @@ def test_sides_and_channels_match(figures):
     assert max(lo) - min(lo) < 1e-9
 
 
-def test_net_without_fingers_fails():
-    empty = layout.Drawing("empty")
-    with pytest.raises(SystemExit, match="no drawn finger on g_p"):
-        layout.gate_resistance(empty)
+def test_net_without_fingers_has_no_figure(capsys):
+    figures = layout.gate_resistance(layout.Drawing("empty"))
+    assert set(figures) == set(layout.GATE_NETS)
+    assert all(figure is None for figure in figures.values())
+    layout.print_gate_resistance(figures)
+    assert "  g_p    no drawn finger" in capsys.readouterr().out
