@@ -92,7 +92,7 @@ band-plot:
 
 # crossings of the specification's ranges that no locked corner holds (make -j4 crossings)
 CROSSINGS := ss_rc_low_hot ss_rc_low_cold ff_rc_high_hot ff_rc_high_cold tt_low_hot tt_low_cold
-CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(BLOCKS) conversion,build/crossings/$(bench)@$(corner).log))
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(BLOCKS) conversion s11,build/crossings/$(bench)@$(corner).log))
 
 crossings: $(CROSSING_RUNS)
 	@grep -h "^[a-z_]* [a-z_]*:" $(CROSSING_RUNS)
