@@ -65,6 +65,8 @@ xh_bleed_qn xdut.xcore.lq_n xdut.vbleed vdd vdd headroom_pfet w=50 l=0.5
 
 .control
 set num_threads=1
+* KLU gives the same figures about a tenth faster. The model's states deck keeps the default solver, which .noise needs.
+option klu
 save rf_p rf_n if_i_p if_i_n if_q_p if_q_n vsupply#branch
 save l.xdut.xls_ip.l1#branch l.xdut.xls_in.l1#branch l.xdut.xls_qp.l1#branch l.xdut.xls_qn.l1#branch
 * headroom probe voltages and saturation voltages

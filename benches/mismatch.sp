@@ -14,8 +14,8 @@ bidquadmixer untrimmed offset and I/Q imbalance, one mismatch sample
 vsupply vdd 0 {vdd}
 iref vdd ibias 100u
 
-* RF: terminated until 60 ns, then -30 dBm at 1.82 GHz
-vrf sp sn sin(0 28.28m 1.82G 60n)
+* RF: terminated until 40 ns, then -30 dBm at 1.82 GHz
+vrf sp sn sin(0 28.28m 1.82G 40n)
 rsp sp rf_p 50
 rsn sn rf_n 50
 
@@ -30,9 +30,10 @@ xif_q if_q_p if_q_n 0 bench_if_load
 
 .control
 set num_threads=1
+option klu
 save rf_p rf_n if_i_p if_i_n if_q_p if_q_n
 * 10 ps steps read the offsets within 0.01 mV and the gains within 0.01 dB of 5 ps steps, at a fifth less CPU
-tran 10p 170n 0 10p
+tran 10p 150n 0 10p
 
 * write the offset and gain windows for the extractor
 let rf = v(rf_p) - v(rf_n)

@@ -30,6 +30,7 @@ xif_q if_q_p if_q_n 0 bench_if_load
 
 .control
 set num_threads=1
+option klu
 save sp sn rf_p rf_n
 tran 10p 45n 0 10p
 

@@ -261,6 +261,9 @@ def test_core_devices_are_classified():
     assert model.noise_role("xcore.x9", devices) == "if_side"
     assert model.noise_role("rsn", devices) == "source"
     assert model.noise_role("xif_q", devices) == "baseband"
+    assert model.noise_role("xgate.rg_p", devices) == "input_network"
+    assert model.noise_role("xgate.rg_n", devices) == "input_network"
+    assert model.noise_role("xgate.rg_loq_n", devices) == "if_side"
 
 
 def test_core_missing_a_device_fails(tmp_path):

@@ -31,6 +31,7 @@ xif_q if_q_p if_q_n 0 bench_if_load
 
 .control
 set num_threads=1
+option klu
 save xdut.loi_p xdut.loi_n xdut.loq_p xdut.loq_n if_i_p if_i_n if_q_p if_q_n
 save xdut.xlo_i.gate_p xdut.xlo_i.gate_n xdut.xlo_q.gate_p xdut.xlo_q.gate_n
 save xdut.xcore.di_p xdut.xcore.di_n xdut.xcore.dq_p xdut.xcore.dq_n xdut.xcore.li_p xdut.xcore.li_n xdut.xcore.lq_p xdut.xcore.lq_n

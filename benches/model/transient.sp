@@ -26,6 +26,7 @@ xif_q if_q_p if_q_n 0 bench_if_load
 
 .control
 set num_threads=1
+option klu
 save rf_p rf_n if_i_p if_i_n if_q_p if_q_n
 tran 10p 160n 0 10p
 
