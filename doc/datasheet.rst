@@ -12,8 +12,12 @@ I/Q gain balance and the IF DC offset hold without calibration.
 
 You integrate the cell ``bqm`` (``spice/bqm.spice``). The drawn core
 ``bqm_core`` is built by ``make layout`` into ``build/gds/bqm_core.gds``. The
-gate and source coils are lumped models with a Q of 8 and stay outside the
-core, so your package or board must provide them.
+gate coils (8.2 nH) and source coils (1.5 nH) are lumped models with a Q of 8
+and stay outside the core, so your package or board must provide them. The
+gate resistance of the drawn transconductor and switch fingers is carried in
+``bqm`` as resistors between the coils or LO buffers and the core
+(``spice/bqm_gate_res.spice``), because neither the kit's models nor the
+capacitance-only extraction include it.
 
 Ports
 -----
@@ -129,126 +133,239 @@ Performance
      - Source
    * - Conversion gain, I (dB)
      - at least 12
-     - 18.03
-     - 18.32
+     - 18.55
      - 18.70
-     - 18.70
-     - 16.35
-     - 16.52
+     - 19.33
+     - 19.27
+     - 16.53
+     - 16.78
      - extracted
    * - Conversion gain, Q (dB)
      - at least 12
-     - 18.03
-     - 18.32
+     - 18.56
      - 18.70
-     - 18.71
-     - 16.35
-     - 16.52
+     - 19.33
+     - 19.28
+     - 16.53
+     - 16.78
+     - extracted
+   * - Gain at 1.90 GHz, LO 1.88 GHz, lower of I and Q (dB)
+     - at least 12
+     - 17.70
+     - 17.93
+     - 18.54
+     - 18.52
+     - 15.59
+     - 16.00
      - extracted
    * - S11, worst over 1.7 to 1.9 GHz, LO static (dB)
      - at most -8
-     - -15.06
-     - -14.14
-     - -15.53
-     - -15.43
-     - -13.80
-     - -14.25
+     - -11.85
+     - -11.24
+     - -12.21
+     - -11.19
+     - -10.46
+     - -11.35
      - extracted
    * - S11 at 1.8 GHz, LO running (dB)
      - at most -8
-     - -21.42
-     - -23.27
-     - -20.55
-     - -22.70
-     - -20.50
-     - -25.87
+     - -15.37
+     - -15.50
+     - -16.52
+     - -15.81
+     - -13.23
+     - -14.99
      - extracted
    * - Supply current (mA)
      - at most 12, tt
-     - 9.35
-     - 8.88
-     - 8.71
-     - 10.22
-     - 9.56
-     - 8.85
+     - 9.22
+     - 8.69
+     - 8.48
+     - 10.34
+     - 9.62
+     - 8.67
      - extracted
    * - IF_Q phase against IF_I (deg)
      - 85 to 95
-     - 90.005
-     - 89.999
+     - 89.988
+     - 89.984
+     - 89.988
+     - 89.973
+     - 89.981
      - 89.994
-     - 90.003
-     - 90.015
-     - 90.008
      - extracted
    * - Headroom, least Vds - Vdsat (V)
      - at least 0.1
-     - 0.217
-     - 0.206
-     - 0.204
-     - 0.212
-     - 0.170
-     - 0.117
+     - 0.215
+     - 0.208
+     - 0.194
+     - 0.202
+     - 0.155
+     - 0.121
      - extracted
    * - Transconductor current, LO running (mA a device)
      - 
-     - 1.151
-     - 1.046
-     - 1.020
-     - 1.351
-     - 1.210
-     - 1.037
+     - 1.118
+     - 0.998
+     - 0.961
+     - 1.383
+     - 1.225
+     - 0.993
      - extracted
    * - Two-tone IIP3, available power a tone (dBm)
      - at least -11, ss
-     - -0.94
-     - 0.81
-     - -1.42
-     - -0.72
-     - 2.71
-     - 0.51
+     - 0.30
+     - -1.09
+     - -0.74
+     - 2.25
+     - 5.44
+     - -0.70
      - model
    * - DSB noise figure at 20 MHz (dB), estimate
      - at most 15
-     - 5.23
-     - 5.42
-     - 5.06
-     - 4.65
-     - 5.95
-     - 5.64
+     - 5.98
+     - 6.16
+     - 5.58
+     - 5.74
+     - 7.28
+     - 6.50
      - model
    * - Conversion gain, lower of I and Q (dB)
      - 
-     - 18.42
-     - 18.51
-     - 18.83
-     - 19.32
-     - 16.94
-     - 16.72
+     - 18.99
+     - 18.94
+     - 19.54
+     - 20.13
+     - 17.23
+     - 17.01
      - model
    * - Model less transistors, conversion gain (dB)
      - at most 0.5
-     - 0.39
-     - 0.19
-     - 0.13
-     - 0.62
-     - 0.59
-     - 0.20
+     - 0.44
+     - 0.25
+     - 0.21
+     - 0.86
+     - 0.70
+     - 0.23
      - model and extracted
 
-The figures come from ``make signoff`` on this tree
-(``build/signoff/bidquadmixer/spec``). The model's gain misses the 0.5 dB
-agreement limit at ff and ff_hot, so that row is open. The LO-sum product at
+The figures come from the sign-off in a clean-clone run of ``.ci/run`` on
+commit 56dcbab (``build/signoff/bidquadmixer/spec`` there). The runs outside
+CI (``make band``, ``make two-tone``, ``make mismatch-corners``) were made on
+commit 74ca4b7, which simulates the same circuit. The model's gain misses the 0.5 dB
+agreement limit at ff (0.86 dB) and ff_hot (0.70 dB), so that row is open. The LO-sum product at
 3.6 GHz on the load nodes is rejected by 38.5 to 46.2 dB differentially and by
-19.0 to 24.4 dB in common mode against the 20 MHz IF, over tt, ss, ss_cold,
+19.0 to 24.5 dB in common mode against the 20 MHz IF, over tt, ss, ss_cold,
 ff and ff_hot (``make block_load``, schematic of the load alone).
 
 The gain, match, current, headroom and phase come from transistor
 simulations with ``bqm_core`` extracted from its layout by Magic (wiring
-capacitance only) and the bias cell, LO buffers and coils on their
-schematics. IIP3 and the noise figure come from the model. Transients run
-100 ns after 60 ns of settling, with -30 dBm of RF at 1.82 GHz and the LO at
-1.8 GHz.
+capacitance only), the drawn gate resistance outside it, and the bias cell,
+LO buffers and coils on their schematics. IIP3 and the noise figure come from
+the model. Transients run 100 ns after 60 ns of settling, with -30 dBm of RF
+at 1.82 GHz and the LO at 1.8 GHz, or at 1.90 GHz and 1.88 GHz for the band
+edge.
+
+Gain across the band
+~~~~~~~~~~~~~~~~~~~~
+
+``make -j3 band`` runs the band-edge transient with the RF at 1.72, 1.76,
+1.80, 1.84, 1.88 and 1.90 GHz and the LO 20 MHz below, at every corner, on the
+extracted core. The lower of the I and Q gains, in dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - RF (GHz)
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ff_hot
+     - ss_rc_low_hot
+   * - 1.72
+     - 19.14
+     - 19.16
+     - 19.90
+     - 19.69
+     - 17.05
+     - 17.21
+   * - 1.76
+     - 18.98
+     - 19.05
+     - 19.74
+     - 19.60
+     - 16.94
+     - 17.12
+   * - 1.80
+     - 18.72
+     - 18.84
+     - 19.49
+     - 19.41
+     - 16.69
+     - 16.92
+   * - 1.84
+     - 18.37
+     - 18.53
+     - 19.16
+     - 19.11
+     - 16.33
+     - 16.62
+   * - 1.88
+     - 17.94
+     - 18.14
+     - 18.76
+     - 18.73
+     - 15.86
+     - 16.22
+   * - 1.90
+     - 17.70
+     - 17.93
+     - 18.54
+     - 18.52
+     - 15.59
+     - 16.00
+
+The gain falls toward the upper band edge at every corner and stays at least
+15.59 dB, above the 15 dB stretch.
+
+.. image:: bqm_band_gain.png
+   :alt: Conversion gain against RF frequency by corner
+
+Gate resistance
+~~~~~~~~~~~~~~~
+
+Each transconductor and switch finger is contacted at both ends. The layout
+script computes each gate net's resistance from the drawn poly (48.2 ohm a
+square, R/12 for a finger fed at both ends), its necks, contacts, gate buses
+and trunks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate net
+     - Fingers
+     - Contacted
+     - Resistance (ohm)
+   * - ``g_p``
+     - 96 of 5 um
+     - both ends
+     - 2.22
+   * - ``g_n``
+     - 96 of 5 um
+     - both ends
+     - 2.20
+   * - ``loi_p``, ``loi_n``, ``loq_p``, ``loq_n``
+     - 8 of 10 um each
+     - both ends
+     - 43.58 each
+
+What is left costs 0.53 dB of gain at tt (18.55 dB with it,
+19.09 dB with the transconductor gate resistors shorted, conversion
+bench, one-off runs on this core). In the model's noise runs at tt the
+transconductor gate resistors give 1.7 % of the output noise with the
+switches static at the first LO state, against 37.5 % from the
+source.
 
 Matching
 --------
@@ -270,61 +387,67 @@ the figure that sets whether your baseband needs an I/Q correction.
      - I/Q phase error (deg)
      - Image rejection (dB)
    * - tt
-     - transistors, 300 samples (``make mismatch-300``)
+     - transistors, 30 samples (sign-off)
+     - 0.120
+     - 9.51
+     - 10.01
+     - 0.94
+     - 39.4
+   * - tt
+     - transistors, 300 samples (``make mismatch-300``), previous core
      - 0.151
      - 8.08
      - 8.65
      - 0.81
      - 39.0
    * - tt
-     - transistors, 30 samples (sign-off)
-     - 0.141
-     - 10.73
-     - 11.36
-     - 0.76
-     - 39.6
-   * - tt
      - model
-     - 0.153
-     - 5.67
-     - 5.67
+     - 0.178
+     - 6.35
+     - 6.36
      - not modelled
      - 
    * - ss
      - transistors, 30 samples (``make mismatch-corners``)
-     - 0.134
-     - 11.28
-     - 12.16
-     - 0.77
-     - 39.8
+     - 0.131
+     - 9.98
+     - 10.47
+     - 0.90
+     - 39.3
    * - ss
      - model
-     - 0.165
-     - 5.86
-     - 5.86
+     - 0.205
+     - 6.61
+     - 6.52
      - not modelled
      - 
    * - ff_hot
      - transistors, 30 samples (``make mismatch-corners``)
-     - 0.117
-     - 10.07
-     - 10.54
-     - 0.72
-     - 40.8
+     - 0.084
+     - 9.32
+     - 9.88
+     - 0.92
+     - 40.5
    * - ff_hot
      - model
-     - 0.113
-     - 4.87
-     - 4.87
+     - 0.097
+     - 6.10
+     - 5.94
      - not modelled
      - 
 
 The limits are 0.5 dB of imbalance and 20 mV of offset, judged on the 30
 sign-off samples at tt. The transistor figures are summarised with ``python3
--m bqm.samples`` from each run's samples, and the extracted core is the one
-of this tree. The model takes each device's sensitivity and the kit's own
-mismatch expressions. It agrees on the imbalance and reads the offset low,
-because it leaves out LO self-mixing.
+-m bqm.samples`` from each run's samples. The 300-sample run at tt was made on
+the previous core, with 10 um transconductor fingers contacted at one end and
+no gate resistance, and was not repeated on this one. ``make mismatch-corners``
+ran on this core with the offsets read from 50 to 60 ns and the gains from 70
+to 170 ns, before the sign-off's windows moved 20 ns earlier, which moved each
+sample's offset by at most 0.11 mV and its imbalance by at most 0.004 dB at
+tt. The model takes each device's sensitivity and the kit's own
+mismatch expressions. It reads the imbalance up to 0.08 dB high and the
+offset at about two thirds of the transistors' figure, because it leaves out
+LO self-mixing.
 
 Linearity
 ---------
@@ -333,7 +456,7 @@ The IIP3 row is judged on the model at ss. The model fits the transconductor
 and quad current of each LO state to the RF input with the loads held, and
 the follower and sink at the steered state, and refers the intercept to the
 available power at the port. The two-tone transient (``make two-tone``, tones
-at 1.82 and 1.822 GHz, -30 dBm each) measures the transistors at tt and ss.
+at 1.82 and 1.822 GHz) measures the transistors at tt and ss.
 
 .. list-table::
    :header-rows: 1
@@ -344,24 +467,23 @@ at 1.82 and 1.822 GHz, -30 dBm each) measures the transistors at tt and ss.
      - Transistors at -25 dBm a tone (dBm)
      - IM3 slope
    * - tt
-     - -0.94
-     - -4.58
-     - -4.20
-     - 2.83
+     - 0.30
+     - -4.23
+     - -3.91
+     - 2.86
    * - ss
-     - 0.81
-     - -7.00
-     - -6.57
-     - 2.81
+     - -1.09
+     - -6.68
+     - -6.12
+     - 2.76
 
 The transistor figures are the worse of I and Q from ``make two-tone`` on the
-extracted core, 500 ns of whole periods after 60 ns of settling. At -20 dBm a
-tone the gain at ss is already compressed (fundamental slope 0.82).
+extracted core of this tree, 500 ns of whole periods after 60 ns of settling.
 
-The model reads 3.6 dB (tt) to 7.8 dB (ss) above the transistors. The
-third-order product forms in the transconductor and quad at RF, which the
-model's DC Taylor coefficients do not capture, so use the transistor
-figures for your cascade budget. Both meet the -11 dBm limit at ss.
+The model reads 4.5 dB (tt) and 5.6 dB (ss) above the
+transistors. The third-order product forms in the transconductor and quad at
+RF, which the model's DC Taylor coefficients do not capture, so use the
+transistor figures for your cascade budget. Both meet the -11 dBm limit at ss.
 
 Noise
 -----
@@ -376,13 +498,15 @@ at 20 MHz at the IF output and averaged over the states. The baseband load's
 own noise is left out. LO phase noise and the noise that the LO buffers put
 on the switch gates during the crossings are not modelled.
 
-The estimate is 4.65 dB (ff) to 5.95 dB (ff_hot) against the 15 dB limit
+The gate resistance of the transconductor fingers is in the input network
+and that of the switch fingers on the IF side. The estimate is 5.58 dB
+(ss_cold) to 7.28 dB (ff_hot) against the 15 dB limit
 (model bench in ``make signoff``).
 
 Area
 ----
 
-``bqm_core`` is 58.60 um by 303.04 um, 17758 um2, from the LVS check of
+``bqm_core`` is 60.60 um by 341.13 um, 20673 um2, from the LVS check of
 ``signoff run signoff/bqm_core.toml``. The bias cell, the LO buffers and the
 coils are not drawn.
 
@@ -401,7 +525,8 @@ cell and the LO buffers, through ``$SIGNOFF_HEADER`` and
   gate, quad source and load voltages over one LO period (32 states,
   averaged over 100 to 120 ns) and the load's transimpedance from a 20 uA
   test current at 20 MHz with the quads commutating;
-- the core at each LO state, with the quad gates, quad sources and loads
+- the core at each LO state, wired to the coils and LO buffers through the
+  same gate resistance as the mixer, with the quad gates, quad sources and loads
   held on that trajectory through chokes, for .ac at 1.82 GHz and 20 MHz,
   .noise and the IIP3 sweeps, and the sensitivities to each device's
   mismatch;
@@ -452,25 +577,30 @@ Plots
    :alt: Headroom by corner and device class
 
 ``make plots`` draws them with ``doc/plots.py`` from the sign-off run named
-above. Each title gives its source and corners.
+above, and ``make band-plot`` draws the band plot from ``make band``. Each
+title gives its source and corners.
 
 What was not run
 ----------------
 
-- The model's conversion gain is 0.59 dB and 0.62 dB above the transistors
-  at ff_hot and ff, against the 0.5 dB limit. The row is open in
-  ``signoff/pending``.
-- The model's IIP3 reads 3.6 dB (tt) to 7.8 dB (ss) above the two-tone
-  transistor transient, against the 1 dB that the design review allows.
+- The model's conversion gain is 0.86 dB and 0.70 dB at ff and ff_hot above the transistors,
+  against the 0.5 dB limit. The row is open in ``signoff/pending``.
+- The model's IIP3 reads 4.5 dB (tt) and 5.6 dB (ss)
+  above the two-tone transistor transient, against the 1 dB that the design
+  review allows. This is open in ``signoff/pending``.
+- The gate resistance left costs 0.53 dB at tt against an aim of 0.3 dB.
   This is open in ``signoff/pending``.
 - The two-tone transient ran at tt and ss only. The other corners have the
   model's figure alone.
 - The noise figure is an estimate from .noise with the switches static. No
   transient noise run was made, and the LO path's noise is not modelled.
 - The matching at ss and ff_hot rests on 30 samples, whose 3-sigma figure
-  carries a scatter of several tens of percent. Only tt was run with 300.
-- Extraction is of wiring capacitance only. Gate and wire resistance are not
-  extracted, and the transconductor gates are contacted at one end.
+  carries a scatter of several tens of percent. Only tt was run with 300, on
+  the previous core.
+- Extraction is of wiring capacitance only. The gate resistance of the
+  transconductor and switch fingers is computed from the layout and added
+  outside the core. The resistance of the other gates, of the source, drain
+  and load wiring and of the supply buses is not modelled.
 - The bias cell and the LO buffers are simulated from their schematics with
   estimated wire loads. They are not drawn.
 - The coils are ideal lumped models with a Q of 8 and no coupling between

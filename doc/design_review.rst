@@ -3,15 +3,20 @@ Design review
 
 The plan was reviewed three times, by reading and hand calculation against the
 requirements, with no simulation: before design work, after the first cut, and
-before the core was drawn. Each case below names the run or test that covers
+before the core was drawn. The drawn core and the model were then reviewed with
+one-off runs on the extracted core, and the plan that followed from it was
+reviewed by reading and hand estimates. Each case below names the run or test that covers
 it and what that run gave. Every figure says where it comes from. "Extracted"
 means the bqm_core layout extracted by Magic with its wiring capacitance,
 with the bias cell, the LO buffers and the coils on the schematic. "Schematic"
 means the hand-written netlists with junction areas and, outside the core,
 estimated wire loads. "Model" means ``bqm/model.py`` through the model bench,
-which simulates the same extracted core. The signoff figures are from
-``signoff run signoff/bidquadmixer.toml`` on this tree, unless another command
-is named.
+which simulates the same extracted core. The results of findings 1 to 17
+were recorded on the previous core, with 10 um transconductor fingers
+contacted at one end and no gate resistance, and are kept as they were. The
+results of findings 18 to 29, the matching table and the crossings are from
+this core: the sign-off in the clean-clone ``.ci/run`` of commit 56dcbab, or
+the command named.
 
 First review
 ------------
@@ -150,8 +155,10 @@ Second review
        it to 85 to 95 degrees at every corner.
      - The iq_quadrature row. The planted fault ``q_lo_on_i_pins``. The
        extractor tests with IF_Q at +96, -90 and 0 degrees.
-     - Extracted: 89.994 to 90.015 degrees over the corners. The
-       planted fault fails the row. The tests read each phase back exactly.
+     - Extracted: 89.973 to 89.994 degrees over the corners. The
+       planted fault fails the row's twin at tt, iq_quadrature_typical,
+       which CI reruns under the fault instead of the six-corner row. The
+       tests read each phase back exactly.
    * - 2
      - Only the transconductors were common-centroid. Mirrored quads and
        side-by-side loads and followers turn a linear gradient straight
@@ -354,6 +361,178 @@ Review of the plan for the drawn core
        16.35 dB at worst (ff_hot, extracted), and the layout fault
        is caught.
 
+Review of the drawn core and the model
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 20 20 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Result
+   * - 18
+     - Every transconductor and switch finger was a 10 um poly line
+       contacted at one end, about 1.07 kohm a finger, so 22 ohm sat in
+       series with each side of the input and 134 ohm at each LO pin of a
+       quad. The kit's fet models carry no gate resistance and the
+       extraction is C-only, so no run saw it. With that estimate on the
+       gate nets the gain fell to 14.66 dB at tt and 12.74 dB at ff_hot.
+     - serious
+     - The transconductor fingers are 5 um, 48 a device, and every
+       transconductor and switch finger is contacted at both ends. The
+       layout script computes each gate net's resistance from the drawn
+       poly, contacts, buses and trunks and prints it with the centroids.
+       ``spice/bqm_gate_res.spice`` carries the figures between the coils
+       or LO buffers and the core, in the mixer and in the model's states
+       deck, so LVS of the core is unchanged. The gate coils were retuned
+       to 8.2 nH for the wiring capacitance that the second straps add.
+     - ``make layout``, which prints the resistances, and
+       ``tests/test_gate_resistance.py``, which holds the netlist to them.
+       Every row at every corner with the resistors in. The model's noise
+       runs.
+     - 2.22 ohm and 2.20 ohm on ``g_p`` and ``g_n``, 43.58 ohm at each LO
+       pin. The resistance left costs 0.53 dB at tt (18.55 dB
+       with it, 19.09 dB with the transconductor gate resistors
+       shorted, conversion bench, one-off runs), against an aim of 0.3 dB.
+       The poly of the 5 um fingers alone is 1.5 ohm a side, and shorter
+       fingers would take CI past its CPU bar (finding 22), so the design
+       stops here. The arrangements tried are in the design failure note
+       "Gate resistance left out of every run". Every row but the model's
+       agreement, which was open before, is met at every
+       corner (sign-off run of this tree). In the model's noise runs at tt
+       the two transconductor gate resistors give 1.7 % of the output
+       noise with the switches static at the first LO state, against
+       37.5 % from the source. The LO gate resistors give under 0.01 %.
+   * - 19
+     - At RF 1.90 GHz with the LO at 1.88 GHz the gain was 0.8 to 0.9 dB
+       below the 1.82 GHz figure at ss and ff_hot, and the gain row, taken
+       at 1.82 GHz, would not see a loss at the upper band edge.
+     - serious
+     - The project row gain_band_edge holds the lower of the I and Q gains
+       at 1.90 GHz (LO 1.88 GHz) to 12 dB at every corner, from its own
+       transient with the conversion bench's settling and window. The
+       extractor takes the RF and LO frequencies as arguments.
+       ``make band`` runs the gain from 1.72 to 1.90 GHz at every corner.
+     - gain_band_edge at every corner in CI, and ``make -j3 band``, drawn
+       by ``make band-plot`` into the datasheet.
+     - gain_band_edge 15.59 dB at worst (ff_hot),
+       extracted. Over the band the lower of I and Q stays between
+       15.59 and 19.90 dB at every corner (``make band``).
+   * - 20
+     - The model reads the gain 0.13 to 0.62 dB high at all six corners and
+       IIP3 3.6 dB (tt) and 7.8 dB (ss) above the two-tone transient, and
+       its bench takes longer than the transient that it models.
+     - serious
+     - Open. The quad's conversion, running admittance and third-order
+       product are to come from a block transient of the core with the LO
+       running.
+     - model_agreement at every corner, the model's IIP3 against
+       ``make two-tone`` and the model bench's time.
+     - Not yet worked. On this tree the model reads 0.21 to
+       0.86 dB high, missing 0.5 dB at ff (0.86 dB) and ff_hot (0.70 dB) (listed in
+       ``signoff/pending``).
+   * - 21
+     - The LO path has never been seen extracted, and the IP has no
+       power-down mode.
+     - minor
+     - Open. The LO buffers and the bias cell are to be drawn, and an
+       enable pin added with rows on the sleep current and the wake-up.
+     - Each drawn block's analog configuration and the power-down rows.
+     - Not yet worked.
+
+Review of the plan for the gate resistance, the model and the power-down mode
+-----------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 20 20 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Result
+   * - 22
+     - Fingers short enough for a 0.3 dB gate resistance cost, and the
+       band-edge transient at six corners, take CI past 7,200 CPU seconds.
+     - serious
+     - The bar is 9,000 CPU seconds on 8 cores, about 75 minutes on 2
+       cores. The transconductor fingers stop at 5 um. The sign-off
+       transients run at 10 ps steps instead of 5 ps, which moved the gain
+       by 0.01 dB, the headroom by 0.1 mV and the offsets by 0.01 mV at tt,
+       ss and ff_hot (one-off runs at both steps), and solve with KLU,
+       which gave the same figures about a tenth faster. The quadrature
+       fault is judged on a twin of the quadrature row at tt alone, and
+       the model's fault on the one-corner IIP3 row. The mismatch
+       transient reads the offsets from 30 to 40 ns and the gains from 50
+       to 150 ns, 20 ns earlier than before.
+     - The CPU ledger by bench in the README, before and after.
+     - ``.ci/run`` on a clean clone of commit 56dcbab: 6,881 CPU seconds
+       and 1,471 s of wall time on 8 cores. The same run before the solver,
+       the quadrature fault's row and the mismatch windows changed (commit
+       74ca4b7) took 10,298 CPU seconds.
+   * - 23
+     - A sleep that pulls every bias net to its rail takes about 400 ns to
+       wake.
+     - serious
+     - Open, with the power-down mode.
+     - A wake-up budget by net and the wake-up row.
+     - Not yet worked.
+   * - 24
+     - A wake-up judged on the differential IF DC cannot fail.
+     - serious
+     - Open, with the power-down mode.
+     - The wake-up row, on each single-ended output.
+     - Not yet worked.
+   * - 25
+     - A sleep current taken as supply less reference, or a fault of nA,
+       cannot be judged against 10 uA.
+     - serious
+     - Open, with the power-down mode.
+     - The sleep-current row and its fault.
+     - Not yet worked.
+   * - 26
+     - The model bench cannot reach 150 s a corner with the
+       specification's tones.
+     - serious
+     - Open, with the model rebuild.
+     - The model bench's time, and the quad's IM3 against
+       ``make two-tone``.
+     - Not yet worked.
+   * - 27
+     - The transistors keep 4.0 dB of IIP3 margin at ss, and gain won back
+       at the input spends it.
+     - minor
+     - Run ``make two-tone`` at ss on the final circuit.
+     - ``make two-tone``.
+     - -6.68 dBm at ss and -4.23 dBm at tt at -30 dBm a tone
+       (-6.12 and -3.91 dBm at -25 dBm), worse of I and Q,
+       extracted, against the model's -1.09 dBm at ss and the
+       -11 dBm limit.
+   * - 28
+     - The headroom probes read ``xdut.g_p`` and ``xdut.loi_p`` as the
+       gates, and a resistor between them and the core would move the
+       switch gate by about 5 % at the LO peak.
+     - minor
+     - The core side of the gate resistors keeps the names ``g_p``,
+       ``g_n`` and ``loi_p`` to ``loq_n``, and the coil and buffer sides are
+       ``gc_p``, ``gc_n``, ``bi_p`` to ``bq_n``.
+     - The headroom row at every corner.
+     - The probes read the core-side nets, so each switch and
+       transconductor probe sees its device's own gate. Headroom
+       0.121 V at worst (ss_rc_low_hot, extracted).
+   * - 29
+     - A reference left flowing in sleep sends 100 uA into vss.
+     - minor
+     - Open, with the power-down mode.
+     - The ports table.
+     - Not yet worked.
+
 Matching, model against transistors
 -----------------------------------
 
@@ -361,10 +540,12 @@ The model's imbalance and offset come from each device's sensitivity (one
 threshold or resistance step on all fingers of the device, on the extracted
 core) and the kit's own mismatch expressions for each finger. The transistor
 figures are 3 sigma about the mean of fixed-seed mismatch transients on the
-extracted core: ``make mismatch-300`` at tt and ``make mismatch-corners`` (30
-samples) at ss and ff_hot, summarised with ``python3 -m bqm.samples``. The
-image rejection is the one that the 3-sigma gain and phase errors leave
-together, untrimmed.
+extracted core of this tree: the sign-off's 30 samples at tt and
+``make mismatch-corners`` (30 samples) at ss and ff_hot, summarised with
+``python3 -m bqm.samples``, beside ``make mismatch-300`` at tt on the previous
+core. ``make mismatch-corners`` ran with the windows 20 ns later than the
+sign-off's present ones (offsets from 50 to 60 ns, gains from 70 to 170 ns). The image rejection is the one that the 3-sigma gain and phase errors
+leave together, untrimmed.
 
 .. list-table::
    :header-rows: 1
@@ -377,7 +558,14 @@ together, untrimmed.
      - Phase error (deg)
      - Image rejection (dB)
    * - tt
-     - transistors, 300 samples
+     - transistors, 30 samples (sign-off)
+     - 0.120
+     - 9.51
+     - 10.01
+     - 0.94
+     - 39.4
+   * - tt
+     - transistors, 300 samples (``make mismatch-300``), previous core
      - 0.151
      - 8.08
      - 8.65
@@ -385,53 +573,55 @@ together, untrimmed.
      - 39.0
    * - tt
      - model
-     - 0.153
-     - 5.67
-     - 5.67
+     - 0.178
+     - 6.35
+     - 6.36
      - not modelled
-     -
+     - 
    * - ss
-     - transistors, 30 samples
-     - 0.134
-     - 11.28
-     - 12.16
-     - 0.77
-     - 39.8
+     - transistors, 30 samples (``make mismatch-corners``)
+     - 0.131
+     - 9.98
+     - 10.47
+     - 0.90
+     - 39.3
    * - ss
      - model
-     - 0.165
-     - 5.86
-     - 5.86
+     - 0.205
+     - 6.61
+     - 6.52
      - not modelled
-     -
+     - 
    * - ff_hot
-     - transistors, 30 samples
-     - 0.117
-     - 10.07
-     - 10.54
-     - 0.72
-     - 40.8
+     - transistors, 30 samples (``make mismatch-corners``)
+     - 0.084
+     - 9.32
+     - 9.88
+     - 0.92
+     - 40.5
    * - ff_hot
      - model
-     - 0.113
-     - 4.87
-     - 4.87
+     - 0.097
+     - 6.10
+     - 5.94
      - not modelled
-     -
+     - 
 
-The imbalance agrees within 0.03 dB. The model's offset is 65 % of the
-300-sample figure at tt and about half of the 30-sample figures at ss and
-ff_hot. It counts the loads, bleeds, followers and sinks and the shift of
-each switch pair's LO crossings, and leaves out LO self-mixing and the
-products of transconductor mismatch with switch mismatch, so it reads low.
-Its figures are printed by the model bench without a row.
+The model reads the imbalance 0.01 to 0.08 dB above the 30-sample figures and
+the offset at 65 to 67 % of them. It counts the loads, bleeds, followers and
+sinks and the shift of each switch pair's LO crossings, and leaves out LO
+self-mixing and the products of transconductor mismatch with switch mismatch,
+so it reads low. Its figures are printed by the model bench without a row.
 
 Crossings
 ---------
 
-Extracted core for the conversion bench, schematic for the block benches,
-from ``make -j8 crossings`` on this tree. Gain is the lower of I and Q.
-Headroom is the least Vds - Vdsat of the 24 signal-path devices.
+Extracted core for the conversion and s11 benches, schematic for the block
+benches, from ``make -j4 crossings`` on this tree (the s11 bench joined the
+target afterwards and was run with the same command). Gain is the lower of I
+and Q. Headroom is the least Vds - Vdsat of the 24 signal-path devices. The
+block_gm S11 is the schematic transconductors' with the drawn gate wiring as an
+estimated load and without the gate resistance.
 
 .. list-table::
    :header-rows: 1
@@ -442,6 +632,7 @@ Headroom is the least Vds - Vdsat of the 24 signal-path devices.
      - Headroom (V)
      - I/Q phase (deg)
      - block_gm S11 (dB)
+     - S11, extracted (dB)
      - LO at quad (V)
      - LO pair Vds min (V)
      - vlo_cm (V)
@@ -449,207 +640,211 @@ Headroom is the least Vds - Vdsat of the 24 signal-path devices.
      - Static sink margin (V)
    * - ss_rc_low_hot
      - ss, res and cap low, 1.62 V, 85 C
-     - 16.52
-     - 0.117
-     - 90.008
-     - -11.5
+     - 16.78
+     - 0.121
+     - 89.994
+     - -9.7
+     - -11.4
      - 0.683
      - 0.489
      - 1.059
-     - 0.720
-     - 0.349
+     - 0.708
+     - 0.339
    * - ss_rc_low_cold
      - ss, res and cap low, 1.62 V, -20 C
-     - 16.93
-     - 0.118
-     - 90.004
-     - -12.7
+     - 17.45
+     - 0.115
+     - 89.988
+     - -10.6
+     - -12.3
      - 0.661
      - 0.532
      - 1.079
-     - 0.783
-     - 0.361
+     - 0.772
+     - 0.351
    * - ff_rc_high_hot
      - ff, res and cap high, 1.62 V, 85 C
-     - 17.78
-     - 0.159
-     - 90.013
-     - -11.3
+     - 18.08
+     - 0.149
+     - 89.963
+     - -8.7
+     - -10.6
      - 0.820
      - 0.265
      - 1.086
-     - 0.554
-     - 0.286
+     - 0.538
+     - 0.272
    * - ff_rc_high_cold
      - ff, res and cap high, 1.98 V, -20 C
-     - 20.05
-     - 0.278
-     - 90.003
-     - -12.6
+     - 20.76
+     - 0.272
+     - 89.966
+     - -9.6
+     - -11.4
      - 0.837
      - 0.555
      - 1.121
-     - 0.948
-     - 0.606
+     - 0.933
+     - 0.592
    * - tt_low_hot
      - tt, 1.62 V, 85 C
-     - 17.44
-     - 0.201
-     - 90.008
-     - -11.4
+     - 17.77
+     - 0.197
+     - 89.984
+     - -9.4
+     - -11.2
      - 0.767
      - 0.353
      - 1.071
-     - 0.635
-     - 0.316
+     - 0.622
+     - 0.304
    * - tt_low_cold
      - tt, 1.62 V, -20 C
-     - 18.06
+     - 18.67
      - 0.199
-     - 90.002
-     - -12.8
+     - 89.978
+     - -10.1
+     - -12.0
      - 0.747
      - 0.388
      - 1.088
-     - 0.701
-     - 0.329
+     - 0.689
+     - 0.317
 
 
 Every figure of every crossing run, as ``make crossings`` printed it:
 
 .. code-block:: text
 
-   block_bias ss_rc_low_hot: vgm_v=0.70953, vlo_cm_v=1.0594, vlo_in_v=1.0105, vbleed_v=0.63433
-      vrep_v=0.25391, slice_drain_v=0.23763, replica_pfet_margin_v=0.36177
-      gm_pfet_margin_v=0.71076, bias_ma=0.38127
-   block_lo_buffer ss_rc_low_hot: first_rise=2.0007e-07, first_fall=2.0035e-07, last_fall=2.1979e-07
-      last_rise=2.1951e-07, duty_pct=50.004, lo_swing_v=0.68317
-      drain_swing_v=0.76216, gate_cm_v=1.05, offset_mv=-0.00033214
-      tail_ma=1.1478, cell_ma=1.1472, settle_mv=-0.00020318
-      tail_min_v=0.29213, drain_min_v=0.92132, pair_vds_min_v=0.48932
+   block_bias ss_rc_low_hot: vgm_v=0.73406, vlo_cm_v=1.0594, vlo_in_v=1.0105, vbleed_v=0.64137,
+      vrep_v=0.25391, slice_drain_v=0.23885, replica_pfet_margin_v=0.36177,
+      gm_pfet_margin_v=0.6863, bias_ma=0.38106
+   block_lo_buffer ss_rc_low_hot: first_rise=2.0007e-07, first_fall=2.0035e-07, last_fall=2.1979e-07,
+      last_rise=2.1951e-07, duty_pct=50.004, lo_swing_v=0.68317,
+      drain_swing_v=0.76216, gate_cm_v=1.05, offset_mv=-0.00033214,
+      tail_ma=1.1478, cell_ma=1.1472, settle_mv=-0.00020318,
+      tail_min_v=0.29213, drain_min_v=0.92132, pair_vds_min_v=0.48932,
       quad_source_v=0.34646, vbn_ripple_mv=0.34809
-   block_gm ss_rc_low_hot: id_gm_ma=0.95066, vd_gm=0.25839, supply_ma=4.2839
-      s11_worst=-17.2..-11.467, gm_load=1.2283e-15..33.088, vsteer=0..0.6
-   block_quad ss_rc_low_hot: source_v=0.25861, load_cm_v=1.3157, steer_pct=99.999
-      steered_source_v=0.4542, switch_vds_v=0.86151, switch_margin_v=0.71984
-   block_load ss_rc_low_hot: in_cm_v=1.2736, out_cm_v=0.48976, sink_margin_v=0.34898
-      follower_margin_v=1.0094, bleed_margin_v=0.21427, cell_ma=3.1699
-      zt_if_ohm=358.9, follower_db=-1.7968, if_droop_db=0.051873
-      lo_sum_rejection_db=40.374, lo_sum_cm_rejection_db=20.59
-   conversion ss_rc_low_hot: gm_i_run_ma=1.0368, gm_q_run_ma=1.0367, switch_margin_v=0.62744
-      gm_margin_v=0.17297, follower_margin_v=0.9279, sink_margin_v=0.31411
-      bleed_margin_v=0.11671, headroom_v=0.11671, cg_i_db=16.523
-      cg_q_db=16.525, cg_min_db=16.523, supply_ma=8.8474
-      iq_phase_deg=90.008
-   block_bias ss_rc_low_cold: vgm_v=0.77575, vlo_cm_v=1.0785, vlo_in_v=1.016, vbleed_v=0.46
-      vrep_v=0.22834, slice_drain_v=0.21452, replica_pfet_margin_v=0.37753
-      gm_pfet_margin_v=0.67948, bias_ma=0.36264
-   block_lo_buffer ss_rc_low_cold: first_rise=2.0007e-07, first_fall=2.0034e-07, last_fall=2.1979e-07
-      last_rise=2.1951e-07, duty_pct=49.995, lo_swing_v=0.66083
-      drain_swing_v=0.73665, gate_cm_v=1.0501, offset_mv=-0.00036857
-      tail_ma=1.1358, cell_ma=1.1353, settle_mv=-0.00012168
-      tail_min_v=0.27314, drain_min_v=0.9524, pair_vds_min_v=0.53164
+   block_gm ss_rc_low_hot: id_gm_ma=0.94691, vd_gm=0.25873, supply_ma=4.2687,
+      s11_worst=-12.443..-9.6772, gm_load=8.8324e-16..39.036, vsteer=0..0.6
+   block_quad ss_rc_low_hot: source_v=0.2582, load_cm_v=1.3037, steer_pct=99.999,
+      steered_source_v=0.45371, switch_vds_v=0.85004, switch_margin_v=0.70815
+   block_load ss_rc_low_hot: in_cm_v=1.2611, out_cm_v=0.47939, sink_margin_v=0.33862,
+      follower_margin_v=1.0199, bleed_margin_v=0.23086, cell_ma=3.1683,
+      zt_if_ohm=359.67, follower_db=-1.8029, if_droop_db=0.052094,
+      lo_sum_rejection_db=40.397, lo_sum_cm_rejection_db=20.624
+   conversion ss_rc_low_hot: gm_i_run_ma=0.99283, gm_q_run_ma=0.99276, switch_margin_v=0.65831,
+      gm_margin_v=0.16034, follower_margin_v=0.92774, sink_margin_v=0.32491,
+      bleed_margin_v=0.12068, headroom_v=0.12068, cg_i_db=16.781,
+      cg_q_db=16.785, cg_min_db=16.781, supply_ma=8.6742, iq_phase_deg=89.994
+   s11 ss_rc_low_hot: gm_i_op_ma=0.91582, gm_q_op_ma=0.91582, s11_db=-11.351, s11_1g8_db=-12.839
+   block_bias ss_rc_low_cold: vgm_v=0.78657, vlo_cm_v=1.0785, vlo_in_v=1.016, vbleed_v=0.46547,
+      vrep_v=0.22834, slice_drain_v=0.21503, replica_pfet_margin_v=0.37753,
+      gm_pfet_margin_v=0.66869, bias_ma=0.36257
+   block_lo_buffer ss_rc_low_cold: first_rise=2.0007e-07, first_fall=2.0034e-07, last_fall=2.1979e-07,
+      last_rise=2.1951e-07, duty_pct=49.995, lo_swing_v=0.66083,
+      drain_swing_v=0.73665, gate_cm_v=1.0501, offset_mv=-0.00036857,
+      tail_ma=1.1358, cell_ma=1.1353, settle_mv=-0.00012168,
+      tail_min_v=0.27314, drain_min_v=0.9524, pair_vds_min_v=0.53164,
       quad_source_v=0.3117, vbn_ripple_mv=0.33356
-   block_gm ss_rc_low_cold: id_gm_ma=0.89839, vd_gm=0.23409, supply_ma=4.0562
-      s11_worst=-17.85..-12.671, gm_load=2.9289e-16..36.38, vsteer=0..0.6
-   block_quad ss_rc_low_cold: source_v=0.23036, load_cm_v=1.323, steer_pct=100
-      steered_source_v=0.43513, switch_vds_v=0.88789
-      switch_margin_v=0.78298
-   block_load ss_rc_low_cold: in_cm_v=1.2878, out_cm_v=0.46085, sink_margin_v=0.36052
-      follower_margin_v=1.0738, bleed_margin_v=0.22412, cell_ma=3.1574
-      zt_if_ohm=343.08, follower_db=-1.7408, if_droop_db=0.046171
-      lo_sum_rejection_db=38.873, lo_sum_cm_rejection_db=19.79
-   conversion ss_rc_low_cold: gm_i_run_ma=1.0062, gm_q_run_ma=1.0062, switch_margin_v=0.71069
-      gm_margin_v=0.1728, follower_margin_v=0.98388, sink_margin_v=0.32885
-      bleed_margin_v=0.11801, headroom_v=0.11801, cg_i_db=16.934
-      cg_q_db=16.936, cg_min_db=16.934, supply_ma=8.6591
-      iq_phase_deg=90.004
-   block_bias ff_rc_high_hot: vgm_v=0.65381, vlo_cm_v=1.0864, vlo_in_v=1.0422, vbleed_v=0.66812
-      vrep_v=0.34408, slice_drain_v=0.30541, replica_pfet_margin_v=0.33937
-      gm_pfet_margin_v=0.77064, bias_ma=0.38657
-   block_lo_buffer ff_rc_high_hot: first_rise=2.0007e-07, first_fall=2.0035e-07, last_fall=2.198e-07
-      last_rise=2.1952e-07, duty_pct=50.004, lo_swing_v=0.82044
-      drain_swing_v=0.89294, gate_cm_v=1.0501, offset_mv=0.0065022
-      tail_ma=1.1532, cell_ma=1.1526, settle_mv=-0.0055897
-      tail_min_v=0.32784, drain_min_v=0.72066, pair_vds_min_v=0.2654
+   block_gm ss_rc_low_cold: id_gm_ma=0.89412, vd_gm=0.23443, supply_ma=4.039,
+      s11_worst=-13.169..-10.599, gm_load=3.9388e-16..43.843, vsteer=0..0.6
+   block_quad ss_rc_low_cold: source_v=0.22999, load_cm_v=1.3123, steer_pct=100,
+      steered_source_v=0.43469, switch_vds_v=0.87757, switch_margin_v=0.77249
+   block_load ss_rc_low_cold: in_cm_v=1.2762, out_cm_v=0.45118, sink_margin_v=0.35086,
+      follower_margin_v=1.0836, bleed_margin_v=0.23928, cell_ma=3.1557,
+      zt_if_ohm=343.72, follower_db=-1.7471, if_droop_db=0.046361,
+      lo_sum_rejection_db=38.896, lo_sum_cm_rejection_db=19.818
+   conversion ss_rc_low_cold: gm_i_run_ma=0.95306, gm_q_run_ma=0.95298, switch_margin_v=0.73905,
+      gm_margin_v=0.16457, follower_margin_v=0.97805, sink_margin_v=0.341,
+      bleed_margin_v=0.11474, headroom_v=0.11474, cg_i_db=17.455,
+      cg_q_db=17.459, cg_min_db=17.455, supply_ma=8.4506, iq_phase_deg=89.988
+   s11 ss_rc_low_cold: gm_i_op_ma=0.85726, gm_q_op_ma=0.85726, s11_db=-12.329, s11_1g8_db=-13.807
+   block_bias ff_rc_high_hot: vgm_v=0.67363, vlo_cm_v=1.0864, vlo_in_v=1.0422, vbleed_v=0.67508,
+      vrep_v=0.34408, slice_drain_v=0.30743, replica_pfet_margin_v=0.33937,
+      gm_pfet_margin_v=0.75087, bias_ma=0.3864
+   block_lo_buffer ff_rc_high_hot: first_rise=2.0007e-07, first_fall=2.0035e-07, last_fall=2.198e-07,
+      last_rise=2.1952e-07, duty_pct=50.004, lo_swing_v=0.82044,
+      drain_swing_v=0.89294, gate_cm_v=1.0501, offset_mv=0.0065022,
+      tail_ma=1.1532, cell_ma=1.1526, settle_mv=-0.0055897,
+      tail_min_v=0.32784, drain_min_v=0.72066, pair_vds_min_v=0.2654,
       quad_source_v=0.44647, vbn_ripple_mv=0.2391
-   block_gm ff_rc_high_hot: id_gm_ma=0.99077, vd_gm=0.3361, supply_ma=4.4497
-      s11_worst=-15.923..-11.319, gm_load=5.8122e-15..27.514, vsteer=0..0.6
-   block_quad ff_rc_high_hot: source_v=0.34747, load_cm_v=1.2188, steer_pct=100
-      steered_source_v=0.54463, switch_vds_v=0.67417
-      switch_margin_v=0.55352
-   block_load ff_rc_high_hot: in_cm_v=1.1598, out_cm_v=0.42366, sink_margin_v=0.286
-      follower_margin_v=1.0794, bleed_margin_v=0.33008, cell_ma=3.1558
-      zt_if_ohm=474.76, follower_db=-1.7725, if_droop_db=0.13635
-      lo_sum_rejection_db=45.977, lo_sum_cm_rejection_db=23.747
-   conversion ff_rc_high_hot: gm_i_run_ma=1.2153, gm_q_run_ma=1.2153, switch_margin_v=0.28556
-      gm_margin_v=0.23423, follower_margin_v=1.0665, sink_margin_v=0.15922
-      bleed_margin_v=0.31459, headroom_v=0.15922, cg_i_db=17.78
-      cg_q_db=17.784, cg_min_db=17.78, supply_ma=9.5607, iq_phase_deg=90.013
-   block_bias ff_rc_high_cold: vgm_v=0.71206, vlo_cm_v=1.1211, vlo_in_v=1.0737, vbleed_v=0.84805
-      vrep_v=0.34068, slice_drain_v=0.31118, replica_pfet_margin_v=0.69305
-      gm_pfet_margin_v=1.1008, bias_ma=0.39985
-   block_lo_buffer ff_rc_high_cold: first_rise=2.0007e-07, first_fall=2.0035e-07, last_fall=2.1979e-07
-      last_rise=2.1951e-07, duty_pct=49.995, lo_swing_v=0.83729
-      drain_swing_v=0.90744, gate_cm_v=1.0501, offset_mv=0.0057522
-      tail_ma=1.1579, cell_ma=1.1574, settle_mv=-0.0053672
-      tail_min_v=0.36739, drain_min_v=1.0923, pair_vds_min_v=0.55488
+   block_gm ff_rc_high_hot: id_gm_ma=0.99455, vd_gm=0.33566, supply_ma=4.4646,
+      s11_worst=-11.325..-8.7428, gm_load=2.5007e-15..32.42, vsteer=0..0.6
+   block_quad ff_rc_high_hot: source_v=0.34641, load_cm_v=1.2024, steer_pct=100,
+      steered_source_v=0.5432, switch_vds_v=0.65925, switch_margin_v=0.53798
+   block_load ff_rc_high_hot: in_cm_v=1.1431, out_cm_v=0.40975, sink_margin_v=0.27211,
+      follower_margin_v=1.0935, bleed_margin_v=0.35085, cell_ma=3.1531,
+      zt_if_ohm=475.57, follower_db=-1.7821, if_droop_db=0.13708,
+      lo_sum_rejection_db=46.006, lo_sum_cm_rejection_db=23.793
+   conversion ff_rc_high_hot: gm_i_run_ma=1.219, gm_q_run_ma=1.2189, switch_margin_v=0.30922,
+      gm_margin_v=0.22367, follower_margin_v=1.0902, sink_margin_v=0.14939,
+      bleed_margin_v=0.34666, headroom_v=0.14939, cg_i_db=18.078,
+      cg_q_db=18.087, cg_min_db=18.078, supply_ma=9.5697, iq_phase_deg=89.963
+   s11 ff_rc_high_hot: gm_i_op_ma=1.042, gm_q_op_ma=1.042, s11_db=-10.565, s11_1g8_db=-11.722
+   block_bias ff_rc_high_cold: vgm_v=0.7025, vlo_cm_v=1.1211, vlo_in_v=1.0737, vbleed_v=0.85357,
+      vrep_v=0.34068, slice_drain_v=0.31036, replica_pfet_margin_v=0.69305,
+      gm_pfet_margin_v=1.1103, bias_ma=0.39999
+   block_lo_buffer ff_rc_high_cold: first_rise=2.0007e-07, first_fall=2.0035e-07, last_fall=2.1979e-07,
+      last_rise=2.1951e-07, duty_pct=49.995, lo_swing_v=0.83729,
+      drain_swing_v=0.90744, gate_cm_v=1.0501, offset_mv=0.0057522,
+      tail_ma=1.1579, cell_ma=1.1574, settle_mv=-0.0053672,
+      tail_min_v=0.36739, drain_min_v=1.0923, pair_vds_min_v=0.55488,
       quad_source_v=0.47737, vbn_ripple_mv=0.25386
-   block_gm ff_rc_high_cold: id_gm_ma=1.0361, vd_gm=0.35128, supply_ma=4.6443
-      s11_worst=-15.318..-12.606, gm_load=4.635e-15..36.515, vsteer=0..0.6
-   block_quad ff_rc_high_cold: source_v=0.36174, load_cm_v=1.5977, steer_pct=100
-      steered_source_v=0.58843, switch_vds_v=1.0093, switch_margin_v=0.94769
-   block_load ff_rc_high_cold: in_cm_v=1.5381, out_cm_v=0.70354, sink_margin_v=0.60559
-      follower_margin_v=1.1919, bleed_margin_v=0.33525, cell_ma=3.1925
-      zt_if_ohm=462.67, follower_db=-1.55, if_droop_db=0.12075
-      lo_sum_rejection_db=44.287, lo_sum_cm_rejection_db=22.764
-   conversion ff_rc_high_cold: gm_i_run_ma=1.3574, gm_q_run_ma=1.3574, switch_margin_v=0.58238
-      gm_margin_v=0.27842, follower_margin_v=1.2189, sink_margin_v=0.39213
-      bleed_margin_v=0.36473, headroom_v=0.27842, cg_i_db=20.052
-      cg_q_db=20.055, cg_min_db=20.052, supply_ma=10.227
-      iq_phase_deg=90.003
-   block_bias tt_low_hot: vgm_v=0.67645, vlo_cm_v=1.0708, vlo_in_v=1.0271, vbleed_v=0.65116
-      vrep_v=0.30003, slice_drain_v=0.27438, replica_pfet_margin_v=0.35269
-      gm_pfet_margin_v=0.74594, bias_ma=0.38394
-   block_lo_buffer tt_low_hot: first_rise=2.0007e-07, first_fall=2.0035e-07, last_fall=2.1979e-07
-      last_rise=2.1952e-07, duty_pct=50.004, lo_swing_v=0.76659
-      drain_swing_v=0.84334, gate_cm_v=1.0501, offset_mv=0.0012047
-      tail_ma=1.1521, cell_ma=1.1516, settle_mv=-0.00098352
-      tail_min_v=0.31467, drain_min_v=0.80954, pair_vds_min_v=0.35343
+   block_gm ff_rc_high_cold: id_gm_ma=1.0497, vd_gm=0.35023, supply_ma=4.6989,
+      s11_worst=-13.226..-9.6148, gm_load=2.922e-15..44.2, vsteer=0..0.6
+   block_quad ff_rc_high_cold: source_v=0.36109, load_cm_v=1.5822, steer_pct=100,
+      steered_source_v=0.58747, switch_vds_v=0.99473, switch_margin_v=0.93292
+   block_load ff_rc_high_cold: in_cm_v=1.5226, out_cm_v=0.69036, sink_margin_v=0.59242,
+      follower_margin_v=1.2052, bleed_margin_v=0.35426, cell_ma=3.1906,
+      zt_if_ohm=463.61, follower_db=-1.5559, if_droop_db=0.12135,
+      lo_sum_rejection_db=44.313, lo_sum_cm_rejection_db=22.798
+   conversion ff_rc_high_cold: gm_i_run_ma=1.3702, gm_q_run_ma=1.37, switch_margin_v=0.59364,
+      gm_margin_v=0.27161, follower_margin_v=1.245, sink_margin_v=0.37573,
+      bleed_margin_v=0.39858, headroom_v=0.27161, cg_i_db=20.763,
+      cg_q_db=20.771, cg_min_db=20.763, supply_ma=10.273, iq_phase_deg=89.966
+   s11 ff_rc_high_cold: gm_i_op_ma=1.1046, gm_q_op_ma=1.1046, s11_db=-11.445, s11_1g8_db=-13.213
+   block_bias tt_low_hot: vgm_v=0.70561, vlo_cm_v=1.0708, vlo_in_v=1.0271, vbleed_v=0.65816,
+      vrep_v=0.30003, slice_drain_v=0.27643, replica_pfet_margin_v=0.35269,
+      gm_pfet_margin_v=0.71686, bias_ma=0.38368
+   block_lo_buffer tt_low_hot: first_rise=2.0007e-07, first_fall=2.0035e-07, last_fall=2.1979e-07,
+      last_rise=2.1952e-07, duty_pct=50.004, lo_swing_v=0.76659,
+      drain_swing_v=0.84334, gate_cm_v=1.0501, offset_mv=0.0012047,
+      tail_ma=1.1521, cell_ma=1.1516, settle_mv=-0.00098352,
+      tail_min_v=0.31467, drain_min_v=0.80954, pair_vds_min_v=0.35343,
       quad_source_v=0.40297, vbn_ripple_mv=0.28644
-   block_gm tt_low_hot: id_gm_ma=0.96592, vd_gm=0.30043, supply_ma=4.3476
-      s11_worst=-17.133..-11.423, gm_load=1.7778e-15..31.108, vsteer=0..0.6
-   block_quad tt_low_hot: source_v=0.3049, load_cm_v=1.2654, steer_pct=99.999
-      steered_source_v=0.50014, switch_vds_v=0.7653, switch_margin_v=0.63546
-   block_load tt_low_hot: in_cm_v=1.2148, out_cm_v=0.45514, sink_margin_v=0.31594
-      follower_margin_v=1.046, bleed_margin_v=0.27403, cell_ma=3.1629
-      zt_if_ohm=419.66, follower_db=-1.7792, if_droop_db=0.086889
-      lo_sum_rejection_db=43.346, lo_sum_cm_rejection_db=22.308
-   conversion tt_low_hot: gm_i_run_ma=1.1097, gm_q_run_ma=1.1097, switch_margin_v=0.45898
-      gm_margin_v=0.21126, follower_margin_v=0.98452, sink_margin_v=0.24526
-      bleed_margin_v=0.20054, headroom_v=0.20054, cg_i_db=17.442
-      cg_q_db=17.444, cg_min_db=17.442, supply_ma=9.1487
-      iq_phase_deg=90.008
-   block_bias tt_low_cold: vgm_v=0.74934, vlo_cm_v=1.0878, vlo_in_v=1.0294, vbleed_v=0.47572
-      vrep_v=0.26967, slice_drain_v=0.24969, replica_pfet_margin_v=0.36992
-      gm_pfet_margin_v=0.70735, bias_ma=0.36508
-   block_lo_buffer tt_low_cold: first_rise=2.0007e-07, first_fall=2.0035e-07, last_fall=2.1979e-07
-      last_rise=2.1951e-07, duty_pct=49.995, lo_swing_v=0.74698
-      drain_swing_v=0.82083, gate_cm_v=1.0501, offset_mv=0.00072529
-      tail_ma=1.1414, cell_ma=1.1409, settle_mv=-0.00075565
-      tail_min_v=0.30131, drain_min_v=0.84221, pair_vds_min_v=0.38803
+   block_gm tt_low_hot: id_gm_ma=0.96128, vd_gm=0.3009, supply_ma=4.3288, s11_worst=-11.955..-9.4341,
+      gm_load=1.6769e-14..36.636, vsteer=0..0.6
+   block_quad tt_low_hot: source_v=0.3042, load_cm_v=1.2512, steer_pct=99.999,
+      steered_source_v=0.49929, switch_vds_v=0.75194, switch_margin_v=0.62174
+   block_load tt_low_hot: in_cm_v=1.2002, out_cm_v=0.44294, sink_margin_v=0.30376,
+      follower_margin_v=1.0584, bleed_margin_v=0.29278, cell_ma=3.1607,
+      zt_if_ohm=420.46, follower_db=-1.787, if_droop_db=0.087311,
+      lo_sum_rejection_db=43.372, lo_sum_cm_rejection_db=22.348
+   conversion tt_low_hot: gm_i_run_ma=1.0794, gm_q_run_ma=1.0793, switch_margin_v=0.49255,
+      gm_margin_v=0.19731, follower_margin_v=0.9897, sink_margin_v=0.25098,
+      bleed_margin_v=0.21077, headroom_v=0.19731, cg_i_db=17.77, cg_q_db=17.776,
+      cg_min_db=17.77, supply_ma=9.0287, iq_phase_deg=89.984
+   s11 tt_low_hot: gm_i_op_ma=0.96842, gm_q_op_ma=0.96842, s11_db=-11.243, s11_1g8_db=-12.54
+   block_bias tt_low_cold: vgm_v=0.7549, vlo_cm_v=1.0878, vlo_in_v=1.0294, vbleed_v=0.48117,
+      vrep_v=0.26967, slice_drain_v=0.25004, replica_pfet_margin_v=0.36992,
+      gm_pfet_margin_v=0.70181, bias_ma=0.36507
+   block_lo_buffer tt_low_cold: first_rise=2.0007e-07, first_fall=2.0035e-07, last_fall=2.1979e-07,
+      last_rise=2.1951e-07, duty_pct=49.995, lo_swing_v=0.74698,
+      drain_swing_v=0.82083, gate_cm_v=1.0501, offset_mv=0.00072529,
+      tail_ma=1.1414, cell_ma=1.1409, settle_mv=-0.00075565,
+      tail_min_v=0.30131, drain_min_v=0.84221, pair_vds_min_v=0.38803,
       quad_source_v=0.37182, vbn_ripple_mv=0.27913
-   block_gm tt_low_cold: id_gm_ma=0.90953, vd_gm=0.27225, supply_ma=4.1032
-      s11_worst=-16.508..-12.836, gm_load=1.8361e-15..35.222, vsteer=0..0.6
-   block_quad tt_low_cold: source_v=0.27115, load_cm_v=1.2736, steer_pct=100
-      steered_source_v=0.48008, switch_vds_v=0.79357
-      switch_margin_v=0.70091
-   block_load tt_low_cold: in_cm_v=1.2312, out_cm_v=0.42779, sink_margin_v=0.32878
-      follower_margin_v=1.1084, bleed_margin_v=0.28142, cell_ma=3.1493
-      zt_if_ohm=400.88, follower_db=-1.7282, if_droop_db=0.077634
-      lo_sum_rejection_db=41.835, lo_sum_cm_rejection_db=21.545
-   conversion tt_low_cold: gm_i_run_ma=1.0912, gm_q_run_ma=1.0912, switch_margin_v=0.53765
-      gm_margin_v=0.20688, follower_margin_v=1.0387, sink_margin_v=0.25629
-      bleed_margin_v=0.1993, headroom_v=0.1993, cg_i_db=18.057
-      cg_q_db=18.058, cg_min_db=18.057, supply_ma=9.0087
-      iq_phase_deg=90.002
+   block_gm tt_low_cold: id_gm_ma=0.90726, vd_gm=0.27245, supply_ma=4.0941, s11_worst=-12.645..-10.148,
+      gm_load=1.6531e-15..42.436, vsteer=0..0.6
+   block_quad tt_low_cold: source_v=0.27057, load_cm_v=1.2609, steer_pct=100, steered_source_v=0.47936,
+      switch_vds_v=0.78153, switch_margin_v=0.6886
+   block_load tt_low_cold: in_cm_v=1.2176, out_cm_v=0.41643, sink_margin_v=0.31743,
+      follower_margin_v=1.1199, bleed_margin_v=0.29857, cell_ma=3.1471,
+      zt_if_ohm=401.56, follower_db=-1.7361, if_droop_db=0.078003,
+      lo_sum_rejection_db=41.861, lo_sum_cm_rejection_db=21.58
+   conversion tt_low_cold: gm_i_run_ma=1.0595, gm_q_run_ma=1.0594, switch_margin_v=0.56524,
+      gm_margin_v=0.19909, follower_margin_v=1.0406, sink_margin_v=0.26084,
+      bleed_margin_v=0.20504, headroom_v=0.19909, cg_i_db=18.67, cg_q_db=18.675,
+      cg_min_db=18.67, supply_ma=8.884, iq_phase_deg=89.978
+   s11 tt_low_cold: gm_i_op_ma=0.9143, gm_q_op_ma=0.9143, s11_db=-11.995, s11_1g8_db=-13.335

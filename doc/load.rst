@@ -7,7 +7,7 @@ Design
 The cell turns the output currents of the switching quad into the IF voltage
 and buffers it for the baseband. Each quad output is pulled up to ``vdd`` by a
 ``res_high_po`` load of about 520 ohm. A pfet bleed beside each load carries
-0.36 mA of the quad current past the resistor, so the load drop, and with it
+0.33 mA of the quad current past the resistor, so the load drop, and with it
 the follower and sink headroom, no longer scales with the full quad current.
 A MIM capacitor across the two load nodes filters the differential LO-sum
 product at 3.6 GHz, and one MIM capacitor from each load node to ``vdd``
@@ -37,7 +37,7 @@ of ``bqm_core``.
      - Gate of the shared 100 uA reference diode (12 um fingers at 50 uA)
    * - ``vbleed``
      - bias
-     - Gate of the bleed reference, a 55 um pfet at 50 uA
+     - Gate of the bleed reference, a 60 um pfet at 50 uA
 
 Sizes
 -----
@@ -54,7 +54,7 @@ Sizes
      - Wide segments hold the mismatch near 0.1 % a load
    * - Bleeds
      - ``pfet_01v8``, w = 400 um, l = 0.5 um, 8 fingers of 50 um
-     - 0.36 mA at 0.9 uA/um, where Vdsat stays near 0.15 V, so the bleed
+     - 0.33 mA at 0.83 uA/um, where Vdsat stays near 0.15 V, so the bleed
        keeps saturation on the load node's IF swing and ripple
    * - Differential LO-sum filter
      - ``cap_mim_m3_1``, 18 um by 18 um (0.66 pF)
@@ -95,50 +95,50 @@ differential AC current, makes ``vbn`` and ``vbleed`` from ideal 100 uA and
      - ff
      - ff_hot
    * - Input common mode, ``in_cm_v`` (V)
-     - 1.405
-     - 1.161
-     - 1.180
-     - 1.646
-     - 1.272
+     - 1.391
+     - 1.145
+     - 1.165
+     - 1.635
+     - 1.260
    * - Output common mode, ``out_cm_v`` (V)
-     - 0.595
-     - 0.396
-     - 0.371
-     - 0.796
-     - 0.518
+     - 0.583
+     - 0.382
+     - 0.358
+     - 0.786
+     - 0.507
    * - Sink Vds minus Vdsat, ``sink_margin_v`` (V)
-     - 0.478
-     - 0.255
-     - 0.271
-     - 0.698
-     - 0.380
+     - 0.466
+     - 0.242
+     - 0.258
+     - 0.688
+     - 0.370
    * - Bleed Vds minus Vdsat, ``bleed_margin_v`` (V)
-     - 0.276
-     - 0.326
-     - 0.332
-     - 0.228
-     - 0.218
+     - 0.294
+     - 0.347
+     - 0.351
+     - 0.242
+     - 0.234
    * - Transimpedance at 20 MHz, ``zt_if_ohm`` (ohm)
-     - 412
-     - 473
+     - 413
+     - 474
      - 452
      - 351
-     - 360
+     - 361
    * - Follower gain at 20 MHz, ``follower_db`` (dB)
-     - -1.66
-     - -1.80
-     - -1.75
-     - -1.56
+     - -1.67
+     - -1.81
      - -1.77
+     - -1.56
+     - -1.78
    * - Differential LO-sum rejection at 3.6 GHz (dB)
-     - 42.4
+     - 42.5
      - 46.2
      - 44.7
      - 38.5
-     - 40.1
+     - 40.2
    * - Common-mode LO-sum rejection at 3.6 GHz (dB)
      - 21.7
-     - 24.4
+     - 24.5
      - 23.6
      - 19.0
      - 19.9
@@ -156,8 +156,8 @@ The offset testbench ``benches/blocks/load_offset.sp`` solves the operating
 point of the same circuit with 1.1 mA into each input and prints the
 differential output offset ``offset_mv`` and the load-node offset
 ``input_offset_mv``. The result below comes from the schematic, from
-``make load-offset-300`` (300 fixed-seed mismatch samples at tt). The mean
-and sigma were computed from the 300 run logs.
+``make load-offset-300`` (300 fixed-seed mismatch samples at tt, with the 60 um
+bleed reference). The mean and sigma were computed from the 300 run logs.
 
 .. list-table::
    :header-rows: 1
@@ -168,15 +168,15 @@ and sigma were computed from the 300 run logs.
      - 3 sigma (mV)
      - Range (mV)
    * - ``offset_mv``
-     - -0.05
-     - 1.41
-     - 4.21
-     - -4.83 to 3.61
+     - -0.04
+     - 1.35
+     - 4.06
+     - -4.72 to 3.45
    * - ``input_offset_mv``
      - -0.06
-     - 1.52
-     - 4.56
-     - -4.80 to 3.73
+     - 1.45
+     - 4.36
+     - -4.54 to 3.64
 
 The bleeds now set most of the cell's offset, because their current mismatch
 flows straight into the loads. Before the bleed was added the same run gave
