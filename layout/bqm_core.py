@@ -22,7 +22,6 @@ METALS = ["met1", "met2", "met3", "met4"]
 
 # MOS unit geometry (nm)
 SD = 290
-GATE_BUS_PITCH = 900
 GATE_BUS_WIDTH = 500
 ROW_GAP = 1000
 
