@@ -299,11 +299,10 @@ def mos_row(d, kind, x0, y, length, width, units, sd_buses, gate_buses, rail, ga
     lower = {}
     if isinstance(gates.lower, list):
         lower = {net: y - 130 - gates.strap - 340 - slot * gates.pitch for slot, net in enumerate(gates.lower)}
-    for buses, edge, step in ((upper, top + 210, 1), (lower, y - 210, -1)):
-        for net, middle in buses.items():
-            d.box("met2", x0, middle - half, right, middle + half)
-            joints.append((net, middle, gates.bus_width))
-            d.gate_buses.append((net, middle, right - x0, gates.bus_width, sum(owner == net for _, owner in tabs)))
+    for net, middle in [*upper.items(), *lower.items()]:
+        d.box("met2", x0, middle - half, right, middle + half)
+        joints.append((net, middle, gates.bus_width))
+        d.gate_buses.append((net, middle, right - x0, gates.bus_width, sum(owner == net for _, owner in tabs)))
     drops = [(upper, top + 210, 1)] + [(lower or below, y - 210, -1)] * both
     for buses, edge, step in drops:
         for centre, net in tabs:
