@@ -1,14 +1,11 @@
 # Model equation tests
 
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from bqm import model
-
-CASES = Path(__file__).resolve().parent / "cases"
+from bqm import model, ngspice
 
 
 def square_wave(samples, amplitude=1.0):
@@ -160,70 +157,11 @@ def test_root_sum_square():
     assert model.root_sum_square([3.0, -4.0]) == pytest.approx(5.0)
 
 
-# simulator output
-
-def test_printed_values_in_blocks():
-    text = "a = 1.5\nblock n1\nonoise_spectrum = 2e-9\nblock end\nb = -3e-3\n"
-    blocks = model.read_printed(text)
-    assert blocks[""] == {"a": 1.5, "b": -3e-3}
-    assert blocks["n1"] == {"onoise_spectrum": 2e-9}
-
-
-@pytest.mark.parametrize("line", ["a = abc", "a = nan", "a = 1.2.3"])
-def test_garbled_printed_value_fails(line):
-    with pytest.raises(model.ModelError):
-        model.read_printed(line + "\n")
-
-
-def test_missing_printed_value_fails():
-    with pytest.raises(model.ModelError, match="no value for s0_dc_q"):
-        model.take({"s0_dc_i": 1.0}, ["s0_dc_i", "s0_dc_q"], "run s0")
-
-
-def test_noise_parts_are_grouped_by_device():
-    values = {
-        "onoise_spectrum": 5e-9,
-        "onoise_rsp": 3e-9, "onoise_rsp_thermal": 3e-9, "onoise_rsp_1overf": 0.0,
-        "onoise.m.xcore.x1.msky130_fd_pr__nfet_01v8": 4e-9,
-        "onoise.m.xcore.x1.msky130_fd_pr__nfet_01v8.id": 4e-9,
-        "onoise.m.xcore.x10.msky130_fd_pr__nfet_01v8": 0.0,
-    }
-    totals = model.noise_contributions(values)
-    assert totals == {"rsp": pytest.approx(9e-18), "xcore.x1.msky130_fd_pr__nfet_01v8": pytest.approx(16e-18),
-                      "xcore.x10.msky130_fd_pr__nfet_01v8": 0.0}
-
-
-def test_noise_parts_that_miss_the_total_fail():
-    with pytest.raises(model.ModelError, match="add up"):
-        model.noise_contributions({"onoise_spectrum": 5e-9, "onoise_rsp": 3e-9})
-    with pytest.raises(model.ModelError, match="no spectrum"):
-        model.noise_contributions({"onoise_rsp": 3e-9})
-
-
-def test_sweep_table(tmp_path):
-    path = tmp_path / "sweep.dat"
-    path.write_text(" v-sweep x_i y_i\n -1 -1 -2\n 0 0 0\n 1 1 2\n")
-    table = model.read_sweep(path, ["x_i", "y_i"])
-    assert list(table["y_i"]) == [-2, 0, 2]
-
-
-@pytest.mark.parametrize("text", [
-    "",
-    " v-sweep x_i\n -1 -1\n 0 0\n",
-    " v-sweep x_i y_i\n -1 -1 -2\n 0 zero 0\n",
-    " v-sweep x_i y_i\n -1 -1 -2\n 0 0\n",
-    " v-sweep x_i y_i\n -1 -1 -2\n",
-])
-def test_bad_sweep_table_fails(tmp_path, text):
-    path = tmp_path / "sweep.dat"
-    path.write_text(text)
-    with pytest.raises(model.ModelError):
-        model.read_sweep(path, ["x_i", "y_i"])
-
+# model bench
 
 def test_missing_files_fail(tmp_path):
     with pytest.raises(model.ModelError):
-        model.read_sweep(tmp_path / "sweep.dat", ["x_i"])
+        ngspice.read_sweep(tmp_path / "sweep.dat", ["x_i"])
     with pytest.raises(model.ModelError):
         model.lo_states(tmp_path)
     with pytest.raises(model.ModelError):
@@ -233,7 +171,7 @@ def test_missing_files_fail(tmp_path):
 def test_truncated_lo_run_fails(tmp_path):
     time = np.arange(0, 110e-9, 5e-12)
     columns = ["loi_p", "loi_n", "loq_p", "loq_n", "bufi_p", "bufi_n", "bufq_p", "bufq_n",
-               "gm_ip", "gm_in", "gm_qp", "gm_qn"] + list(model.HELD_NETS)
+               "gm_ip", "gm_in", "gm_qp", "gm_qn"] + list(ngspice.HELD_NETS)
     rows = np.column_stack([time] + [np.zeros_like(time)] * len(columns))
     np.savetxt(tmp_path / "lo.dat", rows, header=" ".join(["time"] + columns), comments="")
     with pytest.raises(model.ModelError, match="truncated"):
@@ -244,59 +182,6 @@ def test_bench_without_run_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model.main([]) == 1
     assert "no run folder" in capsys.readouterr().err
-
-
-# extracted core
-
-def test_core_devices_are_classified():
-    devices = model.read_core(CASES / "model_core.spice")
-    groups = model.core_groups(devices)
-    assert groups[("transconductor", "i", "p")] == ["x1"]
-    assert groups[("bleed", "q", "n")] == ["x22"]
-    assert groups[("sink", "i", "n")] == ["x16"]
-    pairs = model.switch_pairs(devices, groups[("switch", "i", "p")] + groups[("switch", "i", "n")])
-    assert pairs == {"di_p": {"loi_p": ["x5"], "loi_n": ["x6"]}, "di_n": {"loi_n": ["x7"], "loi_p": ["x8"]}}
-    assert model.noise_role("xcore.x1", devices) == "transconductor"
-    assert model.noise_role("xcore.x25", devices) == "input_network"
-    assert model.noise_role("xcore.x9", devices) == "if_side"
-    assert model.noise_role("rsn", devices) == "source"
-    assert model.noise_role("xif_q", devices) == "baseband"
-    assert model.noise_role("xgate.rg_p", devices) == "input_network"
-    assert model.noise_role("xgate.rg_n", devices) == "input_network"
-    assert model.noise_role("xgate.rg_loq_n", devices) == "if_side"
-
-
-def test_core_missing_a_device_fails(tmp_path):
-    text = (CASES / "model_core.spice").read_text().replace("X22 ", "* X22 ")
-    (tmp_path / "core.spice").write_text(text)
-    with pytest.raises(model.ModelError, match="no bleed on the n side of Q"):
-        model.core_groups(model.read_core(tmp_path / "core.spice"))
-
-
-def test_hierarchical_core_fails(tmp_path):
-    (tmp_path / "core.spice").write_text(".subckt bqm_core vdd vss\nxgm_i vss a b bqm_gm\n.ends\n")
-    with pytest.raises(model.ModelError, match="hierarchical"):
-        model.read_core(tmp_path / "core.spice")
-
-
-def test_netlist_without_core_fails(tmp_path):
-    (tmp_path / "cells.spice").write_text(".subckt bqm_bias vdd vss\n.ends\n")
-    with pytest.raises(model.ModelError, match="no bqm_core"):
-        model.read_core(tmp_path / "cells.spice")
-
-
-# kit mismatch
-
-def test_kit_sigma_follows_the_kit_expressions():
-    files, factor = model.kit_files(CASES / "model_kit" / "header.spice")
-    files = [str(CASES / "model_kit" / Path(name).name) for name in files]
-    nfet = model.kit_sigma(files, factor, "sky130_fd_pr__nfet_01v8", 10.0, 0.15)
-    assert nfet["vth"] == pytest.approx(2 * 4e-3 / math.sqrt(1.5) * (1 + 1 / 0.15), rel=1e-9)
-    resistor = model.kit_sigma(files, factor, "sky130_fd_pr__res_high_po", 10.0, 40.0)
-    assert resistor["rbody"] == pytest.approx(2 * 0.02 / 20.0, rel=1e-9)
-    assert resistor["rhead"] == pytest.approx(2 * 0.06 / math.sqrt(10.0), rel=1e-9)
-    with pytest.raises(model.ModelError):
-        model.kit_sigma(files, factor, "nokit_nfet", 1.0, 1.0)
 
 
 # commutated quad source node

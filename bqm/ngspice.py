@@ -1,0 +1,240 @@
+# ngspice decks and runs
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from bqm import fft
+from bqm.fft import IF_HZ, RF_HZ
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "model"
+
+# IIP3 sweep of the differential RF EMF
+SWEEP_EMF_V = 0.05
+SWEEP_POINTS = 41
+
+CHANNELS = ("i", "q")
+HELD_NETS = ("di_p", "di_n", "dq_p", "dq_n", "li_p", "li_n", "lq_p", "lq_n")
+
+
+class ModelError(Exception):
+    pass
+
+
+# simulator output
+
+PRINTED = re.compile(r"^([A-Za-z_][\w.()#,@\[\]-]*) = (\S+)$")
+
+
+def read_printed(text):
+    """Values that ngspice printed as 'name = value', in blocks after each 'block NAME' line."""
+    blocks = {}
+    current = blocks.setdefault("", {})
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("block "):
+            name = line[6:].strip()
+            current = blocks[""] if name == "end" else blocks.setdefault(name, {})
+            continue
+        match = PRINTED.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise ModelError(f"ngspice printed {name} = {value!r}, not a number") from None
+        if not math.isfinite(number):
+            raise ModelError(f"ngspice printed {name} = {value}")
+        current[name.lower()] = number
+    return blocks
+
+
+def take(values, names, where):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ModelError(f"{where}: no value for {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+def read_table(path, names, scale="time"):
+    """An ngspice wrdata table as columns, failing on a missing, short or garbled file."""
+    try:
+        return fft.read_waveform(path, names, scale)
+    except fft.ExtractionError as exc:
+        raise ModelError(str(exc)) from None
+
+
+def read_sweep(path, names):
+    """An ngspice wrdata DC sweep as columns, keyed by vector name."""
+    return read_table(path, names, scale="v-sweep")
+
+
+def noise_contributions(values):
+    """Each device's output noise density from a printed .noise plot, its parts dropped."""
+    names = [name for name in values if name.startswith("onoise") and name != "onoise_spectrum"]
+    if "onoise_spectrum" not in values or not names:
+        raise ModelError("a noise run printed no spectrum")
+    known = set(names)
+    totals = {}
+    for name in names:
+        cuts = [index for index, letter in enumerate(name) if letter in "._" and index > len("onoise")]
+        if any(name[:index] in known for index in cuts):
+            continue
+        path = name[len("onoise.m."):] if name.startswith("onoise.m.") else name[len("onoise_"):]
+        path = re.sub(r"^r\.", "", path)
+        totals[path] = values[name] ** 2
+
+    # check that the parts add up to the total
+    total = values["onoise_spectrum"] ** 2
+    if not math.isclose(sum(totals.values()), total, rel_tol=1e-3):
+        raise ModelError(f"noise parts add up to {sum(totals.values()):.4g}, the total is {total:.4g}")
+    return totals
+
+
+# decks
+
+def write_deck(template, folder, steps="", stop=""):
+    text = (DECKS / template).read_text()
+    text = (text.replace("$SIGNOFF_HEADER", str(Path(os.environ["SIGNOFF_HEADER"]).resolve()))
+                .replace("$SIGNOFF_NETLIST", str(Path(os.environ["SIGNOFF_NETLIST"]).resolve()))
+                .replace("$ROOT", str(ROOT))
+                .replace("$STEPS", steps)
+                .replace("$STOP", stop))
+    path = Path(folder) / template
+    path.write_text(text)
+    return path
+
+
+def run_ngspice(deck, folder):
+    """Run one deck in batch mode; fail on a non-zero exit or an error line."""
+    log = Path(folder) / (deck.stem + ".log")
+    messages = Path(folder) / (deck.stem + ".err")
+    progress(f"running {deck.name}")
+
+    # keep ngspice's notes apart, because they would split printed lines
+    with open(log, "w") as output, open(messages, "w") as errors:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=errors)
+    text = log.read_text()
+    if result.returncode != 0:
+        raise ModelError(f"ngspice {deck.name} exited with {result.returncode}, see {log}")
+    for line in (text + messages.read_text()).splitlines():
+        if re.match(r"\s*(Error|error):|.*(singular matrix|Timestep too small|doAnalyses)", line):
+            raise ModelError(f"ngspice {deck.name}: {line.strip()}")
+    return text
+
+
+def progress(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def complex_print(prefix, expressions):
+    lines = []
+    for name, expression in expressions.items():
+        lines.append(f"let {prefix}_{name}_re = real({expression})")
+        lines.append(f"let {prefix}_{name}_im = imag({expression})")
+    lines.append("print " + " ".join(f"{prefix}_{name}_re {prefix}_{name}_im" for name in expressions))
+    return lines
+
+
+def read_complex(values, prefix, name, where):
+    real, imaginary = take(values, [f"{prefix}_{name}_re", f"{prefix}_{name}_im"], where)
+    return complex(real, imaginary)
+
+
+RF_OUTPUTS = {
+    "h_i": "v(sense_i)", "h_q": "v(sense_q)",
+    "node_i": "v(xcore.di_p)", "node_q": "v(xcore.dq_p)",
+    "port": "v(rf_p) - v(rf_n)",
+    "vgs_i": "v(g_p) - v(g_n) - v(si_p) + v(si_n)",
+    "vgs_q": "v(g_p) - v(g_n) - v(sq_p) + v(sq_n)",
+}
+IF_OUTPUTS = {"z_i": "v(if_i_p) - v(if_i_n)", "z_q": "v(if_q_p) - v(if_q_n)"}
+NODE_OUTPUTS = {"zn_i": "v(xcore.di_p)", "zn_q": "v(xcore.dq_p)", "tn_i": "v(sense_i)", "tn_q": "v(sense_q)"}
+
+
+def set_gates(state):
+    lines = []
+    for name in ("i_p", "i_n", "q_p", "q_n"):
+        lines += [f"alter @vlo{name}[dc] = {state[name]:.9g}", f"alter @vbuf{name}[dc] = {state['buf' + name]:.9g}"]
+    return lines
+
+
+def hold_nets(state):
+    """Hold the quad sources and loads on the LO trajectory, or release them with None."""
+    lines = []
+    for net in HELD_NETS:
+        if state is None:
+            lines.append(f"alter rhold_{net} = 1e9")
+        else:
+            lines += [f"alter rhold_{net} = 1e-3", f"alter @vhold_{net}[dc] = {state[net]:.9g}"]
+    return lines
+
+
+def rf_setup():
+    return ["alter cshort_i = 1", "alter cshort_q = 1", "alter @vrf[acmag] = 1",
+            "alter @iinj_i[acmag] = 0", "alter @iinj_q[acmag] = 0"]
+
+
+def if_setup():
+    return ["alter cshort_i = 1e-18", "alter cshort_q = 1e-18", "alter @vrf[acmag] = 0",
+            "alter @iinj_i[acmag] = 1", "alter @iinj_q[acmag] = 1"]
+
+
+def small_signal(prefix, dc_transimpedance=False, node=False):
+    lines = ["op"]
+    lines += [f"let {prefix}_dc_i = v(if_i_p) - v(if_i_n)", f"let {prefix}_dc_q = v(if_q_p) - v(if_q_n)",
+              f"let {prefix}_gm_i = abs(i(l.xls_ip.l1)) + abs(i(l.xls_in.l1))",
+              f"let {prefix}_gm_q = abs(i(l.xls_qp.l1)) + abs(i(l.xls_qn.l1))",
+              f"print {prefix}_dc_i {prefix}_dc_q {prefix}_gm_i {prefix}_gm_q"]
+    lines += rf_setup() + [f"ac lin 1 {RF_HZ:.6g} {RF_HZ:.6g}"] + complex_print(prefix + "_rf", RF_OUTPUTS)
+    if node:
+        lines += ["alter @vrf[acmag] = 0", "alter @itest_i[acmag] = 1", "alter @itest_q[acmag] = 1",
+                  f"ac lin 1 {RF_HZ:.6g} {RF_HZ:.6g}"] + complex_print(prefix + "_node", NODE_OUTPUTS)
+        lines += ["alter @itest_i[acmag] = 0", "alter @itest_q[acmag] = 0"]
+    lines += if_setup() + [f"ac lin 1 {IF_HZ:.6g} {IF_HZ:.6g}"] + complex_print(prefix + "_if", IF_OUTPUTS)
+    if dc_transimpedance:
+        lines += ["ac lin 1 1e3 1e3"] + complex_print(prefix + "_dc", IF_OUTPUTS)
+
+    # drop the plots, which would otherwise fill the memory over the states
+    return lines + ["destroy all"]
+
+
+def noise_steps(prefix):
+    lines = rf_setup()
+    for channel in CHANNELS:
+        lines += [f"noise v(sense_{channel}) vrf lin 1 {RF_HZ:.6g} {RF_HZ:.6g} 1",
+                  f"echo block {prefix}_rf_{channel}", "print all", "echo block end", "destroy all"]
+    lines += if_setup() + ["alter @vrf[acmag] = 1", "alter @iinj_i[acmag] = 0", "alter @iinj_q[acmag] = 0"]
+    for channel in CHANNELS:
+        lines += [f"noise v(if_{channel}_p, if_{channel}_n) vrf lin 1 {IF_HZ:.6g} {IF_HZ:.6g} 1",
+                  f"echo block {prefix}_if_{channel}", "print all", "echo block end", "destroy all"]
+    return lines
+
+
+def sweep_command():
+    return f"dc vrf {-SWEEP_EMF_V:.6g} {SWEEP_EMF_V:.6g} {2 * SWEEP_EMF_V / (SWEEP_POINTS - 1):.6g}"
+
+
+def state_sweep(index):
+    """DC sweep of the RF input at one LO state into the held loads, the quad sources left free."""
+    lines = [f"alter rhold_{net} = 1e9" for net in HELD_NETS if net.startswith("d")]
+    lines += ["alter cshort_i = 1e-18", "alter cshort_q = 1e-18", sweep_command()]
+    for channel, source in (("i", "si"), ("q", "sq")):
+        lines += [f"let x_{channel} = v(g_p) - v(g_n) - v({source}_p) + v({source}_n)",
+                  f"let i_{channel} = i(vhold_l{channel}_p) - i(vhold_l{channel}_n)"]
+    return lines + ["set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+                    f"wrdata state{index}.dat x_i i_i x_q i_q", "destroy all"]
+
+
+def alter_each(paths, parameter, change):
+    """Alter one parameter of every device path by an expression of its present value."""
+    lines = []
+    for index, path in enumerate(paths):
+        vector = f"moved{index}"
+        lines += [f"let {vector} = {path}[{parameter}] {change}", f"alter {path}[{parameter}] = {vector}"]
+    return lines
