@@ -11,10 +11,9 @@ import numpy as np
 from bqm import fft
 from bqm.core import core_groups, device_path, fet_path, noise_role, read_core, switch_pairs
 from bqm.kit import kit_files, kit_sigma
-from bqm.ngspice import (CHANNELS, HELD_NETS, IF_OUTPUTS, NODE_OUTPUTS, RF_OUTPUTS, ModelError, alter_each,
-                         hold_nets, noise_contributions, noise_steps, progress, read_complex, read_printed,
-                         read_sweep, read_table, run_ngspice, set_gates, small_signal, state_sweep, sweep_command,
-                         take, write_deck)
+from bqm.ngspice import (CHANNELS, DRAIN_OUTPUTS, HELD_NETS, IF_OUTPUTS, RF_OUTPUTS, TEST_HZ, ModelError,
+                         alter_each, drain_steps, hold_nets, noise_contributions, noise_steps, progress, read_complex,
+                         read_printed, read_sweep, read_table, run_ngspice, set_gates, small_signal, take, write_deck)
 
 RF_HZ = fft.RF_HZ
 LO_HZ = fft.LO_HZ
@@ -22,25 +21,30 @@ IF_HZ = fft.IF_HZ
 SOURCE_OHM = 100.0
 BOLTZMANN = 1.380649e-23
 
-# LO states sampled over one period, averaged over the middle of the gain window
-LO_STATES = 32
-LO_WINDOW_S = (100e-9, 120e-9)
-
-# IF test current of the LO run, read over the gain window
-LO_RUN_S = 160e-9
-LOAD_WINDOW_S = (60e-9, 160e-9)
+# quad run: two tones into the quad sources, read over whole periods after the settling
+QUAD_TONES_HZ = (1.82e9, 1.83e9)
+QUAD_IF_HZ = (20e6, 30e6)
+QUAD_IM3_HZ = (10e6, 40e6)
+QUAD_TONE_A = 0.45e-3
+QUAD_SETTLE_S = 36e-9
+QUAD_WINDOW_S = 100e-9
 TEST_CURRENT_A = 20e-6
-TEST_PHASE_DEG = {"i": 0.0, "q": 90.0}
 
-# noise runs at every other LO state
-NOISE_STEP = 2
+# static LO states over one period, for the noise of one channel
+# The drawn pair is symmetric: with both channels run, the noise figures at tt were 5.731 dB (I)
+# and 5.728 dB (Q).
+LO_STATES = 8
+NOISE_CHANNEL = "i"
 
-# polynomial fitted to the IIP3 sweep
+# polynomial fitted to the transconductor sweep
 TAYLOR_DEGREE = 7
 
-# mismatch sensitivities by small steps
+# mismatch sensitivities by small steps, of each role's device on one side of one channel
+# The drawn pair is symmetric: at tt the sensitivities of all four devices of a role agreed
+# within 1 %, so the other three take the sensed device's.
 VTH_STEP_V = 1e-3
 RESISTANCE_STEP = 1e-3
+SENSED = ("i", "p")
 
 
 # conversion gain
@@ -58,44 +62,68 @@ def fourier(samples, order):
     return np.mean(samples * np.exp(-2j * np.pi * order * np.arange(samples.size) / samples.size))
 
 
-def commutated_node_factor(admittance, drive, transfer, rf_hz=RF_HZ, lo_hz=LO_HZ):
-    """Fundamental of a quad source node solved as a periodically time-varying node, over its quasi-static value.
+def external_admittance(running, held):
+    """Admittance to add on the held drains so that they see the quad's running node.
 
-    At each LO state the node has admittance G + jwC, is driven to the voltage `drive` by the
-    transconductor, and passes `transfer` amps per volt to the load short. Its charge does not follow
-    the switching, so the node obeys d(C v)/dt + G v = i with i = admittance * drive, solved over
-    the sidebands of the RF.
+    running is the node's impedance in the quad run and held the static runs' admittance of the
+    drains with the gates held at RF, as in the quad run.
     """
-    admittance = np.asarray(admittance, dtype=complex)
-    drive = np.asarray(drive, dtype=complex)
-    transfer = np.asarray(transfer, dtype=complex)
-    omega, lo_omega = 2 * np.pi * rf_hz, 2 * np.pi * lo_hz
-    conductance = admittance.real
-    capacitance = admittance.imag / omega
-    current = admittance * drive
-    harmonics = range(-(admittance.size // 4), admittance.size // 4 + 1)
-
-    # harmonic balance over the sidebands
-    size = len(harmonics)
-    matrix = np.zeros((size, size), dtype=complex)
-    for row, n in enumerate(harmonics):
-        for column, m in enumerate(harmonics):
-            matrix[row, column] = fourier(conductance, n - m) + 1j * (omega + n * lo_omega) * fourier(capacitance, n - m)
-    voltage = np.linalg.solve(matrix, [fourier(current, n) for n in harmonics])
-
-    # lower IF: every sideband n reaches it through the transfer's harmonic -1 - n
-    dynamic = sum(fourier(transfer, -1 - n) * voltage[row] for row, n in enumerate(harmonics))
-    static = switching_fundamental(transfer * drive)
-    if static == 0:
-        raise ModelError("the quad source node passes no signal")
-    return abs(dynamic) / abs(static)
+    return 1.0 / np.asarray(running, dtype=complex) - np.asarray(held, dtype=complex)
 
 
-def conversion_gain_db(fundamental, transimpedance, port):
-    """IF voltage over RF port voltage: RF-to-load current, times the load's transimpedance, over the port's share of the EMF."""
-    if port == 0:
-        raise ModelError("the RF port voltage is zero")
-    gain = abs(fundamental) * abs(transimpedance) / abs(port)
+def drain_average(runs):
+    """LO-period average of the transconductors and input network, seen from the drains in Norton form.
+
+    Each run holds the drains at one state of the LO period and gives their voltages `vd`, the
+    intrinsic gate drive `x` and the port voltage for a unit EMF ("port"), for a unit test current
+    into each channel's drains with the gates free ("test") and held ("held"), and for a unit
+    distortion current across each channel's devices ("distortion"). With the drain voltages v
+    forced, the stage drives current - admittance v into the drains and reads port + port_drain v
+    at the port and vgs + vgs_drain v at the gates. At RF these coefficients, which move at twice
+    the LO, pass on their mean over the period.
+    """
+    if not runs:
+        raise ModelError("no drain runs")
+    order = list(CHANNELS)
+    parts = []
+    for run in runs:
+        test = np.array([[run["test"][k][f"vd_{j}"] for k in order] for j in order])
+        admittance = np.linalg.inv(test)
+        drains = np.array([run["port"][f"vd_{j}"] for j in order])
+        port_drain = np.array([run["test"][k]["port"] for k in order]) @ admittance
+        vgs_drain = np.array([[run["test"][k][f"x_{j}"] for k in order] for j in order]) @ admittance
+        held = np.linalg.inv(np.array([[run["held"][k][f"vd_{j}"] for k in order] for j in order]))
+        distortion = np.array([[run["distortion"][k][f"vd_{j}"] for k in order] for j in order])
+        parts.append({
+            "admittance": admittance,
+            "current": admittance @ drains,
+            "held": np.diag(held),
+            "distortion": admittance @ distortion,
+            "port": run["port"]["port"] - port_drain @ drains,
+            "port_drain": port_drain,
+            "vgs": np.array([run["port"][f"x_{j}"] for j in order]) - vgs_drain @ drains,
+            "vgs_drain": vgs_drain,
+        })
+    return {name: np.mean([part[name] for part in parts], axis=0) for name in parts[0]}
+
+
+def drive_into(stage, external):
+    """Drain, port and gate voltages per volt of EMF, and drain voltage per amp of distortion, with an admittance added on each drain."""
+    total = stage["admittance"] + np.diag(np.asarray(external, dtype=complex))
+    drains = np.linalg.solve(total, stage["current"])
+    return {
+        "drain": drains,
+        "port": complex(stage["port"] + stage["port_drain"] @ drains),
+        "vgs": stage["vgs"] + stage["vgs_drain"] @ drains,
+        "distortion": np.diag(np.linalg.solve(total, stage["distortion"])),
+    }
+
+
+def conversion_gain_db(drain, conversion, node, port):
+    """IF voltage over RF port voltage: the drain voltage converted as the quad converts its running node."""
+    if port == 0 or node == 0:
+        raise ModelError("the RF port or the quad node voltage is zero")
+    gain = abs(drain * conversion / node / port)
     if gain == 0:
         raise ModelError("the conversion gain is zero")
     return 20.0 * math.log10(gain)
@@ -116,26 +144,38 @@ def taylor_coefficients(x, y, degree=TAYLOR_DEGREE):
     return coefficients / scale ** np.arange(degree + 1)
 
 
-def commutated_cubic_ratio(linear, cubic):
-    """a3/a1 of the RF stage after the quad, from its Taylor coefficients at N LO states over one period."""
-    fundamental = switching_fundamental(linear)
-    if fundamental == 0:
-        raise ModelError("the RF stage has no linear conversion")
-    return switching_fundamental(cubic) / fundamental
-
-
-def cascade_cubic_ratio(front_ratio, front_gain, back, conversion):
-    """a3/a1 of the RF stage followed by the IF stage, whose input is the RF stage's output scaled by the switching."""
-    if back[1] == 0:
-        raise ModelError("the IF stage has no linear gain")
-    return front_ratio + back[3] / back[1] * (conversion * front_gain) ** 2
-
-
 def iip3_amplitude(cubic_ratio):
     """Input amplitude at which the extrapolated third-order product equals the fundamental."""
     if cubic_ratio == 0:
         raise ModelError("the cubic term is zero, IIP3 is unbounded")
     return math.sqrt(4.0 / (3.0 * abs(cubic_ratio)))
+
+
+def transconductor_intercept(drain, vgs, distortion, cubic):
+    """EMF amplitude at which the transconductors' third-order product meets the fundamental at the drains.
+
+    drain and vgs are the drain and gate-source voltages per volt of EMF, distortion the drain voltage
+    per amp of current across the devices, and cubic the devices' a3 in amps per cubic volt.
+    """
+    if vgs == 0 or distortion == 0:
+        raise ModelError("the transconductor has no gate drive or its drains take no current")
+    effective = abs(drain / vgs) / abs(distortion)
+    return iip3_amplitude(cubic / effective) / abs(vgs)
+
+
+def quad_intercept(current, drain, node):
+    """EMF amplitude at which the quad sees its intercept current, injected into its running node."""
+    if drain == 0:
+        raise ModelError("the drains carry no RF")
+    return current * abs(node) / abs(drain)
+
+
+def cascade_intercept(first, second, in_phase=True):
+    """Intercept of two stages in cascade, both referred to the same input: 1/A^2 = 1/A1^2 +- 1/A2^2."""
+    inverse = 1.0 / first ** 2 + (1.0 if in_phase else -1.0) / second ** 2
+    if inverse == 0:
+        raise ModelError("the two stages' products cancel, the intercept is unbounded")
+    return 1.0 / math.sqrt(abs(inverse))
 
 
 def available_power_dbm(emf_peak, source_ohm=SOURCE_OHM):
@@ -200,21 +240,52 @@ def worst_error(model, transistors):
     return abs(errors[channel]), channel
 
 
-# LO drive
+# quad block
 
-def lo_states(folder):
-    """Gate voltages at LO_STATES instants of one period, averaged over the LO window, with running bias."""
-    table = read_table(Path(folder) / "lo.dat", ["loi_p", "loi_n", "loq_p", "loq_n", "bufi_p", "bufi_n", "bufq_p", "bufq_n"]
-                       + list(HELD_NETS) + ["gm_ip", "gm_in", "gm_qp", "gm_qn", "if_i", "if_q"])
-    time = table["time"]
-    start, stop = LO_WINDOW_S
-    periods = round((stop - start) * LO_HZ)
+def quad_figures(time, output, node, tone, start, tones_hz=QUAD_TONES_HZ, if_hz=QUAD_IF_HZ, im3_hz=QUAD_IM3_HZ,
+                 window_s=QUAD_WINDOW_S):
+    """Conversion, running node impedance and intercept current of one channel's quad from its two-tone run.
+
+    The run drives `tone` amps at each of tones_hz into the quad sources; output is the
+    differential IF voltage and node the differential quad source voltage. The conversion is taken
+    back to small signal through the two-tone compression of a cubic, 1 + 3 Re(rho), where rho is
+    the lower product over the tones, negative for a compressive stage.
+    """
+    stop = start + window_s
     try:
-        fft.check_window(time, start, stop, [LO_HZ])
+        fft.check_window(time, start, stop, [LO_HZ, *tones_hz, *if_hz, *im3_hz])
+        tones = [fft.phasor(time, output, hz, start, stop) for hz in if_hz]
+        products = [fft.phasor(time, output, hz, start, stop) for hz in im3_hz]
+        drive = fft.phasor(time, node, tones_hz[0], start, stop)
     except fft.ExtractionError as exc:
         raise ModelError(str(exc)) from None
+    if 0 in tones or 0 in products:
+        raise ModelError("a tone or a product of the quad run is exactly zero")
 
-    # average each phase over the window
+    # sin(0 A f) is Re(-jA exp(j 2 pi f t))
+    current = -1j * tone
+    rho = products[0] * tones[1] / tones[0] ** 2
+    ratio = math.sqrt(abs(tones[0] * tones[1]) / abs(products[0] * products[1]))
+    return {
+        "conversion": tones[0] / current / (1.0 + 3.0 * rho.real),
+        "node": drive / current,
+        "intercept_a": tone * math.sqrt(ratio),
+    }
+
+
+def quad_run(folder):
+    """Quad figures of both channels, the LO states and the running bias from the quad run."""
+    table = read_table(Path(folder) / "quad.dat", ["vgm", "loi_p", "loi_n", "loq_p", "loq_n", "bufi_p", "bufi_n", "bufq_p",
+                                                    "bufq_n"] + list(HELD_NETS) + ["gm_ip", "gm_in", "gm_qp", "gm_qn",
+                                                                                   "if_i", "if_q"])
+    time = table["time"]
+    start, stop = QUAD_SETTLE_S, QUAD_SETTLE_S + QUAD_WINDOW_S
+    quads = {channel: quad_figures(time, table[f"if_{channel}"], table[f"d{channel}_p"] - table[f"d{channel}_n"],
+                                   QUAD_TONE_A, start)
+             for channel in CHANNELS}
+
+    # average each LO phase over the window, whose whole IF periods cancel the tones
+    periods = round(QUAD_WINDOW_S * LO_HZ)
     phases = np.arange(LO_STATES) / (LO_STATES * LO_HZ)
     instants = start + phases[None, :] + np.arange(periods)[:, None] / LO_HZ
     states = {}
@@ -224,21 +295,23 @@ def lo_states(folder):
     for net in HELD_NETS:
         states[net] = np.interp(instants, time, table[net]).mean(axis=0)
 
-    # running transconductor currents
-    currents = {}
+    # running transconductor currents and drain voltages
+    currents, drains = {}, {}
     for channel in CHANNELS:
         both = [abs(fft.window_mean(time, table[f"gm_{channel}{side}"], start, stop, [LO_HZ])) for side in "pn"]
         currents[channel] = float(np.mean(both))
+        for side in "pn":
+            net = f"d{channel}_{side}"
+            drains[net] = float(fft.window_mean(time, table[net], start, stop, [LO_HZ]))
 
     # load transimpedance with the quads commutating
     transimpedance = {}
     for channel in CHANNELS:
         try:
-            response = fft.phasor(time, table[f"if_{channel}"], IF_HZ, *LOAD_WINDOW_S)
+            response = fft.phasor(time, table[f"if_{channel}"], TEST_HZ, start, stop)
         except fft.ExtractionError as exc:
             raise ModelError(str(exc)) from None
-        test = -1j * TEST_CURRENT_A * np.exp(1j * np.radians(TEST_PHASE_DEG[channel]))
-        transimpedance[channel] = response / test
+        transimpedance[channel] = response / (-1j * TEST_CURRENT_A)
 
     # slope of each LO differential at its crossings
     slopes = {}
@@ -251,21 +324,21 @@ def lo_states(folder):
         if crossings.size != 2:
             raise ModelError(f"the {channel.upper()} LO crosses zero {crossings.size} times a period, not twice")
         slopes[channel] = float(np.mean(np.abs(derivative[crossings])))
-    running = {"currents": currents, "slopes": slopes, "transimpedance": transimpedance}
+    gate_bias = float(fft.window_mean(time, table["vgm"], start, stop, [LO_HZ]))
+    running = {"currents": currents, "drains": drains, "gate_bias": gate_bias, "slopes": slopes,
+               "transimpedance": transimpedance, "quads": quads}
     return [{name: float(states[name][index]) for name in states} for index in range(LO_STATES)], running
 
 
 # model bench
 
-def build_steps(states, groups, devices):
+def build_steps(states, groups, devices, drains, gate_bias):
     steps = []
 
-    # quasi-static LO states
+    # static LO states for the noise
     for index, state in enumerate(states):
-        steps += set_gates(state) + hold_nets(state) + small_signal(f"s{index}", node=True)
-        if index % NOISE_STEP == 0:
-            steps += noise_steps(f"s{index}")
-        steps += state_sweep(index)
+        steps += set_gates(state) + hold_nets(state) + small_signal(f"s{index}", operating=False, if_side=False)
+        steps += noise_steps(f"s{index}", NOISE_CHANNEL)
 
     # steered states: each channel at its own LO peak
     peak = {channel: max(range(len(states)), key=lambda k: states[k][f"{channel}_p"] - states[k][f"{channel}_n"])
@@ -273,119 +346,128 @@ def build_steps(states, groups, devices):
     steered = {name: states[peak[name[-3]]][name] for name in states[0] if name not in HELD_NETS}
     steps += set_gates(steered) + hold_nets(None) + small_signal("base", dc_transimpedance=True)
 
-    # IIP3 sweep through transconductor, steered quad, load and follower
-    steps += ["alter cshort_i = 1e-18", "alter cshort_q = 1e-18", sweep_command()]
-    for channel, source in (("i", "si"), ("q", "sq")):
-        steps += [f"let x_{channel} = v(g_p) - v(g_n) - v({source}_p) + v({source}_n)",
-                  f"let u_{channel} = v(xcore.l{channel}_p) - v(xcore.l{channel}_n)",
-                  f"let y_{channel} = v(if_{channel}_p) - v(if_{channel}_n)"]
-    steps += ["set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              "wrdata sweep.dat x_i u_i y_i x_q u_q y_q", "destroy all"]
-
-    # mismatch sensitivities at the steered state
+    # mismatch sensitivities at the steered state, on the p side of I for each role
     for (role, channel, side), names in sorted(groups.items()):
-        if role == "switch":
+        if role == "switch" or (channel, side) != SENSED:
             continue
         key = f"{role}_{channel}_{side}"
+        needs = sensitivity_needs(role)
         if role == "load":
             for part in ("rbody", "rhead"):
                 paths = [f"@r.xcore.{name}.{part}" for name in names]
-                steps += alter_each(paths, "resistance", f"* {1 + RESISTANCE_STEP:.9g}") + small_signal(f"d_{key}_{part}")
+                steps += alter_each(paths, "resistance", f"* {1 + RESISTANCE_STEP:.9g}")
+                steps += small_signal(f"d_{key}_{part}", **needs)
                 steps += alter_each(paths, "resistance", f"/ {1 + RESISTANCE_STEP:.9g}")
         else:
             paths = [fet_path(name, devices[name]["model"]) for name in names]
-            steps += alter_each(paths, "delvto", f"+ {VTH_STEP_V:.6g}") + small_signal(f"d_{key}")
+            steps += alter_each(paths, "delvto", f"+ {VTH_STEP_V:.6g}") + small_signal(f"d_{key}", **needs)
             steps += alter_each(paths, "delvto", f"- {VTH_STEP_V:.6g}")
-    return "\n".join(steps)
+
+    # transconductor and input network into the held drains
+    return "\n".join(steps + drain_steps([drains], drains, gate_bias))
 
 
-def read_small_signal(values, prefix):
+def sensitivity_needs(role):
+    """Runs that a device's mismatch needs: the operating point for the offset, and for the imbalance the
+    RF transfer of a transconductor or the IF transimpedance of a load or follower."""
+    return {"operating": role != "transconductor", "rf": role == "transconductor",
+            "if_side": role in ("load", "follower")}
+
+
+def read_small_signal(values, prefix, operating=True, rf=True, if_side=True):
     where = f"small-signal run {prefix}"
-    result = {"dc_" + channel: take(values, [f"{prefix}_dc_{channel}"], where)[0] for channel in CHANNELS}
-    for name in RF_OUTPUTS:
-        result[name] = read_complex(values, prefix + "_rf", name, where)
-    for name in IF_OUTPUTS:
-        result[name] = read_complex(values, prefix + "_if", name, where)
-    if f"{prefix}_node_zn_i_re" in values:
-        for name in NODE_OUTPUTS:
-            result[name] = read_complex(values, prefix + "_node", name, where)
+    result = {}
+    if operating:
+        result = {"dc_" + channel: take(values, [f"{prefix}_dc_{channel}"], where)[0] for channel in CHANNELS}
+    if rf:
+        for name in RF_OUTPUTS:
+            result[name] = read_complex(values, prefix + "_rf", name, where)
+    if if_side:
+        for name in IF_OUTPUTS:
+            result[name] = read_complex(values, prefix + "_if", name, where)
     if f"{prefix}_dc_z_i_re" in values:
         for name in IF_OUTPUTS:
             result["dc_" + name] = read_complex(values, prefix + "_dc", name, where)
+            result["test_" + name] = read_complex(values, prefix + "_test", name, where)
     return result
 
 
-def noise_by_role(blocks, prefix, devices):
+def read_drains(values, states):
+    """The drain runs at each drain state: responses to the EMF, to test currents with the gates free and held, to distortion."""
+    runs = []
+    for index in range(states):
+        prefix = f"drain{index}"
+        where = f"drain run {index}"
+
+        def response(name):
+            return {output: read_complex(values, f"{prefix}_{name}", output, where) for output in DRAIN_OUTPUTS}
+
+        run = {"port": response("port")}
+        for kind in ("test", "held", "distortion"):
+            run[kind] = {channel: response(f"{kind}_{channel}") for channel in CHANNELS}
+        runs.append(run)
+    return runs
+
+
+def noise_by_role(blocks, prefix, devices, channel=NOISE_CHANNEL):
     sums = {}
     for run in ("rf", "if"):
-        for channel in CHANNELS:
-            name = f"{prefix}_{run}_{channel}"
-            if name not in blocks:
-                raise ModelError(f"noise run {name} printed nothing")
-            roles = {}
-            for path, density in noise_contributions(blocks[name]).items():
-                role = noise_role(device_path(path), devices)
-                roles[role] = roles.get(role, 0.0) + density
-            sums[(run, channel)] = roles
+        name = f"{prefix}_{run}_{channel}"
+        if name not in blocks:
+            raise ModelError(f"noise run {name} printed nothing")
+        roles = {}
+        for path, density in noise_contributions(blocks[name]).items():
+            role = noise_role(device_path(path), devices)
+            roles[role] = roles.get(role, 0.0) + density
+        sums[(run, channel)] = roles
     return sums
 
 
-def gain_model(small, running, channel):
-    """Conversion gain from the quasi-static RF transfer and the load's running transimpedance."""
-    transfer = np.array([point[f"h_{channel}"] for point in small])
-    port = np.mean([point["port"] for point in small])
-    admittance = np.array([1 / point[f"zn_{channel}"] for point in small])
-    node = commutated_node_factor(admittance, [point[f"node_{channel}"] for point in small],
-                                  np.array([point[f"tn_{channel}"] for point in small]) * admittance)
-    fundamental = switching_fundamental(transfer) * node
-    transimpedance = running["transimpedance"][channel]
-    return {
-        "transfer": transfer,
-        "node_factor": node,
-        "fundamental": fundamental,
-        "port": port,
-        "transimpedance": transimpedance,
-        "static_transimpedance": np.mean([point[f"z_{channel}"] for point in small]),
-        "gain_db": conversion_gain_db(fundamental, transimpedance, port),
-        "vgs": np.mean([point[f"vgs_{channel}"] for point in small]),
-    }
+def cascade_model(drain_runs, quads, sweep):
+    """Gain and IIP3 of both channels: the transconductor's drive into the quad's running node, then the quad."""
+    stage = drain_average(drain_runs)
+
+    # add each quad's running admittance to its held drain
+    external = external_admittance([quads[channel]["node"] for channel in CHANNELS], stage["held"])
+    drive = drive_into(stage, external)
+
+    figures = {}
+    for index, channel in enumerate(CHANNELS):
+        quad = quads[channel]
+        drain = drive["drain"][index]
+        cubic = taylor_coefficients(sweep[f"x_{channel}"], sweep[f"y_{channel}"])[3]
+        first = transconductor_intercept(drain, drive["vgs"][index], drive["distortion"][index], cubic)
+        second = quad_intercept(quad["intercept_a"], drain, quad["node"])
+        figures[channel] = {
+            "gain_db": conversion_gain_db(drain, quad["conversion"], quad["node"], drive["port"]),
+            "per_emf": drain * quad["conversion"] / quad["node"],
+            "iip3_dbm": available_power_dbm(cascade_intercept(first, second, in_phase=True)),
+            "transconductor_iip3_dbm": available_power_dbm(first),
+            "quad_iip3_dbm": available_power_dbm(second),
+            "quad_node_ohm": abs(quad["node"]),
+            "quad_conversion_ohm": abs(quad["conversion"]),
+        }
+    return figures
 
 
-def iip3_model(sweep, state_sweeps, gain, channel):
-    """IIP3 from the RF stage's Taylor coefficients over the LO states and the IF stage's at the steered state."""
-    linear, cubic = [], []
-    for table in state_sweeps:
-        coefficients = taylor_coefficients(table[f"x_{channel}"], table[f"i_{channel}"])
-        linear.append(coefficients[1])
-        cubic.append(coefficients[3])
-    front_ratio = commutated_cubic_ratio(linear, cubic)
+def noise_model(noise, small, cascade, channel, temperature_c):
+    """DSB noise figure of one channel from the noise runs at the static LO states.
 
-    # IF stage: follower and sink driven from the load, with the quad steered
-    x, u, y = sweep[f"x_{channel}"], sweep[f"u_{channel}"], sweep[f"y_{channel}"]
-    load = taylor_coefficients(x, u)
-    back = taylor_coefficients(u - np.interp(0.0, x, u), y)
-    conversion = abs(switching_fundamental(linear)) / np.max(np.abs(linear))
-    ratio = cascade_cubic_ratio(front_ratio, load[1], back, conversion)
-    return {
-        "conversion": conversion,
-        "iip3_dbm": available_power_dbm(iip3_amplitude(ratio) / abs(gain["vgs"])),
-        "rf_stage_iip3_dbm": available_power_dbm(iip3_amplitude(front_ratio) / abs(gain["vgs"])),
-    }
-
-
-def noise_model(noise, gain, channel, temperature_c):
-    """DSB noise figure of one channel from the noise runs at every NOISE_STEP-th LO state."""
+    The load-short densities reach the IF through the static states' RF transfer, scaled so that
+    its LO fundamental gives the cascade's conversion from the EMF.
+    """
     states = len(noise)
     mean = {}
     for role in ("source", "input_network", "transconductor"):
         mean[role] = sum(point[("rf", channel)].get(role, 0.0) for point in noise) / states
     mean["if_side"] = sum(point[("if", channel)].get("if_side", 0.0) for point in noise) / states
 
-    # fold through the fundamental of the signal path, the node's commutation included
-    transfer = gain["transfer"][::NOISE_STEP]
-    share = folding_share(gain["fundamental"], transfer)
+    # fold through the fundamental of the signal path
+    transfer = np.array([point[f"h_{channel}"] for point in small])
+    fundamental = switching_fundamental(transfer)
+    share = folding_share(fundamental, transfer)
     figure = dsb_noise_figure_db(mean["source"], mean["input_network"], mean["transconductor"], mean["if_side"],
-                                 share, gain["transimpedance"])
+                                 share, cascade["per_emf"] / fundamental)
 
     # check the source noise against 4kTR through the same transfer
     expected = 4 * BOLTZMANN * (temperature_c + 273.15) * SOURCE_OHM * np.mean(np.abs(transfer) ** 2)
@@ -398,13 +480,15 @@ def matching_model(values, base, groups, devices, files, factor, running):
     """Offset and imbalance sigmas from each device's sensitivity and the kit's mismatch."""
     # Terms that act through the load nodes see the running load, which the commutated quad
     # source capacitance lowers, so their static sensitivities are scaled by the running share.
-    share = {channel: abs(running["transimpedance"][channel]) / abs(base[f"z_{channel}"]) for channel in CHANNELS}
+    share = {channel: abs(running["transimpedance"][channel]) / abs(base[f"test_z_{channel}"]) for channel in CHANNELS}
     offset = {channel: [] for channel in CHANNELS}
     imbalance = []
+    sensed = SENSED[0]
     for (role, channel, side), names in sorted(groups.items()):
         if role == "switch":
             continue
         key = f"{role}_{channel}_{side}"
+        sensed_key = f"{role}_{sensed}_{SENSED[1]}"
         device = devices[names[0]]
         width = float(device["parameters"].get("w", 0))
         length = float(device["parameters"].get("l", 0))
@@ -415,18 +499,19 @@ def matching_model(values, base, groups, devices, files, factor, running):
         sigma = kit_sigma(files, factor, device["model"], width, length)
         parts = [("rbody", RESISTANCE_STEP), ("rhead", RESISTANCE_STEP)] if role == "load" else [("vth", VTH_STEP_V)]
         for part, step in parts:
-            prefix = f"d_{key}_{part}" if role == "load" else f"d_{key}"
-            moved = read_small_signal(values, prefix)
+            prefix = f"d_{sensed_key}_{part}" if role == "load" else f"d_{sensed_key}"
+            moved = read_small_signal(values, prefix, **sensitivity_needs(role))
 
             # one finger's draw moves the output by the group's step over the finger count
             spread = sigma[part] / math.sqrt(len(names))
             # The transconductors' DC mismatch is commutated to the LO frequency and leaves no offset.
             scale = share[channel] if role in ("load", "bleed") else 1.0
             if role != "transconductor":
-                offset[channel].append((moved[f"dc_{channel}"] - base[f"dc_{channel}"]) / step * spread * scale)
+                offset[channel].append((moved[f"dc_{sensed}"] - base[f"dc_{sensed}"]) / step * spread * scale)
             if role in ("transconductor", "load", "follower"):
-                change = (abs(moved[f"h_{channel}"]) * abs(moved[f"z_{channel}"])
-                          / (abs(base[f"h_{channel}"]) * abs(base[f"z_{channel}"])))
+                transfer = {name: abs(moved.get(f"{name}_{sensed}", base[f"{name}_{sensed}"]))
+                            / abs(base[f"{name}_{sensed}"]) for name in ("h", "z")}
+                change = transfer["h"] * transfer["z"]
                 imbalance.append(20 * math.log10(change) / step * spread)
 
     # switch pairs, whose threshold mismatch moves the LO crossings
@@ -469,17 +554,24 @@ def run(folder):
     devices = read_core(netlist)
     groups = core_groups(devices)
     files, factor = kit_files(header)
+    seconds = {}
 
     # transistors: the conversion transient
-    run_ngspice(write_deck("transient.sp", folder), folder)
+    seconds["reference"] = run_ngspice(write_deck("transient.sp", folder), folder)
 
-    # LO drive at the quad gates
-    run_ngspice(write_deck("lo.sp", folder, stop=f"{LO_RUN_S * 1e9:.6g}n"), folder)
-    states, running = lo_states(folder)
+    # quads commutating with two tones into their sources
+    stop = f"{(QUAD_SETTLE_S + QUAD_WINDOW_S) * 1e9:.6g}n"
+    seconds["quad"] = run_ngspice(write_deck("quad.sp", folder, stop=stop, tone=f"{QUAD_TONE_A:.6g}",
+                                             test=f"{TEST_CURRENT_A:.6g}"), folder)
+    states, running = quad_run(folder)
 
-    # core at the LO states, IIP3 sweep and sensitivities
-    run_ngspice(write_deck("states.sp", folder, steps=build_steps(states, groups, devices)), folder)
-    return evaluate_runs(folder, devices, groups, files, factor, temperature, states, running)
+    # static states for the noise, sensitivities, and the transconductor into the held drains
+    steps = build_steps(states, groups, devices, running["drains"], running["gate_bias"])
+    seconds["states"] = run_ngspice(write_deck("states.sp", folder, steps=steps), folder)
+    figures = evaluate_runs(folder, devices, groups, files, factor, temperature, states, running)
+    figures["reference_s"] = seconds["reference"]
+    figures["model_s"] = seconds["quad"] + seconds["states"]
+    return figures
 
 
 def evaluate_runs(folder, devices, groups, files, factor, temperature, states, running):
@@ -491,37 +583,33 @@ def evaluate_runs(folder, devices, groups, files, factor, temperature, states, r
         raise ModelError(f"cannot read the states log: {exc.strerror}") from None
     blocks = read_printed(text)
     values = blocks[""]
-    small = [read_small_signal(values, f"s{index}") for index in range(len(states))]
-    noise = [noise_by_role(blocks, f"s{index}", devices) for index in range(0, len(states), NOISE_STEP)]
+    small = [read_small_signal(values, f"s{index}", operating=False, if_side=False) for index in range(len(states))]
+    noise = [noise_by_role(blocks, f"s{index}", devices) for index in range(len(states))]
     base = read_small_signal(values, "base")
-    sweep = read_sweep(Path(folder) / "sweep.dat", ["x_i", "u_i", "y_i", "x_q", "u_q", "y_q"])
-    state_sweeps = [read_sweep(Path(folder) / f"state{index}.dat", ["x_i", "i_i", "x_q", "i_q"])
-                    for index in range(len(states))]
+    sweep = read_sweep(Path(folder) / "drain_sweep.dat", ["x_i", "y_i", "x_q", "y_q"])
+    progress("reading the quad run, the drain runs and the noise runs")
+    cascade = cascade_model(read_drains(values, 1), running["quads"], sweep)
 
     # figures by channel
     figures = {}
-    gains, iip3, noise_figures = {}, {}, {}
-    progress("reading the states, the sweeps and the noise runs")
+    gains, iip3 = {}, {}
     for channel in CHANNELS:
-        gain = gain_model(small, running, channel)
-        gains[channel] = gain["gain_db"]
-        linearity = iip3_model(sweep, state_sweeps, gain, channel)
-        iip3[channel] = linearity["iip3_dbm"]
-        noise_figures[channel], _ = noise_model(noise, gain, channel, temperature)
-        figures[f"cg_{channel}_db"] = gain["gain_db"]
+        model = cascade[channel]
+        gains[channel] = model["gain_db"]
+        iip3[channel] = model["iip3_dbm"]
+        figures[f"cg_{channel}_db"] = model["gain_db"]
         figures[f"cg_{channel}_transistor_db"] = transistors[channel]
-        figures[f"switching_{channel}"] = linearity["conversion"]
-        figures[f"node_factor_{channel}_db"] = 20 * math.log10(gain["node_factor"])
-        figures[f"load_running_{channel}_ohm"] = abs(gain["transimpedance"])
-        figures[f"load_static_{channel}_ohm"] = abs(gain["static_transimpedance"])
-        figures[f"rf_stage_iip3_{channel}_dbm"] = linearity["rf_stage_iip3_dbm"]
+        figures[f"quad_conversion_{channel}_ohm"] = model["quad_conversion_ohm"]
+        figures[f"quad_node_{channel}_ohm"] = model["quad_node_ohm"]
+        figures[f"load_running_{channel}_ohm"] = abs(running["transimpedance"][channel])
+        figures[f"transconductor_iip3_{channel}_dbm"] = model["transconductor_iip3_dbm"]
+        figures[f"quad_iip3_{channel}_dbm"] = model["quad_iip3_dbm"]
         figures[f"iip3_{channel}_dbm"] = iip3[channel]
-        figures[f"nf_dsb_{channel}_db"] = noise_figures[channel]
     offsets, imbalance = matching_model(values, base, groups, devices, files, factor, running)
 
     figures["cg_error_db"], _ = worst_error(gains, transistors)
     figures["iip3_dbm"] = min(iip3.values())
-    figures["nf_dsb_db"] = max(noise_figures.values())
+    figures["nf_dsb_db"], _ = noise_model(noise, small, cascade[NOISE_CHANNEL], NOISE_CHANNEL, temperature)
     figures["offset_i_3sigma_mv"] = offsets["i"]
     figures["offset_q_3sigma_mv"] = offsets["q"]
     figures["imbalance_3sigma_db"] = imbalance

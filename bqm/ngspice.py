@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -13,9 +14,12 @@ from bqm.fft import IF_HZ, RF_HZ
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 
-# IIP3 sweep of the differential RF EMF
+# transconductor sweep of the differential RF EMF
 SWEEP_EMF_V = 0.05
-SWEEP_POINTS = 41
+SWEEP_POINTS = 21
+
+# IF test current of the quad run, away from its tones and their third-order products
+TEST_HZ = 60e6
 
 CHANNELS = ("i", "q")
 HELD_NETS = ("di_p", "di_n", "dq_p", "dq_n", "li_p", "li_n", "lq_p", "lq_n")
@@ -98,34 +102,40 @@ def noise_contributions(values):
 
 # decks
 
-def write_deck(template, folder, steps="", stop=""):
+def write_deck(template, folder, steps="", stop="", tone="", test=""):
     text = (DECKS / template).read_text()
     text = (text.replace("$SIGNOFF_HEADER", str(Path(os.environ["SIGNOFF_HEADER"]).resolve()))
                 .replace("$SIGNOFF_NETLIST", str(Path(os.environ["SIGNOFF_NETLIST"]).resolve()))
                 .replace("$ROOT", str(ROOT))
                 .replace("$STEPS", steps)
-                .replace("$STOP", stop))
+                .replace("$STOP", stop)
+                .replace("$TONE", tone)
+                .replace("$TEST", test))
     path = Path(folder) / template
     path.write_text(text)
     return path
 
 
 def run_ngspice(deck, folder):
-    """Run one deck in batch mode; fail on a non-zero exit or an error line."""
+    """Run one deck in batch mode and return its CPU seconds; fail on a non-zero exit or an error line."""
     log = Path(folder) / (deck.stem + ".log")
     messages = Path(folder) / (deck.stem + ".err")
     progress(f"running {deck.name}")
 
     # keep ngspice's notes apart, because they would split printed lines
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as output, open(messages, "w") as errors:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=errors)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = log.read_text()
     if result.returncode != 0:
         raise ModelError(f"ngspice {deck.name} exited with {result.returncode}, see {log}")
     for line in (text + messages.read_text()).splitlines():
         if re.match(r"\s*(Error|error):|.*(singular matrix|Timestep too small|doAnalyses)", line):
             raise ModelError(f"ngspice {deck.name}: {line.strip()}")
-    return text
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    progress(f"{deck.name} took {seconds:.1f} CPU s")
+    return seconds
 
 
 def progress(message):
@@ -154,7 +164,11 @@ RF_OUTPUTS = {
     "vgs_q": "v(g_p) - v(g_n) - v(sq_p) + v(sq_n)",
 }
 IF_OUTPUTS = {"z_i": "v(if_i_p) - v(if_i_n)", "z_q": "v(if_q_p) - v(if_q_n)"}
-NODE_OUTPUTS = {"zn_i": "v(xcore.di_p)", "zn_q": "v(xcore.dq_p)", "tn_i": "v(sense_i)", "tn_q": "v(sense_q)"}
+DRAIN_OUTPUTS = {
+    "vd_i": "v(xcore.di_p) - v(xcore.di_n)", "vd_q": "v(xcore.dq_p) - v(xcore.dq_n)",
+    "x_i": "v(g_p) - v(g_n) - v(si_p) + v(si_n)", "x_q": "v(g_p) - v(g_n) - v(sq_p) + v(sq_n)",
+    "port": "v(rf_p) - v(rf_n)",
+}
 
 
 def set_gates(state):
@@ -185,34 +199,34 @@ def if_setup():
             "alter @iinj_i[acmag] = 1", "alter @iinj_q[acmag] = 1"]
 
 
-def small_signal(prefix, dc_transimpedance=False, node=False):
-    lines = ["op"]
-    lines += [f"let {prefix}_dc_i = v(if_i_p) - v(if_i_n)", f"let {prefix}_dc_q = v(if_q_p) - v(if_q_n)",
-              f"let {prefix}_gm_i = abs(i(l.xls_ip.l1)) + abs(i(l.xls_in.l1))",
-              f"let {prefix}_gm_q = abs(i(l.xls_qp.l1)) + abs(i(l.xls_qn.l1))",
-              f"print {prefix}_dc_i {prefix}_dc_q {prefix}_gm_i {prefix}_gm_q"]
-    lines += rf_setup() + [f"ac lin 1 {RF_HZ:.6g} {RF_HZ:.6g}"] + complex_print(prefix + "_rf", RF_OUTPUTS)
-    if node:
-        lines += ["alter @vrf[acmag] = 0", "alter @itest_i[acmag] = 1", "alter @itest_q[acmag] = 1",
-                  f"ac lin 1 {RF_HZ:.6g} {RF_HZ:.6g}"] + complex_print(prefix + "_node", NODE_OUTPUTS)
-        lines += ["alter @itest_i[acmag] = 0", "alter @itest_q[acmag] = 0"]
-    lines += if_setup() + [f"ac lin 1 {IF_HZ:.6g} {IF_HZ:.6g}"] + complex_print(prefix + "_if", IF_OUTPUTS)
+def small_signal(prefix, operating=True, rf=True, if_side=True, dc_transimpedance=False):
+    """Steps for the operating point, the RF transfer and the IF transimpedance, each only where asked."""
+    lines = []
+    if operating:
+        lines += ["op", f"let {prefix}_dc_i = v(if_i_p) - v(if_i_n)", f"let {prefix}_dc_q = v(if_q_p) - v(if_q_n)",
+                  f"let {prefix}_gm_i = abs(i(l.xls_ip.l1)) + abs(i(l.xls_in.l1))",
+                  f"let {prefix}_gm_q = abs(i(l.xls_qp.l1)) + abs(i(l.xls_qn.l1))",
+                  f"print {prefix}_dc_i {prefix}_dc_q {prefix}_gm_i {prefix}_gm_q"]
+    if rf:
+        lines += rf_setup() + [f"ac lin 1 {RF_HZ:.6g} {RF_HZ:.6g}"] + complex_print(prefix + "_rf", RF_OUTPUTS)
+    if if_side:
+        lines += if_setup() + [f"ac lin 1 {IF_HZ:.6g} {IF_HZ:.6g}"] + complex_print(prefix + "_if", IF_OUTPUTS)
     if dc_transimpedance:
         lines += ["ac lin 1 1e3 1e3"] + complex_print(prefix + "_dc", IF_OUTPUTS)
+        lines += [f"ac lin 1 {TEST_HZ:.6g} {TEST_HZ:.6g}"] + complex_print(prefix + "_test", IF_OUTPUTS)
 
     # drop the plots, which would otherwise fill the memory over the states
     return lines + ["destroy all"]
 
 
-def noise_steps(prefix):
+def noise_steps(prefix, channel="i"):
+    """Noise of one channel at RF into the load short and at the IF output."""
     lines = rf_setup()
-    for channel in CHANNELS:
-        lines += [f"noise v(sense_{channel}) vrf lin 1 {RF_HZ:.6g} {RF_HZ:.6g} 1",
-                  f"echo block {prefix}_rf_{channel}", "print all", "echo block end", "destroy all"]
+    lines += [f"noise v(sense_{channel}) vrf lin 1 {RF_HZ:.6g} {RF_HZ:.6g} 1",
+              f"echo block {prefix}_rf_{channel}", "print all", "echo block end", "destroy all"]
     lines += if_setup() + ["alter @vrf[acmag] = 1", "alter @iinj_i[acmag] = 0", "alter @iinj_q[acmag] = 0"]
-    for channel in CHANNELS:
-        lines += [f"noise v(if_{channel}_p, if_{channel}_n) vrf lin 1 {IF_HZ:.6g} {IF_HZ:.6g} 1",
-                  f"echo block {prefix}_if_{channel}", "print all", "echo block end", "destroy all"]
+    lines += [f"noise v(if_{channel}_p, if_{channel}_n) vrf lin 1 {IF_HZ:.6g} {IF_HZ:.6g} 1",
+              f"echo block {prefix}_if_{channel}", "print all", "echo block end", "destroy all"]
     return lines
 
 
@@ -220,15 +234,48 @@ def sweep_command():
     return f"dc vrf {-SWEEP_EMF_V:.6g} {SWEEP_EMF_V:.6g} {2 * SWEEP_EMF_V / (SWEEP_POINTS - 1):.6g}"
 
 
-def state_sweep(index):
-    """DC sweep of the RF input at one LO state into the held loads, the quad sources left free."""
-    lines = [f"alter rhold_{net} = 1e9" for net in HELD_NETS if net.startswith("d")]
-    lines += ["alter cshort_i = 1e-18", "alter cshort_q = 1e-18", sweep_command()]
-    for channel, source in (("i", "si"), ("q", "sq")):
-        lines += [f"let x_{channel} = v(g_p) - v(g_n) - v({source}_p) + v({source}_n)",
-                  f"let i_{channel} = i(vhold_l{channel}_p) - i(vhold_l{channel}_n)"]
+def drain_steps(states, means, gate_bias):
+    """Transconductor and input network with the quads off, the drains held at each state and at their mean.
+
+    At each drain state, every .ac drives one source alone: the RF EMF, a test current into each
+    channel's drains with the gates free and then held at RF, and a distortion current across each
+    channel's transconductors. The sweep of the EMF holds the drains at their mean.
+    """
+    lines = [f"alter @vlo{name}[dc] = 0" for name in ("i_p", "i_n", "q_p", "q_n")]
+    lines += [f"alter rhold_{net} = {'1e-3' if net in means else '1e9'}" for net in HELD_NETS]
+    lines += ["alter rhold_vgm = 1e-3", f"alter @vhold_vgm[dc] = {gate_bias:.9g}"]
+    lines += ["alter cshort_i = 1e-18", "alter cshort_q = 1e-18", "alter @iinj_i[acmag] = 0", "alter @iinj_q[acmag] = 0"]
+    analysis = f"ac lin 1 {RF_HZ:.6g} {RF_HZ:.6g}"
+
+    for index, state in enumerate(states):
+        prefix = f"drain{index}"
+        lines += [f"alter @vhold_{net}[dc] = {voltage:.9g}" for net, voltage in state.items()]
+        lines += ["op", "alter @vrf[acmag] = 1", analysis]
+        lines += complex_print(f"{prefix}_port", DRAIN_OUTPUTS) + ["destroy all", "alter @vrf[acmag] = 0"]
+
+        # test current into the drains, gates free and held
+        for channel in CHANNELS:
+            lines += [f"alter @itest_{channel}[acmag] = 1", analysis]
+            lines += complex_print(f"{prefix}_test_{channel}", DRAIN_OUTPUTS) + ["destroy all"]
+            lines += ["alter chold_p = 1n", "alter chold_n = 1n", analysis]
+            lines += complex_print(f"{prefix}_held_{channel}", DRAIN_OUTPUTS) + ["destroy all"]
+            lines += ["alter chold_p = 1e-18", "alter chold_n = 1e-18", f"alter @itest_{channel}[acmag] = 0"]
+
+        # distortion current, odd in the two sides of the pair
+        for channel in CHANNELS:
+            sources = [f"idist_{channel}p", f"idist_{channel}n"]
+            lines += [f"alter @{source}[acmag] = 0.5" for source in sources] + [analysis]
+            lines += complex_print(f"{prefix}_distortion_{channel}", DRAIN_OUTPUTS) + ["destroy all"]
+            lines += [f"alter @{source}[acmag] = 0" for source in sources]
+
+    # sweep the EMF into the drains held at their mean
+    lines += [f"alter @vhold_{net}[dc] = {voltage:.9g}" for net, voltage in means.items()]
+    lines.append(sweep_command())
+    for channel in CHANNELS:
+        lines += [f"let x_{channel} = {DRAIN_OUTPUTS['x_' + channel]}",
+                  f"let y_{channel} = i(vhold_d{channel}_p) - i(vhold_d{channel}_n)"]
     return lines + ["set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-                    f"wrdata state{index}.dat x_i i_i x_q i_q", "destroy all"]
+                    "wrdata drain_sweep.dat x_i y_i x_q y_q", "destroy all"]
 
 
 def alter_each(paths, parameter, change):

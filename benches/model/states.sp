@@ -94,9 +94,27 @@ vsense_q xcore.lq_p short_q 0
 cshort_q short_q xcore.lq_n 1
 hsense_q sense_q 0 vsense_q 1
 
-* test current into the quad sources
-itest_i 0 xcore.di_p dc 0 ac 0
-itest_q 0 xcore.dq_p dc 0 ac 0
+* test current into the quad sources, differential
+itest_i xcore.di_n xcore.di_p dc 0 ac 0
+itest_q xcore.dq_n xcore.dq_p dc 0 ac 0
+
+* transconductor gate bias held in the drain steps
+* The quads are off there and their gates draw the LO buffers' bias from vlo_cm, which would
+* starve the bias replica and take vgm to the rail.
+lhold_vgm vgm hold_vgm 1e6
+rhold_vgm hold_vgm set_vgm 1e9
+vhold_vgm set_vgm 0 dc 0.7
+
+* transconductor gates held at RF, off until the drain steps switch them in
+chold_p gc_p 0 1e-18
+chold_n gc_n 0 1e-18
+
+* distortion current across each transconductor, drain to source as the device's own
+* The n side is reversed, so a common magnitude drives the pair in opposite phase.
+idist_ip xcore.di_p si_p dc 0 ac 0
+idist_in si_n xcore.di_n dc 0 ac 0
+idist_qp xcore.dq_p sq_p dc 0 ac 0
+idist_qn sq_n xcore.dq_n dc 0 ac 0
 
 * test current into the loads
 iinj_i xcore.li_n xcore.li_p dc 0 ac 0
@@ -109,6 +127,9 @@ xif_q if_q_p if_q_n 0 bench_if_load
 .control
 set num_threads=1
 set numdgt=10
+* Start every operating point with gmin stepping. Direct Newton iteration from the zero start fails
+* at every state and corner here, and its failed iterations took half the run.
+option noopiter
 $STEPS
 .endc
 .end
