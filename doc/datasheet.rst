@@ -214,46 +214,48 @@ Performance
      - extracted
    * - Two-tone IIP3, available power a tone (dBm)
      - at least -11, ss
-     - 0.30
-     - -1.09
-     - -0.74
-     - 2.25
-     - 5.44
-     - -0.70
+     - -4.89
+     - -5.76
+     - -6.56
+     - -3.53
+     - -4.01
+     - -6.14
      - model
    * - DSB noise figure at 20 MHz (dB), estimate
      - at most 15
-     - 5.98
-     - 6.16
-     - 5.58
-     - 5.74
-     - 7.28
-     - 6.50
+     - 5.69
+     - 6.00
+     - 5.42
+     - 5.37
+     - 7.02
+     - 6.24
      - model
    * - Conversion gain, lower of I and Q (dB)
      - 
-     - 18.99
-     - 18.94
-     - 19.54
-     - 20.13
-     - 17.23
+     - 18.88
+     - 19.00
+     - 19.62
+     - 19.68
+     - 16.96
      - 17.01
      - model
    * - Model less transistors, conversion gain (dB)
      - at most 0.5
+     - 0.34
+     - 0.32
+     - 0.32
+     - 0.42
      - 0.44
      - 0.25
-     - 0.21
-     - 0.86
-     - 0.70
-     - 0.23
      - model and extracted
 
 The figures come from the sign-off in a clean-clone run of ``.ci/run`` on
-commit 56dcbab (``build/signoff/bidquadmixer/spec`` there). The runs outside
-CI (``make band``, ``make two-tone``, ``make mismatch-corners``) were made on
-commit 74ca4b7, which simulates the same circuit. The model's gain misses the 0.5 dB
-agreement limit at ff (0.86 dB) and ff_hot (0.70 dB), so that row is open. The LO-sum product at
+commit 8ce5217 (``build/signoff/bidquadmixer/spec`` there). Its transistor
+figures are those of the run on commit 56dcbab to the last printed digit, since
+the circuit is the same. The runs outside CI (``make band``,
+``make mismatch-corners``) were made on commit 74ca4b7 and ``make two-tone`` on
+commit 8ce5217, all of the same circuit. The model's gain meets the 0.5 dB
+agreement limit at every corner, 0.25 to 0.44 dB above the transistors. The LO-sum product at
 3.6 GHz on the load nodes is rejected by 38.5 to 46.2 dB differentially and by
 19.0 to 24.5 dB in common mode against the 20 MHz IF, over tt, ss, ss_cold,
 ff and ff_hot (``make block_load``, schematic of the load alone).
@@ -402,9 +404,9 @@ the figure that sets whether your baseband needs an I/Q correction.
      - 39.0
    * - tt
      - model
-     - 0.178
-     - 6.35
-     - 6.36
+     - 0.192
+     - 6.45
+     - 6.49
      - not modelled
      - 
    * - ss
@@ -416,9 +418,9 @@ the figure that sets whether your baseband needs an I/Q correction.
      - 39.3
    * - ss
      - model
-     - 0.205
-     - 6.61
-     - 6.52
+     - 0.217
+     - 6.50
+     - 6.72
      - not modelled
      - 
    * - ff_hot
@@ -430,9 +432,9 @@ the figure that sets whether your baseband needs an I/Q correction.
      - 40.5
    * - ff_hot
      - model
-     - 0.097
-     - 6.10
-     - 5.94
+     - 0.122
+     - 6.14
+     - 5.97
      - not modelled
      - 
 
@@ -445,63 +447,79 @@ ran on this core with the offsets read from 50 to 60 ns and the gains from 70
 to 170 ns, before the sign-off's windows moved 20 ns earlier, which moved each
 sample's offset by at most 0.11 mV and its imbalance by at most 0.004 dB at
 tt. The model takes each device's sensitivity and the kit's own
-mismatch expressions. It reads the imbalance up to 0.08 dB high and the
+mismatch expressions. It reads the imbalance up to 0.09 dB high and the
 offset at about two thirds of the transistors' figure, because it leaves out
-LO self-mixing.
+LO self-mixing and the products of transconductor and switch mismatch.
 
 Linearity
 ---------
 
-The IIP3 row is judged on the model at ss. The model fits the transconductor
-and quad current of each LO state to the RF input with the loads held, and
-the follower and sink at the steered state, and refers the intercept to the
-available power at the port. The two-tone transient (``make two-tone``, tones
-at 1.82 and 1.822 GHz) measures the transistors at tt and ss.
+The IIP3 row is judged on the model at ss. The model cascades the
+transconductor's intercept, from a DC sweep with its drains held at their
+running mean, with the quad's, from two tones driven into the quad sources with
+the LO running, and refers both to the available power at the port (see
+Model). The two-tone transient (``make two-tone``, tones at 1.82 and 1.822 GHz)
+measures the transistors at tt and ss.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Model (dBm)
+     - Transconductor alone (dBm)
+     - Quad alone (dBm)
      - Transistors at -30 dBm a tone (dBm)
      - Transistors at -25 dBm a tone (dBm)
      - IM3 slope
    * - tt
-     - 0.30
+     - -4.89
+     - -1.80
+     - -1.96
      - -4.23
      - -3.91
-     - 2.86
+     - 2.86 to 2.88
    * - ss
-     - -1.09
+     - -5.76
+     - -2.53
+     - -2.70
      - -6.68
      - -6.12
-     - 2.76
+     - 2.76 to 2.78
 
+The model's figures are the worse of I and Q, the two stage figures are I's.
 The transistor figures are the worse of I and Q from ``make two-tone`` on the
-extracted core of this tree, 500 ns of whole periods after 60 ns of settling.
+extracted core, 500 ns of whole periods after 60 ns of settling.
 
-The model reads 4.5 dB (tt) and 5.6 dB (ss) above the
-transistors. The third-order product forms in the transconductor and quad at
-RF, which the model's DC Taylor coefficients do not capture, so use the
-transistor figures for your cascade budget. Both meet the -11 dBm limit at ss.
+The model reads 0.66 dB below the transistors at tt and 0.92 dB above them at
+ss at -30 dBm a tone. The two stages contribute about equally, so neither can
+be left out of your cascade budget. The quad's figure rests on tones 10 MHz
+apart where the transistor test uses 2 MHz. A quad run at tt with the tones
+at 1.82 and 1.822 GHz over 500 ns (one-off, not kept) gave an intercept current
+0.3 dB (I) and 0.1 dB (Q) above the bench's, and the same conversion within
+0.02 dB, so the quad's product does not depend on the spacing within that. Both
+the model and the transistors meet the -11 dBm limit at ss, the transistors by
+4.3 dB.
 
 Noise
 -----
 
 The double-sideband noise figure at 20 MHz is an estimate, because ngspice
 has no periodic noise analysis. It is built from .noise with the switches
-held static at each of 16 LO states. The source, the input network and the
+held static at each of 8 LO states, on the I channel (the Q channel is the
+same by the symmetry of the drawn pair). The source, the input network and the
 transconductors are taken at 1.82 GHz and folded through the two sidebands
-of the LO fundamental (the transconductors through every harmonic). The
-switches, loads, bleeds, followers, sinks, bias cell and LO buffers are taken
-at 20 MHz at the IF output and averaged over the states. The baseband load's
-own noise is left out. LO phase noise and the noise that the LO buffers put
-on the switch gates during the crossings are not modelled.
+of the LO fundamental (the transconductors through every harmonic), scaled to
+the model's conversion. The switches, loads, bleeds, followers, sinks, bias
+cell and LO buffers are taken at 20 MHz at the IF output and averaged over the
+states. The baseband load's own noise is left out. LO phase noise, the noise
+that the LO buffers put on the switch gates during the crossings and the
+switch pairs' noise through the quad source node's capacitance are not
+modelled.
 
 The gate resistance of the transconductor fingers is in the input network
-and that of the switch fingers on the IF side. The estimate is 5.58 dB
-(ss_cold) to 7.28 dB (ff_hot) against the 15 dB limit
-(model bench in ``make signoff``).
+and that of the switch fingers on the IF side. The estimate is 5.37 dB
+(ff) to 7.02 dB (ff_hot) against the 15 dB limit (model bench in the sign-off
+named above).
 
 Area
 ----
@@ -516,47 +534,138 @@ coils are not drawn.
 Model
 -----
 
-``bqm/model.py`` is run at every corner by the model bench
-(``python3 -m bqm.model``). It simulates the extracted core with the bias
-cell and the LO buffers, through ``$SIGNOFF_HEADER`` and
-``$SIGNOFF_NETLIST``, in three decks:
+The model is run at every corner by the model bench (``python3 -m bqm.model``).
+It is a cascade of block figures, each from a simulation of the extracted core
+with the bias cell and the LO buffers through ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``, and none from the conversion transient that it is
+compared with. ``bqm/model.py`` holds the equations below, ``bqm/core.py``
+reads and classifies the extracted core, ``bqm/kit.py`` evaluates the kit's
+mismatch expressions and ``bqm/ngspice.py`` writes the decks and reads what
+ngspice prints. The bench runs three decks:
 
-- an LO run of the whole mixer with the RF port terminated, which gives the
-  gate, quad source and load voltages over one LO period (32 states,
-  averaged over 100 to 120 ns) and the load's transimpedance from a 20 uA
-  test current at 20 MHz with the quads commutating;
-- the core at each LO state, wired to the coils and LO buffers through the
-  same gate resistance as the mixer, with the quad gates, quad sources and loads
-  held on that trajectory through chokes, for .ac at 1.82 GHz and 20 MHz,
-  .noise and the IIP3 sweeps, and the sensitivities to each device's
-  mismatch;
+- the quad run (``benches/model/quad.sp``), a transient of the mixer with the
+  RF port terminated in 100 ohm, the transconductor gates held at RF by 1 nF
+  behind the gate resistance, the LO running through the buffers, and two
+  tones of 0.45 mA each at 1.82 GHz and 1.83 GHz driven into each quad's
+  source nets. It is read from 36 ns over 100 ns, which holds whole periods of
+  the LO, the tones, the IF tones at 20 MHz and 30 MHz and their third-order
+  products at 10 MHz and 40 MHz. A 20 uA test current at 60 MHz into the loads
+  gives their transimpedance with the quads commutating;
+- the states deck (``benches/model/states.sp``), the core at 8 static LO states
+  for .noise, the sensitivities to mismatch at the steered state, and the drain
+  runs: the quads off, the transconductor drains and ``vgm`` held at their
+  running means through chokes, with .ac at 1.82 GHz driving in turn the source
+  EMF, a test current into each channel's drains with the gates free and held
+  at RF, and a distortion current across each channel's transconductors, and
+  a DC sweep of the EMF over 50 mV;
 - a conversion transient on the same netlist, whose gain is the transistors'
   figure in ``cg_error_db``.
 
-The conversion gain is
+The quad run gives, for each channel, the conversion :math:`Z_c` from the
+current :math:`I` of the 1.82 GHz tone to the IF voltage at 20 MHz, the running
+impedance :math:`Z_n` of the quad source node and the quad's intercept current:
 
 .. math::
 
-   G = \frac{\left| \kappa \, c_{-1} \right| \, \left| Z_{run} \right|}{\left| P_0 \right|},
-   \qquad
-   c_{-1} = \frac{1}{N} \sum_{k=0}^{N-1} H_k \, e^{\,j 2 \pi k / N}
+   Z_c = \frac{V_{20}}{I \, (1 + 3 \, \mathrm{Re}\,\rho)}, \qquad
+   \rho = \frac{V_{10} V_{30}}{V_{20}^2}, \qquad
+   Z_n = \frac{V_d(1.82\,\mathrm{GHz})}{I}, \qquad
+   I_{IP3} = I \left| \frac{V_{20} V_{30}}{V_{10} V_{40}} \right|^{1/4}
 
-where :math:`H_k` is the current into a short across the loads per volt of
-source EMF at state :math:`k`, :math:`P_0` the mean port voltage per volt of
-EMF, :math:`Z_{run}` the running load transimpedance and :math:`\kappa` the
-factor by which the quad source node, solved as a time-varying node, lowers
-the fundamental. IIP3 is
-:math:`\sqrt{4/3 \, |a_1/a_3|}` on the gate-source voltage, with
-:math:`a_3/a_1` the ratio of the LO fundamentals of the states' cubic and
-linear coefficients plus the follower's cubic referred through the
-switching, divided by the mean gate-source voltage per volt of EMF and
-converted to available power into 100 ohm.
+where :math:`V_f` is the IF phasor at :math:`f` and :math:`V_d` the
+differential quad source voltage. The factor :math:`1 + 3\,\mathrm{Re}\,\rho`
+takes out the two-tone compression of a cubic, 1.4 % at tt.
 
-Its tests, ``tests/test_model.py``, check each equation against a known
-answer: an ideal square-wave switch gives 2/pi, a pure cubic gives the
-textbook intercept, a noiseless mixer gives 0 dB and a matched shunt resistor
-3 dB, and unequal I and Q are taken in both orders. A missing or garbled
-simulation output stops the bench with an error.
+The drain runs give, per volt of EMF, the drain voltages :math:`v_o` with only
+the static node on the drains, and per amp of test current the drain
+impedances :math:`\mathbf{Z}` (2 by 2 over I and Q, gates free) and
+:math:`\mathbf{Z}_h` (gates held). In Norton form the transconductor and
+input network drive :math:`\mathbf{i} = \mathbf{Z}^{-1} v_o` into the drains
+through :math:`\mathbf{Y} = \mathbf{Z}^{-1}`. Each drain gets the admittance
+that makes its held node the quad run's running node,
+:math:`Y_x = 1/Z_n - [\mathbf{Z}_h^{-1}]_{kk}`, and the drain voltage, port
+voltage and gain are
+
+.. math::
+
+   v = (\mathbf{Y} + \mathrm{diag}\,Y_x)^{-1} \mathbf{i}, \qquad
+   P = P_o + \mathbf{p}\,\mathbf{Y} (v - v_o), \qquad
+   G = \frac{|v \, Z_c / Z_n|}{|P|}
+
+with :math:`P_o` the port voltage per volt of EMF and :math:`\mathbf{p}` the
+port voltage per amp of test current. The gate-source voltage :math:`x` per
+volt of EMF follows in the same way as :math:`P`.
+
+IIP3 cascades the transconductor's intercept with the quad's, both as source
+EMF amplitudes:
+
+.. math::
+
+   E_1 = \frac{1}{|x|} \sqrt{\frac{4}{3} \left| \frac{a_{1,e}}{a_3} \right|}, \quad
+   a_{1,e} = \frac{|v / x|}{|d|}, \qquad
+   E_2 = I_{IP3} \frac{|Z_n|}{|v|}, \qquad
+   \frac{1}{E^2} = \frac{1}{E_1^2} + \frac{1}{E_2^2}
+
+where :math:`a_3` is the cubic of the differential drain current against the
+differential gate-source voltage from the DC sweep (a degree-7 fit), and
+:math:`d` the drain voltage per amp of distortion current across the
+transconductors, with :math:`Y_x` in place. The two products are taken in
+phase, which is the worst case. The IIP3 is :math:`E^2/(8 \cdot 100\,\Omega)`
+in dBm. The drain runs at the mean drain state stand for the whole LO period:
+averaging them over eight drain states moved the gain by 0.004 dB at tt and
+the transconductor's intercept by 0.01 dB at ss (one-off runs on this tree).
+
+The noise estimate takes .noise with the switches held static at 8 LO states,
+on the I channel. The Q channel is left out because the drawn pair is
+symmetric: with both run the estimates at tt were 5.731 dB and 5.728 dB. The
+source, the input network (with the transconductor gate resistance) and the
+transconductors are taken at 1.82 GHz as currents into a short across the
+loads, and the rest at 20 MHz at the output. The RF part is folded through the
+LO fundamental of the static states' transfer :math:`H_k`, scaled so that it
+gives the cascade's conversion:
+
+.. math::
+
+   F = \frac{\sigma S + \sigma N + T + \overline{O} / |Z_e|^2}{\sigma S}, \qquad
+   \sigma = \frac{2 |c_{-1}|^2}{\overline{|H_k|^2}}, \qquad
+   c_{-1} = \frac{1}{N} \sum_{k} H_k \, e^{\,j 2 \pi k / N}, \qquad
+   Z_e = \frac{v \, Z_c / Z_n}{c_{-1}}
+
+with :math:`S`, :math:`N` and :math:`T` the mean load-short densities of the
+source, the input network and the transconductors, and :math:`\overline{O}`
+the mean output density of the IF side. The switch pairs' noise through the
+quad source node's capacitance is left out.
+
+Offset and imbalance take each device's sensitivity (one threshold or
+resistance step on all its fingers, at the steered state) with the kit's own
+mismatch expressions for each finger. The drawn pair is symmetric, so each
+role is stepped on the p side of I alone and its sensitivity stands for the
+other three devices (at tt the 24 sensitivities agreed within 1 %). The
+switch pairs' threshold mismatch enters through the shift of their LO
+crossings, with the crossing slope and the running currents from the quad
+run. LO self-mixing is left out, because it needs the LO's coupling into the RF
+path, which the drawn wiring sets and neither the static states nor the quad
+run (whose transconductor gates are held) hold. The products of
+transconductor and switch mismatch are left out too. What they cost is the
+gap to the transistors: at tt the model reads 6.45 mV at 3 sigma against
+9.51 mV (I) from the 30 sign-off samples, so about 7 mV of the transistors'
+3-sigma offset, taken in quadrature, is not modelled.
+
+The bench prints ``reference_s`` and ``model_s``, the CPU seconds of its
+reference transient and of its own two decks.
+
+Tests in ``tests/test_model.py`` check each equation against a known case: the
+quad run's extraction on a synthetic memoryless cubic quad of known
+conversion and intercept (compressive and expansive), the cascade of two known
+intercepts in phase and in antiphase against a numerical two-tone test, the
+transconductor's intercept without and with feedback, the drive into the drains
+against a direct solution of two coupled nodes, the mean of drain states, and
+the static limit, where a quad node without capacitance gives the quasi-static
+gain (switching fundamental times transimpedance over port voltage). A quad run
+that is truncated, lacks a column or has no product, and a drain run that lacks
+a value, each stop the bench with an error. ``tests/test_ngspice.py``,
+``tests/test_core.py`` and ``tests/test_kit.py`` cover the printed values, the
+core's classification and the kit's mismatch expressions.
 
 Plots
 -----
@@ -583,11 +692,12 @@ title gives its source and corners.
 What was not run
 ----------------
 
-- The model's conversion gain is 0.86 dB and 0.70 dB at ff and ff_hot above the transistors,
-  against the 0.5 dB limit. The row is open in ``signoff/pending``.
-- The model's IIP3 reads 4.5 dB (tt) and 5.6 dB (ss)
-  above the two-tone transistor transient, against the 1 dB that the design
-  review allows. This is open in ``signoff/pending``.
+- The model's conversion gain reads 0.25 to 0.44 dB above the transistors,
+  inside the 0.5 dB limit but above the 0.2 dB aimed at. This is open in
+  ``signoff/pending``.
+- The model's offset leaves out LO self-mixing and the products of
+  transconductor and switch mismatch, and reads about two thirds of the
+  transistors' figure.
 - The gate resistance left costs 0.53 dB at tt against an aim of 0.3 dB.
   This is open in ``signoff/pending``.
 - The two-tone transient ran at tt and ss only. The other corners have the

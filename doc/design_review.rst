@@ -16,7 +16,9 @@ were recorded on the previous core, with 10 um transconductor fingers
 contacted at one end and no gate resistance, and are kept as they were. The
 results of findings 18 to 29, the matching table and the crossings are from
 this core: the sign-off in the clean-clone ``.ci/run`` of commit 56dcbab, or
-the command named.
+the command named. The model's figures of findings 20 and 26 and of the
+matching table are from the rebuilt model, in the clean-clone ``.ci/run`` of
+commit 8ce5217.
 
 First review
 ------------
@@ -427,14 +429,23 @@ Review of the drawn core and the model
        IIP3 3.6 dB (tt) and 7.8 dB (ss) above the two-tone transient, and
        its bench takes longer than the transient that it models.
      - serious
-     - Open. The quad's conversion, running admittance and third-order
-       product are to come from a block transient of the core with the LO
-       running.
+     - The model is rebuilt on block runs that hold the LO's time
+       variation: a transient of the quads commutating with two tones
+       driven into their sources and the transconductor gates held at RF
+       (conversion, running node impedance, intercept current), .ac of the
+       transconductor and input network with the quads' running admittance
+       added on the drains, a DC sweep for the transconductor's cubic, and
+       the intercepts cascaded in phase.
      - model_agreement at every corner, the model's IIP3 against
        ``make two-tone`` and the model bench's time.
-     - Not yet worked. On this tree the model reads 0.21 to
-       0.86 dB high, missing 0.5 dB at ff (0.86 dB) and ff_hot (0.70 dB) (listed in
-       ``signoff/pending``).
+     - model_agreement met at every corner: 0.25 dB (ss_rc_low_hot) to
+       0.44 dB (ff_hot), above the 0.2 dB aimed at (listed in
+       ``signoff/pending`` with three forms tried). IIP3 -4.89 dBm at tt
+       and -5.76 dBm at ss against -4.23 and -6.68 dBm from
+       ``make two-tone`` at -30 dBm a tone, 0.66 dB low and 0.92 dB high.
+       The failure note "Model gain read 0.3 to 0.4 dB high on the quad
+       run" locates the residue in the transconductor's drive into the
+       running node.
    * - 21
      - The LO path has never been seen extracted, and the IP has no
        power-down mode.
@@ -500,10 +511,18 @@ Review of the plan for the gate resistance, the model and the power-down mode
      - The model bench cannot reach 150 s a corner with the
        specification's tones.
      - serious
-     - Open, with the model rebuild.
+     - The model's own runs are held to no more than its reference
+       transient. The quad run's tones are at LO + 20 and LO + 30 MHz, read
+       over 100 ns from 36 ns, with one channel's noise at 8 static states
+       and one device a role for the mismatch sensitivities.
      - The model bench's time, and the quad's IM3 against
        ``make two-tone``.
-     - Not yet worked.
+     - The model's own decks took 61.2 to 76.3 CPU s a corner against 69.2
+       to 86.2 s for the reference transient (0.84 to 0.96 of it), and the
+       bench about two conversion runs alone at tt. A one-off quad run at tt
+       with the tones at 1.82 and 1.822 GHz over 500 ns gave an intercept
+       current 0.3 dB (I) and 0.1 dB (Q) above the bench's, so the quad's
+       product does not depend on the spacing within that.
    * - 27
      - The transistors keep 4.0 dB of IIP3 margin at ss, and gain won back
        at the input spends it.
@@ -573,9 +592,9 @@ leave together, untrimmed.
      - 39.0
    * - tt
      - model
-     - 0.178
-     - 6.35
-     - 6.36
+     - 0.192
+     - 6.45
+     - 6.49
      - not modelled
      - 
    * - ss
@@ -587,9 +606,9 @@ leave together, untrimmed.
      - 39.3
    * - ss
      - model
-     - 0.205
-     - 6.61
-     - 6.52
+     - 0.217
+     - 6.50
+     - 6.72
      - not modelled
      - 
    * - ff_hot
@@ -601,14 +620,15 @@ leave together, untrimmed.
      - 40.5
    * - ff_hot
      - model
-     - 0.097
-     - 6.10
-     - 5.94
+     - 0.122
+     - 6.14
+     - 5.97
      - not modelled
      - 
 
-The model reads the imbalance 0.01 to 0.08 dB above the 30-sample figures and
-the offset at 65 to 67 % of them. It counts the loads, bleeds, followers and
+The model reads the imbalance 0.04 to 0.09 dB above the 30-sample figures and
+the offset at 60 to 68 % of them (the model bench in the sign-off of the
+clean-clone ``.ci/run`` of commit 8ce5217). It counts the loads, bleeds, followers and
 sinks and the shift of each switch pair's LO crossings, and leaves out LO
 self-mixing and the products of transconductor mismatch with switch mismatch,
 so it reads low. Its figures are printed by the model bench without a row.

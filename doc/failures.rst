@@ -334,3 +334,93 @@ these slips is caught by a row any more.
 The planted fault is now the ``vlo_cm`` replica resistor at a tenth of its
 length. The transconductor drains then sit near 60 mV at ss, the
 transconductors leave saturation, and the model's IIP3 falls to -13.07 dBm.
+
+Replica fault no longer moved the IIP3
+--------------------------------------
+
+With the model rebuilt on the quad run, the replica resistor at a tenth of its
+length gives an IIP3 of -6.35 dBm at ss, above the -11 dBm limit, against
+-5.76 dBm without the fault (model bench at ss on a patched copy, and on this
+tree). The quad run holds the transconductors in it with their gates at their
+bias, so its product already takes in their output in triode, and the DC sweep
+of the transconductor is made with its drains held at their running mean of
+0.13 V. The transistors' gain falls from 18.70 dB to 16.62 dB under the fault
+while the model's reads 18.42 dB, so the model's agreement at ss reads
+1.80 dB against its 0.5 dB limit. The fault is now judged on
+``model_agreement_slow``, a twin of the agreement row at ss alone, so that it
+reruns one model bench as before.
+
+Two tones on one current source
+-------------------------------
+
+The first quad run gave each quad source one current source with two ``sin``
+specifications. ngspice kept only the last one, so the 20 MHz tone was absent
+and the lower product read from the start-up. Each tone now has a source of
+its own.
+
+Quad run read its products before the LO settled
+------------------------------------------------
+
+The quad gates' common mode falls by about 70 mV when the LO buffers start to
+switch and recovers to ``vlo_cm`` through the 16 kohm bias resistors and the
+1 pF coupling capacitors, a time constant of about 19 ns. While it recovers,
+the quad's conversion drifts, and the drift of the tones leaks into the 10 MHz
+and 40 MHz bins. At tt with 0.3 mA tones the products read 4 to 10 dB too high
+with the window from 20 ns and settled only from about 40 ns (one-off quad runs of
+160 ns read over windows from 10 to 60 ns, not kept). A raised-cosine onset of
+the tones over 15 or 25 ns changed nothing, and a least-squares fit with
+decaying envelopes on the tones was ill-conditioned. The tones are now
+0.45 mA each, where the products stand 7 dB further above the drift than at
+0.3 mA, and the window starts at 36 ns: the products then read within 0.6 dB
+of a window from 60 ns. The conversion is taken back to small signal with the
+two-tone compression of a cubic, which matched the 0.15 mA run within 0.4 %.
+
+Drain runs starved the bias replica
+-----------------------------------
+
+The transconductor's .ac and sweep are made with the quads off, their gates
+held at 0 V through chokes. The gates then drew the LO buffers' bias from
+``vlo_cm`` through their 16 kohm resistors, the bias replica lost its switch
+finger's current and took ``vgm`` to 1.797 V, and each transconductor carried
+62 mA. The model read 10.5 dB of gain against 18.6 dB. The drain runs now hold
+``vgm`` at its running mean from the quad run through a choke.
+
+Model operating points spent half their time in failed iterations
+-----------------------------------------------------------------
+
+Every operating point of the states deck, and the one that each .ac and .noise
+computes first, failed its direct Newton iterations from the zero start and
+then converged by gmin stepping. At ff the deck took 46.6 s, and a test deck
+of its first six operating points took 7.66 s, 4.15 s with ``option
+noopiter``, which goes straight to gmin stepping. The printed values moved by
+at most 5e-7 of themselves. The deck now sets it.
+
+Model gain read 0.3 to 0.4 dB high on the quad run
+---------------------------------------------------
+
+The rebuilt model reads the gain 0.25 to 0.44 dB above the transistors at
+every corner, inside the 0.5 dB limit but above the 0.2 dB aimed at. A
+one-off conversion transient at tt with the quad source nets saved located
+the residue. Per volt of source EMF the transistors gave 1.510 V of
+differential drain voltage at 1.82 GHz, 0.4230 V at the port and 2.371 V of
+IF per volt of drain voltage; the model gave 1.581 V, 0.4265 V and 2.370 V.
+The quad run's conversion is exact; the transconductor drives the running node
+0.40 dB too hard. Three forms were tried at tt:
+
+- The transconductor at its mean drain voltage, into the running admittance of
+  the quad run with the transconductor gates held at RF, as planned: 0.32 dB
+  (0.42 and 0.43 dB at ff and ff_hot). This is the form kept.
+- The transconductor at eight drain states over the LO period (its drain rides
+  from 0.38 to 0.54 V at ss), its Norton current, admittance and feedback
+  averaged over the period: 0.004 dB lower, so the drain's motion is not the
+  cause, and the bench keeps the mean drain state alone.
+- A quad run with the transconductor gates free behind the terminated port,
+  whose node then reads 131.4 ohm where the static gate network on the held
+  node predicts 135.2 ohm: with the transconductor's short-circuit current
+  into it, 0.39 dB. Its IF per volt of drain voltage is 2.455 V, against the
+  transistors' 2.371 V, because the gate network returns the node's sidebands
+  at twice the LO to the drain in a way that neither the held run nor a static
+  .ac holds.
+
+The residue is the time-varying feedback through Cgd and the gate network. A
+conversion matrix over the core's nodes across the LO states would hold it.
