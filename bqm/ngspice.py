@@ -156,13 +156,7 @@ def read_complex(values, prefix, name, where):
     return complex(real, imaginary)
 
 
-RF_OUTPUTS = {
-    "h_i": "v(sense_i)", "h_q": "v(sense_q)",
-    "node_i": "v(xcore.di_p)", "node_q": "v(xcore.dq_p)",
-    "port": "v(rf_p) - v(rf_n)",
-    "vgs_i": "v(g_p) - v(g_n) - v(si_p) + v(si_n)",
-    "vgs_q": "v(g_p) - v(g_n) - v(sq_p) + v(sq_n)",
-}
+RF_OUTPUTS = {"h_i": "v(sense_i)", "h_q": "v(sense_q)"}
 IF_OUTPUTS = {"z_i": "v(if_i_p) - v(if_i_n)", "z_q": "v(if_q_p) - v(if_q_n)"}
 DRAIN_OUTPUTS = {
     "vd_i": "v(xcore.di_p) - v(xcore.di_n)", "vd_q": "v(xcore.dq_p) - v(xcore.dq_n)",
