@@ -238,7 +238,8 @@ def drain_steps(states, means, gate_bias):
     lines = [f"alter @vlo{name}[dc] = 0" for name in ("i_p", "i_n", "q_p", "q_n")]
     lines += [f"alter rhold_{net} = {'1e-3' if net in means else '1e9'}" for net in HELD_NETS]
     lines += ["alter rhold_vgm = 1e-3", f"alter @vhold_vgm[dc] = {gate_bias:.9g}"]
-    lines += ["alter cshort_i = 1e-18", "alter cshort_q = 1e-18", "alter @iinj_i[acmag] = 0", "alter @iinj_q[acmag] = 0"]
+    lines += ["alter cshort_i = 1e-18", "alter cshort_q = 1e-18",
+              "alter @iinj_i[acmag] = 0", "alter @iinj_q[acmag] = 0"]
     analysis = f"ac lin 1 {RF_HZ:.6g} {RF_HZ:.6g}"
 
     for index, state in enumerate(states):
