@@ -695,6 +695,9 @@ What was not run
 - The model's conversion gain reads 0.25 to 0.44 dB above the transistors,
   inside the 0.5 dB limit but above the 0.2 dB aimed at. This is open in
   ``signoff/pending``.
+- The model bench's own decks took up to 1.14 times its reference transient
+  inside CI (ss), against the aim of no more than it. This is open in
+  ``signoff/pending``.
 - The model's offset leaves out LO self-mixing and the products of
   transconductor and switch mismatch, and reads about two thirds of the
   transistors' figure.

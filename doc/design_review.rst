@@ -517,9 +517,16 @@ Review of the plan for the gate resistance, the model and the power-down mode
        and one device a role for the mismatch sensitivities.
      - The model bench's time, and the quad's IM3 against
        ``make two-tone``.
-     - The model's own decks took 61.2 to 76.3 CPU s a corner against 69.2
-       to 86.2 s for the reference transient (0.84 to 0.96 of it), and the
-       bench about two conversion runs alone at tt. A one-off quad run at tt
+     - Alone at tt the model's own decks took 73.0 CPU s against 86.0 s for
+       its reference transient (0.85), and the bench two conversion runs.
+       Inside CI they took 0.84 to 0.96 of the reference (commit 8ce5217)
+       and 0.87 to 1.14 (commit 12f7768), over it at ss and ss_rc_low_hot
+       (listed in ``signoff/pending``). The cuts, one after another: gmin
+       stepping from the start of every operating point, 8 noise states and
+       a 21-point sweep took the states deck at ff from 46.6 s to 16.7 s;
+       sensitivity runs limited to what each role moves and the quad window
+       from 36 ns instead of 40 ns; one channel's noise and one device a role
+       for the sensitivities, 5.5 to 8 s. A one-off quad run at tt
        with the tones at 1.82 and 1.822 GHz over 500 ns gave an intercept
        current 0.3 dB (I) and 0.1 dB (Q) above the bench's, so the quad's
        product does not depend on the spacing within that.

@@ -6,7 +6,7 @@ Each channel has a resistively loaded LO buffer, an inductively source-degenerat
 
 The core (transconductors, quads, loads and followers of both channels) is drawn as one common-centroid pair, passes DRC and LVS, and every row is simulated on its extracted layout. Every transconductor and switch finger is contacted at both ends, and the gate resistance of the drawn fingers, which neither the kit's models nor the capacitance-only extraction see, is computed from the layout and carried as resistors between the coils or LO buffers and the core. The bias cell and the LO buffers stay schematic. A Python model (`bqm/model.py` with its readers in `bqm/`) gives IIP3 and the noise figure from block simulations of the same extracted core at each corner: a transient of the quads commutating with two RF tones driven into their sources, .ac of the transconductor and input network into the quads' running node, and .noise at static LO states. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
-The model reads the conversion gain 0.25 to 0.44 dB above the transistors, inside the 0.5 dB agreement limit at every corner, and its IIP3 within 1 dB of the two-tone transistor transient at tt and ss. The sign-off of the whole mixer and of the drawn core each give SIGNOFF PASS. `signoff/pending` lists what is still short of an aim: the model's 0.2 dB agreement aim and the gate resistance cost.
+The model reads the conversion gain 0.25 to 0.44 dB above the transistors, inside the 0.5 dB agreement limit at every corner, and its IIP3 within 1 dB of the two-tone transistor transient at tt and ss. The sign-off of the whole mixer and of the drawn core each give SIGNOFF PASS. `signoff/pending` lists what is still short: the model's 0.2 dB agreement aim, its bench's time against its reference transient at two corners under CI's load, and the gate resistance cost.
 
 ## Block diagram
 
@@ -212,7 +212,7 @@ CI's cost is counted in conversion runs: each bench's CPU time alone, over one e
 | faults: function_typical and iq_quadrature_typical (one conversion run each), model_agreement_slow (one model bench), LVS | | | 4 | 4.0 |
 | total, before layout, extraction, DRC, LVS and pytest | | | | 62.8 |
 
-The model bench was 2.65 conversion runs a corner before it was rebuilt on the quad run (269 s against 101 s of its reference at tt). The same bench's CPU time moves by up to about a tenth with what else runs on the machine: in the clean-clone `.ci/run` of commit 8ce5217 the model's own decks took 0.84 (ss_cold) to 0.96 (ss) of its reference transient's time at each corner, and alone at tt 0.85. That run took 4,556 CPU s and 752 s of wall time for pytest and the mixer's sign-off; it stopped there on the pending row that the commit still carried, before the drawn core's sign-off. `make mismatch-300`, outside CI, was not run on this core (34,526 CPU s on the previous one).
+The model bench was 2.65 conversion runs a corner before it was rebuilt on the quad run (269 s against 101 s of its reference at tt). The same bench's CPU time moves by up to a sixth with what else runs on the machine. Alone at tt the model's own decks took 0.85 of its reference transient's time. In the clean-clone `.ci/run` of commit 8ce5217 they took 0.84 (ss_cold) to 0.96 (ss) of it, and in that of commit 12f7768 0.87 (tt) to 1.14 (ss), over its reference at ss and ss_rc_low_hot, which `signoff/pending` lists. The run of commit 12f7768, with an empty HOME and nothing else running, passed: 6,293 CPU s and 1,054 s of wall time, SIGNOFF PASS for the mixer and for the drawn core, every fault caught, 189 tests passed, and a values.csv identical to that of commit 8ce5217. `make mismatch-300`, outside CI, was not run on this core (34,526 CPU s on the previous one).
 
 ## Layout of the tree
 
