@@ -366,7 +366,7 @@ def build_steps(states, groups, devices, drains, gate_bias):
 
     # transconductor and input network into the drains held at their mean
     # Eight drain states over the LO period, averaged, moved the gain by 0.004 dB at tt.
-    return "\n".join(steps + drain_steps([drains], drains, gate_bias))
+    return "\n".join(steps + drain_steps(drains, gate_bias))
 
 
 def sensitivity_needs(role):

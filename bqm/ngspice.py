@@ -228,43 +228,41 @@ def sweep_command():
     return f"dc vrf {-SWEEP_EMF_V:.6g} {SWEEP_EMF_V:.6g} {2 * SWEEP_EMF_V / (SWEEP_POINTS - 1):.6g}"
 
 
-def drain_steps(states, means, gate_bias):
-    """Transconductor and input network with the quads off, the drains held at each state and at their mean.
+def drain_steps(drains, gate_bias):
+    """Transconductor and input network with the quads off and the drains held, as drain run 0.
 
-    At each drain state, every .ac drives one source alone: the RF EMF, a test current into each
-    channel's drains with the gates free and then held at RF, and a distortion current across each
-    channel's transconductors. The sweep of the EMF holds the drains at their mean.
+    Every .ac drives one source alone: the RF EMF, a test current into each channel's drains with
+    the gates free and then held at RF, and a distortion current across each channel's
+    transconductors. The DC sweep of the EMF follows with the same holds.
     """
     lines = [f"alter @vlo{name}[dc] = 0" for name in ("i_p", "i_n", "q_p", "q_n")]
-    lines += [f"alter rhold_{net} = {'1e-3' if net in means else '1e9'}" for net in HELD_NETS]
+    lines += [f"alter rhold_{net} = {'1e-3' if net in drains else '1e9'}" for net in HELD_NETS]
     lines += ["alter rhold_vgm = 1e-3", f"alter @vhold_vgm[dc] = {gate_bias:.9g}"]
     lines += ["alter cshort_i = 1e-18", "alter cshort_q = 1e-18",
               "alter @iinj_i[acmag] = 0", "alter @iinj_q[acmag] = 0"]
     analysis = f"ac lin 1 {RF_HZ:.6g} {RF_HZ:.6g}"
 
-    for index, state in enumerate(states):
-        prefix = f"drain{index}"
-        lines += [f"alter @vhold_{net}[dc] = {voltage:.9g}" for net, voltage in state.items()]
-        lines += ["op", "alter @vrf[acmag] = 1", analysis]
-        lines += complex_print(f"{prefix}_port", DRAIN_OUTPUTS) + ["destroy all", "alter @vrf[acmag] = 0"]
+    prefix = "drain0"
+    lines += [f"alter @vhold_{net}[dc] = {voltage:.9g}" for net, voltage in drains.items()]
+    lines += ["op", "alter @vrf[acmag] = 1", analysis]
+    lines += complex_print(f"{prefix}_port", DRAIN_OUTPUTS) + ["destroy all", "alter @vrf[acmag] = 0"]
 
-        # test current into the drains, gates free and held
-        for channel in CHANNELS:
-            lines += [f"alter @itest_{channel}[acmag] = 1", analysis]
-            lines += complex_print(f"{prefix}_test_{channel}", DRAIN_OUTPUTS) + ["destroy all"]
-            lines += ["alter chold_p = 1n", "alter chold_n = 1n", analysis]
-            lines += complex_print(f"{prefix}_held_{channel}", DRAIN_OUTPUTS) + ["destroy all"]
-            lines += ["alter chold_p = 1e-18", "alter chold_n = 1e-18", f"alter @itest_{channel}[acmag] = 0"]
+    # test current into the drains, gates free and held
+    for channel in CHANNELS:
+        lines += [f"alter @itest_{channel}[acmag] = 1", analysis]
+        lines += complex_print(f"{prefix}_test_{channel}", DRAIN_OUTPUTS) + ["destroy all"]
+        lines += ["alter chold_p = 1n", "alter chold_n = 1n", analysis]
+        lines += complex_print(f"{prefix}_held_{channel}", DRAIN_OUTPUTS) + ["destroy all"]
+        lines += ["alter chold_p = 1e-18", "alter chold_n = 1e-18", f"alter @itest_{channel}[acmag] = 0"]
 
-        # distortion current, odd in the two sides of the pair
-        for channel in CHANNELS:
-            sources = [f"idist_{channel}p", f"idist_{channel}n"]
-            lines += [f"alter @{source}[acmag] = 0.5" for source in sources] + [analysis]
-            lines += complex_print(f"{prefix}_distortion_{channel}", DRAIN_OUTPUTS) + ["destroy all"]
-            lines += [f"alter @{source}[acmag] = 0" for source in sources]
+    # distortion current, odd in the two sides of the pair
+    for channel in CHANNELS:
+        sources = [f"idist_{channel}p", f"idist_{channel}n"]
+        lines += [f"alter @{source}[acmag] = 0.5" for source in sources] + [analysis]
+        lines += complex_print(f"{prefix}_distortion_{channel}", DRAIN_OUTPUTS) + ["destroy all"]
+        lines += [f"alter @{source}[acmag] = 0" for source in sources]
 
-    # sweep the EMF into the drains held at their mean
-    lines += [f"alter @vhold_{net}[dc] = {voltage:.9g}" for net, voltage in means.items()]
+    # sweep the EMF into the held drains
     lines.append(sweep_command())
     for channel in CHANNELS:
         lines += [f"let x_{channel} = {DRAIN_OUTPUTS['x_' + channel]}",
