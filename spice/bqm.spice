@@ -1,9 +1,9 @@
 * bqm I/Q down-conversion mixer
-.subckt bqm vdd vss rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n ibias
+.subckt bqm vdd vss rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n ibias en
 + if_i_p if_i_n if_q_p if_q_n
 
 * bias
-xbias vdd vss ibias vbleed vgm vlo_cm vlo_in bqm_bias
+xbias vdd vss ibias en vbleed vgm vlo_cm vlo_in bqm_bias
 
 * gate coils
 xlg_p rf_p gc_p bqm_coil l=8.2n

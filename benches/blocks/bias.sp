@@ -4,7 +4,9 @@ bqm_bias block bench: bias voltages and margins
 * supply and reference
 vsupply vdd 0 {vdd}
 iref vdd vbn 100u
-xbias vdd 0 vbn vbleed vgm vlo_cm vlo_in bqm_bias
+* enable high
+ven en 0 {vdd}
+xbias vdd 0 vbn en vbleed vgm vlo_cm vlo_in bqm_bias
 
 .control
 set num_threads=1
