@@ -13,6 +13,7 @@ bidquadmixer input match, LO static
 * supply and reference
 vsupply vdd 0 {vdd}
 iref vdd ibias 100u
+ven en 0 {vdd}
 
 * RF: unit EMF behind 100 ohm differential, so S11 = 2 v(port) - 1
 vrf sp sn dc 0 ac 1
@@ -26,7 +27,7 @@ rlo_qp lo_q_p 0 50
 rlo_qn lo_q_n 0 50
 
 * mixer and baseband loads
-xdut vdd 0 rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n ibias if_i_p if_i_n if_q_p if_q_n bqm
+xdut vdd 0 rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n ibias en if_i_p if_i_n if_q_p if_q_n bqm
 xif_i if_i_p if_i_n 0 bench_if_load
 xif_q if_q_p if_q_n 0 bench_if_load
 

@@ -16,6 +16,7 @@ bidquadmixer two-tone intermodulation
 * supply and reference
 vsupply vdd 0 {vdd}
 iref vdd ibias 100u
+ven en 0 {vdd}
 
 * RF: two equal tones 2 MHz apart, floating 100 ohm differential
 * The EMF of each tone is sqrt(8 * 100 ohm * P), so 28.28 mV peak is -30 dBm.
@@ -29,7 +30,7 @@ xlo_i lo_i_p lo_i_n bench_lo
 xlo_q lo_q_p lo_q_n bench_lo delay=138.8889p
 
 * mixer and baseband loads
-xdut vdd 0 rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n ibias if_i_p if_i_n if_q_p if_q_n bqm
+xdut vdd 0 rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n ibias en if_i_p if_i_n if_q_p if_q_n bqm
 xif_i if_i_p if_i_n 0 bench_if_load
 xif_q if_q_p if_q_n 0 bench_if_load
 

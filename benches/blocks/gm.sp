@@ -9,7 +9,8 @@ bqm_gm block bench: input match and transconductance, quads held static
 * supply and reference
 vsupply vdd 0 {vdd}
 iref vdd vbn 100u
-xbias vdd 0 vbn vbleed vgm vlo_cm vlo_in bqm_bias
+ven en 0 {vdd}
+xbias vdd 0 vbn en vbleed vgm vlo_cm vlo_in bqm_bias
 
 * RF source, floating 100 ohm differential
 vrf sp sn dc 0 ac 1

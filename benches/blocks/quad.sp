@@ -8,7 +8,8 @@ bqm_quad block bench: steering and switch voltage, LO held static
 * supply and reference
 vsupply vdd 0 {vdd}
 iref vdd vbn 100u
-xbias vdd 0 vbn vbleed vgm vlo_cm vlo_in bqm_bias
+ven en 0 {vdd}
+xbias vdd 0 vbn en vbleed vgm vlo_cm vlo_in bqm_bias
 
 * transconductor stand-in: 1 mA into each quad source
 isrc_p in_p 0 1m

@@ -9,6 +9,7 @@ bidquadmixer model: quads commutating, RF current into their sources
 * supply and reference
 vsupply vdd 0 {vdd}
 iref vdd ibias 100u
+ven en 0 {vdd}
 
 * RF port terminated in its 100 ohm, transconductor gates held at their bias
 * 1 nF on each gate coil's inner end grounds the gates at RF through the drawn gate resistance,
@@ -35,7 +36,7 @@ iif_i xdut.xcore.li_n xdut.xcore.li_p dc 0 sin(0 $TEST 60MEG)
 iif_q xdut.xcore.lq_n xdut.xcore.lq_p dc 0 sin(0 $TEST 60MEG)
 
 * mixer and baseband loads
-xdut vdd 0 rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n ibias if_i_p if_i_n if_q_p if_q_n bqm
+xdut vdd 0 rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n ibias en if_i_p if_i_n if_q_p if_q_n bqm
 xif_i if_i_p if_i_n 0 bench_if_load
 xif_q if_q_p if_q_n 0 bench_if_load
 

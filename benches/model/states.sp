@@ -8,6 +8,7 @@ bidquadmixer model: core blocks at static LO states
 * supply and reference
 vsupply vdd 0 {vdd}
 iref vdd ibias 100u
+ven en 0 {vdd}
 
 * RF: unit EMF behind 100 ohm differential
 vrf sp sn dc 0 ac 1
@@ -15,7 +16,7 @@ rsp sp rf_p 50
 rsn sn rf_n 50
 
 * bias, coils, gate resistance and core wired as in the mixer
-xbias vdd 0 ibias vbleed vgm vlo_cm vlo_in bqm_bias
+xbias vdd 0 ibias en vbleed vgm vlo_cm vlo_in bqm_bias
 xlg_p rf_p gc_p bqm_coil l=8.2n
 xlg_n rf_n gc_n bqm_coil l=8.2n
 xls_ip si_p 0 bqm_coil l=1.5n

@@ -9,6 +9,7 @@ bidquadmixer model: conversion transient on the same netlist
 * supply and reference
 vsupply vdd 0 {vdd}
 iref vdd ibias 100u
+ven en 0 {vdd}
 
 * RF: -30 dBm available at 1.82 GHz, floating 100 ohm differential
 vrf sp sn sin(0 28.28m 1.82G)
@@ -20,7 +21,7 @@ xlo_i lo_i_p lo_i_n bench_lo
 xlo_q lo_q_p lo_q_n bench_lo delay=138.8889p
 
 * mixer and baseband loads
-xdut vdd 0 rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n ibias if_i_p if_i_n if_q_p if_q_n bqm
+xdut vdd 0 rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n ibias en if_i_p if_i_n if_q_p if_q_n bqm
 xif_i if_i_p if_i_n 0 bench_if_load
 xif_q if_q_p if_q_n 0 bench_if_load
 
