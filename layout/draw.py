@@ -71,6 +71,16 @@ class Drawing:
             self.cuts(cut, left + margin, bottom + margin, right - margin, top - margin)
 
 
+def labelled(d):
+    """The names labelled on metal in the top cell."""
+    names = set()
+    for layer in LABELS.values():
+        for shape in d.cell.shapes(d.layout.layer(*layer)).each():
+            if shape.is_text():
+                names.add(shape.text.string)
+    return names
+
+
 # device drawing
 
 class Gates:
@@ -263,7 +273,7 @@ def resistor(d, device, left, bottom, width, length):
     top = bottom + length + 2 * head
     d.box("poly", left, bottom, left + width, top)
     d.bodies.append((device, d.box("polyres", left, bottom + head, left + width, top - head)))
-    slots = (width - 510 - 190) // 710 + 1
+    slots = max(1, (width - 510 - 190) // 710 + 1)
     first = left + (width - (slots - 1) * 710 - 190) // (2 * GRID) * GRID
     pads = []
     for low, high, inner in ((bottom, bottom + head, bottom + head), (top - head, top, top - head)):
@@ -280,7 +290,11 @@ def resistor_implants(d, left, bottom, right, top):
     """Select, contact mask and resistor mask over a group of segments, given their poly extent."""
     d.box("psdm", left - 110, bottom - 110, right + 110, top + 110)
     d.box("npc", left - 95, bottom - 95, right + 95, top + 95)
-    d.box("rpm", left - 200, bottom - 200, right + 200, top + 200)
+    # widen the resistor mask round a narrow segment to its least width of 1.27 um (rpm.1a)
+    wide = 1270 + 2 * GRID - 1
+    grow_x = max(200, (wide - (right - left)) // (2 * GRID) * GRID)
+    grow_y = max(200, (wide - (top - bottom)) // (2 * GRID) * GRID)
+    d.box("rpm", left - grow_x, bottom - grow_y, right + grow_x, top + grow_y)
 
 
 def mim(d, left, bottom, size):

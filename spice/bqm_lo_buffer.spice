@@ -1,12 +1,15 @@
 * bqm_lo_buffer LO buffer
 
-.subckt bqm_lo_buffer vdd vss lo_p lo_n out_p out_n vbn vlo_in vlo_cm
+.subckt bqm_lo_buffer vdd vss lo_p lo_n out_p out_n vbn vlo_in vlo_cm in_p in_n gate_p gate_n
 
 * couple the LO into the pair gates
-XCIN_P lo_p gate_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, corner 6 MHz
-XCIN_N lo_n gate_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, corner 6 MHz
-XRIN_P vlo_in gate_p vss sky130_fd_pr__res_high_po w=0.35 l=16 $ 16 kohm, light on the LO
-XRIN_N vlo_in gate_n vss sky130_fd_pr__res_high_po w=0.35 l=16 $ 16 kohm, light on the LO
+* The coupling node (in_p) and the pair gate (gate_p) are separate ports. bqm_lo_gate_res joins them outside
+* the drawn cell with the gate resistance of the drawn fingers, which neither the fet models nor the C-only
+* extraction carry.
+XCIN_P lo_p in_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, corner 6 MHz
+XCIN_N lo_n in_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, corner 6 MHz
+XRIN_P vlo_in in_p vss sky130_fd_pr__res_high_po w=0.35 l=16 $ 16 kohm, light on the LO
+XRIN_N vlo_in in_n vss sky130_fd_pr__res_high_po w=0.35 l=16 $ 16 kohm, light on the LO
 
 * switch the tail current
 XMP drain_n gate_p tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 $ short L for speed, 5 um fingers
@@ -29,16 +32,5 @@ XCOUT_P drain_p out_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, ten times the
 XCOUT_N drain_n out_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, ten times the quad gates
 XROUT_P vlo_cm out_p vss sky130_fd_pr__res_high_po w=0.35 l=16 $ 16 kohm, corner 10 MHz
 XROUT_N vlo_cm out_n vss sky130_fd_pr__res_high_po w=0.35 l=16 $ 16 kohm, corner 10 MHz
-
-* wire loads
-cw_lo_p lo_p vss 5f
-cw_lo_n lo_n vss 5f
-cw_gate_p gate_p vss 3f
-cw_gate_n gate_n vss 3f
-cw_tail tail vss 2f
-cw_drain_p drain_p vss 5f
-cw_drain_n drain_n vss 5f
-cw_out_p out_p vss 15f
-cw_out_n out_n vss 15f
 
 .ends bqm_lo_buffer

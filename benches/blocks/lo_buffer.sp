@@ -1,5 +1,6 @@
 block_lo_buffer: LO buffer with its quad load
 .include ../../spice/bqm_lo_buffer.spice
+.include ../../spice/bqm_lo_gate_res.spice
 
 .param flo = 1.8e9
 .param tlo = {1 / flo}
@@ -33,7 +34,10 @@ Vlo_n lo_wave_n lo_start_n PULSE({vlo_peak} {-vlo_peak} 0 {tedge} {tedge} {tlo/2
 Vstart_n lo_start_n 0 PULSE({-vlo_peak} 0 0 {tedge} {tedge} 1 2)
 Rsource_n lo_wave_n lo_n 50
 
-XDUT vdd_cell vss_cell lo_p lo_n out_p out_n vbn vlo_in vlo_cm bqm_lo_buffer
+XDUT vdd_cell vss_cell lo_p lo_n out_p out_n vbn vlo_in vlo_cm in_p in_n gate_p gate_n bqm_lo_buffer
+
+* join the coupling nodes to the pair gates through the drawn gate resistance
+XGATE in_p in_n gate_p gate_n bqm_lo_gate_res
 
 * load each output with two quad switch gates
 Vquad_drain quad_drain 0 {vquad_drain}
