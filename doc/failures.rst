@@ -424,3 +424,17 @@ The quad run's conversion is exact; the transconductor drives the running node
 
 The residue is the time-varying feedback through Cgd and the gate network. A
 conversion matrix over the core's nodes across the LO states would hold it.
+
+LO buffer bias resistors broke the rpm width rule
+-------------------------------------------------
+
+The first drawn LO buffer failed DRC with five violations of rpm.1a (least rpm
+width 1.27 um) in KLayout's deck (``signoff run signoff/bqm_lo_buffer.toml
+--only drc,lvs``, before commit a5f6c29). The resistor mask was drawn 0.2 um
+around each resistor's poly, as in the core, whose segments are 1.41 um and
+10 um wide. Around the 0.35 um bias and filter resistors that gives a mask only
+0.75 um wide.
+
+The shared resistor implants now widen the resistor mask round a narrow segment
+to 1.27 um, which leaves the core's GDS unchanged. Both decks then found no
+violation.

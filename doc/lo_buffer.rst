@@ -25,9 +25,16 @@ out_n    output    drive for two quad switch gates, negative side
 vbn      bias      gate and drain of the 100 uA reference diode in the bias cell
 vlo_in   bias      common-mode level of the pair gates, 1.05 V
 vlo_cm   bias      common-mode level of the quad gates, 1.0 V to 1.1 V
+in_p     output    coupling node of XCIN_P and XRIN_P, to gate_p through bqm_lo_gate_res
+in_n     output    coupling node of XCIN_N and XRIN_N, to gate_n through bqm_lo_gate_res
+gate_p   input     gate of XMP, from in_p through bqm_lo_gate_res
+gate_n   input     gate of XMN, from in_n through bqm_lo_gate_res
 ======== ========= ==========================================================
 
-None of the bias inputs carries DC current into the cell.
+None of the bias inputs carries DC current into the cell. The coupling node and
+the pair gate of each side are separate ports, and are not joined inside the
+cell. The level above must join them through ``bqm_lo_gate_res``, which holds
+the gate resistance of the drawn pair fingers (see Layout).
 
 Devices
 -------
@@ -72,9 +79,11 @@ ripple on ``vbn`` (the same testbench with XRVBN and XCVBN left out). The RC
 formed by XRVBN and XCVBN is placed in front of the tail gate to avoid this. The
 residual ripple on ``vbn`` is 0.23 mV to 0.37 mV peak to peak.
 
-Wire loads are estimated at 0.1 fF per um of minimum metal1 and placed at the
-end of the subcircuit as ``cw_*`` capacitors (15 fF on each output, which runs
-to the quad).
+Before the cell was drawn, its wire loads were estimated at 0.1 fF per um of
+minimum metal1 and placed in the subcircuit as ``cw_*`` capacitors (15 fF on
+each output). They were removed when the cell was drawn, because the extraction
+now supplies them. The wiring from the outputs to the quads lies outside the
+cell and stays estimated at the top level.
 
 Bias input vlo_in
 -----------------
@@ -110,7 +119,8 @@ from 50 ohm on each side. Each output drives two quad switches
 1.62 V corners) and whose sources are fed by 1.5 mA nfet sinks, which stand in
 for the transconductor. ``vbn`` comes from a 100 uA current into the reference
 diode, and ``vlo_in`` and ``vlo_cm`` come from ideal sources because they are
-bias outputs of the bias cell.
+bias outputs of the bias cell. Each coupling node reaches its pair gate through
+``bqm_lo_gate_res`` (instance ``XGATE``), as at the top level.
 
 The LO starts from its mean level, so the operating point is consistent with the
 charged coupling capacitors. The run then settles for 360 LO periods (200 ns,
@@ -122,12 +132,15 @@ halves of the window. A run takes about 3 s of ngspice CPU time on one thread.
 
 Run it from the project root, one corner at a time::
 
-    signoff sim signoff/bidquadmixer.toml block_lo_buffer --corner tt
+    signoff sim signoff/bqm_lo_buffer.toml block_lo_buffer --corner tt
+
+This runs the extracted cell. Add ``--schematic`` to run the schematic instead.
 
 Results
 -------
 
-All figures come from the schematic, with ``vlo_in`` = 1.05 V and
+All figures in this section come from the schematic with its estimated wire
+loads, before the cell was drawn, with ``vlo_in`` = 1.05 V and
 ``vlo_cm`` = 1.05 V, each from
 ``signoff sim signoff/bidquadmixer.toml block_lo_buffer --corner CORNER``.
 
@@ -159,6 +172,92 @@ gives a duty cycle of 50.00 % with a sigma of 0.039 % (0.22 ps, so 0.12 % at
 0.017 mA. The spread includes the mismatch of the quad switches in the
 testbench.
 
+Layout
+------
+
+``layout/bqm_lo_buffer.py`` draws the cell into ``build/gds/bqm_lo_buffer.gds``
+with the drawing module that the core script shares (``make layout``), and
+``make layout-png`` writes the picture below from that GDS.
+
+.. image:: bqm_lo_buffer_layout.png
+   :width: 100%
+
+The cell is mirrored about its vertical centre line, with every positive-side
+net on the left and every negative-side net on the right. The input caps sit in
+the lower corners with their bias resistors lying under them, and the output
+caps sit in the upper corners with their bias resistors lying over them. The
+``vlo_in`` and ``vlo_cm`` lines cross the cell along its lower and upper edges.
+The middle column holds, from the bottom, the ``vbn`` filter cap with its
+resistor beside it, the tail mirror, the pair and the loads. The tail row is
+drawn upside down, so that its gate bus faces the filter cap and its tap rail
+faces the pair's. The tail current runs up the centre line on metal3 from the
+mirror's drain bus to the pair's source bus. Each drain leaves the pair row on
+its own side, rises on metal3 to its drain line under the loads and crosses on
+metal4 to the top plate of its output cap.
+
+The pair is one row of two-finger units in the order XMP, XMN, XMN, XMP, with a
+one-finger dummy at each end whose source, drain and gate are tied to ``vss``.
+Every pair finger (5 um by 0.15 um) is contacted at both ends, with two contact
+rows in each strap. Each side's upper and lower gate buses are joined on a
+metal3 riser outside the row, where the gate port is labelled. The four load
+segments (1 um by 3.2 um) lie in the order XRL_P, XRL_N, XRL_N, XRL_P, with a
+dummy segment at each end whose heads are tied to ``vdd``. The script computes
+the centroids of the drawn gates and resistor bodies and stops if the two sides
+of either group differ by more than 2.5 nm. Both sides of both groups print the
+same centroid. The 24 tail fingers (12 um by 0.5 um) sit in one row with a
+dummy finger at each end and tap columns at the ends and the middle. LVS drops
+the shorted dummies, so the schematic needs none.
+
+Each pair finger acts as a twelfth of its 1607 ohm of poly, behind half of its
+24 ohm neck, when it is contacted at both ends. A two-finger unit is then 73 ohm
+of poly and 16.5 ohm of straps (six poly contacts and three metal1 contacts in
+each strap), the two units of a side in parallel give 44.7 ohm, and the gate
+buses and risers add 0.5 ohm. ``spice/bqm_lo_gate_res.spice`` carries the
+printed figure, and a test checks that the two agree.
+
+============================== ======================================= ===================================
+Figure                         Value                                   Source
+============================== ======================================= ===================================
+Cell size                      88.40 um by 55.77 um, 4930 um2          layout script at commit a5f6c29
+Gate resistance, each side     45.25 ohm (4 fingers, both ends)        layout script at commit a5f6c29
+Wiring capacitance             416.5 fF                                ``signoff run`` at commit 4c110bc
+DRC                            no violation, KLayout and Magic decks   ``signoff run`` at commit 4c110bc
+LVS                            17 devices and 13 ports match           ``signoff run`` at commit 4c110bc
+Planted pair drain fault       caught by LVS                           ``signoff run`` at commit 4c110bc
+============================== ======================================= ===================================
+
+The figures below come from ``signoff run signoff/bqm_lo_buffer.toml`` at
+commit 4c110bc, which simulates the extracted cell with ``bqm_lo_gate_res`` in
+the testbench. The schematic rows come from the same testbench on the schematic
+without wire loads (``signoff sim signoff/bqm_lo_buffer.toml block_lo_buffer
+--schematic`` at the same commit).
+
+============================== ====== ====== ======= ====== ======
+Figure                         tt     ss     ss_cold ff     ff_hot
+============================== ====== ====== ======= ====== ======
+lo_swing_v (V), extracted      0.753  0.805  0.786   0.692  0.686
+lo_swing_v (V), schematic      0.828  0.907  0.883   0.739  0.739
+drain_swing_v (V), extracted   0.821  0.870  0.849   0.760  0.757
+duty_pct (%), extracted        50.013 50.022 50.022  50.004 50.013
+duty_pct (%), schematic        50.004 50.004 50.004  49.995 50.004
+tail_ma (mA), extracted        1.149  1.138  1.125   1.168  1.163
+tail_min_v (V), extracted      0.337  0.303  0.287   0.406  0.363
+pair_vds_min_v (V), extracted  0.546  0.325  0.368   0.733  0.430
+============================== ====== ====== ======= ====== ======
+
+The configuration ``signoff/bqm_lo_buffer.toml`` holds ``lo_swing_v`` to at
+least 0.6 V at every corner, because the quads steer their current fully at that
+drive (``block_quad``) and the gain chain assumes it. The least extracted swing,
+0.686 V at ff_hot, is 14 % above that limit. Extraction costs 9 % to 11 % of
+the swing against the schematic without wire loads, and up to 3 % against the
+schematic with its estimated wire loads (Results). The extracted duty cycle
+reads up to 0.02 % (0.1 ps) above 50 %, which is about half the mismatch sigma.
+
+While you edit the script, ``signoff extract signoff/bqm_lo_buffer.toml
+bqm_lo_buffer`` runs the LVS match in seconds, and ``signoff run
+signoff/bqm_lo_buffer.toml`` runs every check, the testbench at all five
+corners and the planted fault in under a minute.
+
 Known limitations
 -----------------
 
@@ -171,5 +270,6 @@ The LO inputs are not terminated on chip. The generator sees the coupling
 capacitors and the pair gates, so the full 0.9 V reaches the gates only from a
 source that drives a high impedance.
 
-The MIM model of the kit has no bottom-plate capacitance to substrate, and the
-wire loads are estimates, so the swing will drop somewhat after extraction.
+The MIM model of the kit has no bottom-plate capacitance to substrate, but the
+extraction adds it (about 10 fF on each output and 14 fF on each coupling node),
+so the figures under Layout include it.
