@@ -5,10 +5,10 @@ CORNER  ?= tt
 PYTHON  ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := conversion band_edge s11 s11_transient mismatch model
+BENCHES := conversion band_edge s11 s11_transient mismatch model sleep wake_up
 BLOCKS  := block_bias block_lo_buffer block_gm block_quad block_load
 
-.PHONY: all test pytest layout signoff benches blocks $(BENCHES) $(BLOCKS) layout-png load-offset-300 mismatch-300 mismatch-corners two-tone band band-plot crossings plots clean
+.PHONY: all test pytest layout signoff benches blocks $(BENCHES) $(BLOCKS) layout-png load-offset-300 mismatch-300 mismatch-corners two-tone band band-plot crossings wake-up plots clean
 
 all: test
 
@@ -90,6 +90,16 @@ build/band/%.log: FORCE layout
 
 band-plot:
 	$(PYTHON) doc/plots.py --band build/band doc --config $(CONFIG)
+
+# wake-up at every corner, recorded in the datasheet (make -j3 wake-up); CI runs the slowest corner alone
+WAKE_CORNERS := tt ss ss_cold ff ff_hot ss_rc_low_hot
+
+wake-up: $(foreach corner,$(WAKE_CORNERS),build/wake_up/$(corner).log)
+	@grep -h "^wake_up" $^
+
+build/wake_up/%.log: FORCE layout
+	@mkdir -p $(@D)
+	signoff sim $(CONFIG) wake_up --corner $* --out build/wake_up/$* > $@ 2>&1
 
 # crossings of the specification's ranges that no locked corner holds (make -j4 crossings)
 CROSSINGS := ss_rc_low_hot ss_rc_low_cold ff_rc_high_hot ff_rc_high_cold tt_low_hot tt_low_cold

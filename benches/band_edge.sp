@@ -1,6 +1,7 @@
 bidquadmixer conversion gain at the upper band edge
 .include ../spice/bqm_bias.spice
 .include ../spice/bqm_lo_buffer.spice
+.include ../spice/bqm_lo_gate_res.spice
 .include ../spice/bqm_gm.spice
 .include ../spice/bqm_quad.spice
 .include ../spice/bqm_load.spice

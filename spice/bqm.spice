@@ -16,8 +16,12 @@ xls_qp sq_p vss bqm_coil l=1.5n
 xls_qn sq_n vss bqm_coil l=1.5n
 
 * LO buffers
-xlo_i vdd vss lo_i_p lo_i_n bi_p bi_n ibias vlo_in vlo_cm bqm_lo_buffer
-xlo_q vdd vss lo_q_p lo_q_n bq_p bq_n ibias vlo_in vlo_cm bqm_lo_buffer
+xlo_i vdd vss lo_i_p lo_i_n bi_p bi_n ibias vlo_in vlo_cm ci_p ci_n pi_p pi_n bqm_lo_buffer
+xlo_q vdd vss lo_q_p lo_q_n bq_p bq_n ibias vlo_in vlo_cm cq_p cq_n pq_p pq_n bqm_lo_buffer
+
+* gate resistance of the drawn LO buffer pairs
+xpair_i ci_p ci_n pi_p pi_n bqm_lo_gate_res
+xpair_q cq_p cq_n pq_p pq_n bqm_lo_gate_res
 
 * gate resistance of the drawn fingers
 * The core side keeps the names g_p and loi_p, which the headroom probes read as the device gates.

@@ -60,8 +60,9 @@ XM8 vlo_in vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd
 XM9 vlo_in vlo_in vlb vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XR2A vlb vlr vss sky130_fd_pr__res_high_po w=2.85 l=34.5
 XR2B vlb vlr vss sky130_fd_pr__res_high_po w=2.85 l=34.5
-* Open the diodes' path in sleep, so vlo_in and its coupling branches keep their charge.
-XMSI vlr en vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
+* Open the diodes' path in sleep, so vlo_in and its coupling branches keep their charge. The switch takes its
+* gate from the fast replica, so at wake-up the diodes sink no current before their pfet sources it.
+XMSI vlr vlo_rep vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
 
 * decoupling
 XC1 vgm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

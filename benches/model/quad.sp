@@ -3,6 +3,7 @@ bidquadmixer model: quads commutating, RF current into their sources
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/bqm_coil.spice
 .include $ROOT/spice/bqm_gate_res.spice
+.include $ROOT/spice/bqm_lo_gate_res.spice
 .include $ROOT/spice/bqm.spice
 .include $ROOT/benches/bqm_bench.spice
 

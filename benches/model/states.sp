@@ -3,6 +3,7 @@ bidquadmixer model: core blocks at static LO states
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/bqm_coil.spice
 .include $ROOT/spice/bqm_gate_res.spice
+.include $ROOT/spice/bqm_lo_gate_res.spice
 .include $ROOT/benches/bqm_bench.spice
 
 * supply and reference
@@ -32,8 +33,10 @@ cw_loq_p bq_p 0 20f
 cw_loq_n bq_n 0 20f
 
 * LO buffers with their inputs in the LO source's 50 ohm
-xlo_i vdd 0 lo_i_p lo_i_n bi_p bi_n ibias vlo_in vlo_cm bqm_lo_buffer
-xlo_q vdd 0 lo_q_p lo_q_n bq_p bq_n ibias vlo_in vlo_cm bqm_lo_buffer
+xlo_i vdd 0 lo_i_p lo_i_n bi_p bi_n ibias vlo_in vlo_cm ci_p ci_n pi_p pi_n bqm_lo_buffer
+xlo_q vdd 0 lo_q_p lo_q_n bq_p bq_n ibias vlo_in vlo_cm cq_p cq_n pq_p pq_n bqm_lo_buffer
+xpair_i ci_p ci_n pi_p pi_n bqm_lo_gate_res
+xpair_q cq_p cq_n pq_p pq_n bqm_lo_gate_res
 rlo_ip lo_i_p 0 50
 rlo_in lo_i_n 0 50
 rlo_qp lo_q_p 0 50
