@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "spice" / "bqm_gate_res.spice"
 
 klayout = pytest.importorskip("klayout.db", reason="the layout script needs the klayout module")
+import draw  # noqa: E402, the shared drawing module, on the path from conftest.py
 loader = importlib.util.spec_from_file_location("bqm_core_layout", ROOT / "layout" / "bqm_core.py")
 layout = importlib.util.module_from_spec(loader)
 loader.loader.exec_module(layout)
@@ -37,7 +38,7 @@ def test_one_finger_fed_at_one_end():
     neck = POLY * 130 / 150
     body = POLY * 10000 / 150
     expected = neck + body / 3 + LICON + MCON + VIA
-    assert layout.unit_resistance([(10000, 150)], [(1, 1)], 130) == pytest.approx(expected, rel=1e-12)
+    assert draw.unit_resistance([(10000, 150)], [(1, 1)], 130) == pytest.approx(expected, rel=1e-12)
 
 
 def test_one_finger_fed_at_both_ends():
@@ -45,21 +46,21 @@ def test_one_finger_fed_at_both_ends():
     body = POLY * 5000 / 150
     strap = LICON / 6 + MCON / 6 + VIA
     expected = neck / 2 + body / 12 + strap / 2
-    assert layout.unit_resistance([(5000, 150)], [(6, 6), (6, 6)], 75) == pytest.approx(expected, rel=1e-12)
+    assert draw.unit_resistance([(5000, 150)], [(6, 6), (6, 6)], 75) == pytest.approx(expected, rel=1e-12)
 
 
 def test_second_finger_halves_the_poly_only():
     strap = LICON / 3 + MCON / 3 + VIA
-    one = layout.unit_resistance([(5000, 150)], [(3, 3)], 130) - strap
-    two = layout.unit_resistance([(5000, 150)] * 2, [(3, 3)], 130) - strap
+    one = draw.unit_resistance([(5000, 150)], [(3, 3)], 130) - strap
+    two = draw.unit_resistance([(5000, 150)] * 2, [(3, 3)], 130) - strap
     assert two == pytest.approx(one / 2, rel=1e-12)
 
 
 def test_unequal_straps_in_both_orders():
-    forward = layout.unit_resistance([(5000, 150)], [(1, 1), (3, 3)], 75)
-    backward = layout.unit_resistance([(5000, 150)], [(3, 3), (1, 1)], 75)
+    forward = draw.unit_resistance([(5000, 150)], [(1, 1), (3, 3)], 75)
+    backward = draw.unit_resistance([(5000, 150)], [(3, 3), (1, 1)], 75)
     assert forward == pytest.approx(backward, rel=1e-12)
-    assert forward < layout.unit_resistance([(5000, 150)], [(1, 1), (1, 1)], 75)
+    assert forward < draw.unit_resistance([(5000, 150)], [(1, 1), (1, 1)], 75)
 
 
 # the drawn core
