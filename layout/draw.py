@@ -263,7 +263,7 @@ def resistor(d, device, left, bottom, width, length):
     top = bottom + length + 2 * head
     d.box("poly", left, bottom, left + width, top)
     d.bodies.append((device, d.box("polyres", left, bottom + head, left + width, top - head)))
-    slots = (width - 510 - 190) // 710 + 1
+    slots = max(1, (width - 510 - 190) // 710 + 1)
     first = left + (width - (slots - 1) * 710 - 190) // (2 * GRID) * GRID
     pads = []
     for low, high, inner in ((bottom, bottom + head, bottom + head), (top - head, top, top - head)):
