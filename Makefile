@@ -18,14 +18,15 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-# drawn core and its picture
-layout: build/gds/bqm_core.gds
+# drawn cells and their pictures
+layout: build/gds/bqm_core.gds build/gds/bqm_bias.gds
 
-build/gds/bqm_core.gds: layout/bqm_core.py
-	$(LAYOUT_PYTHON) layout/bqm_core.py $@
+build/gds/%.gds: layout/%.py layout/draw.py
+	$(LAYOUT_PYTHON) layout/$*.py $@
 
-layout-png: build/gds/bqm_core.gds layout/plot_core.py
-	$(LAYOUT_PYTHON) layout/plot_core.py $< doc/bqm_core_layout.png
+layout-png: build/gds/bqm_core.gds build/gds/bqm_bias.gds layout/plot_core.py
+	$(LAYOUT_PYTHON) layout/plot_core.py build/gds/bqm_core.gds doc/bqm_core_layout.png
+	$(LAYOUT_PYTHON) layout/plot_core.py build/gds/bqm_bias.gds doc/bqm_bias_layout.png 900
 
 signoff: layout
 	@for config in $(CONFIGS); do \
