@@ -1,5 +1,6 @@
 bqm_bias block bench: bias voltages and margins
 .include ../../spice/bqm_bias.spice
+.include ../bqm_bench.spice
 
 * supply and reference
 vsupply vdd 0 {vdd}
@@ -7,6 +8,11 @@ iref vdd vbn 100u
 * enable high
 ven en 0 {vdd}
 xbias vdd 0 vbn en vbleed vgm vlo_cm vlo_in bqm_bias
+
+* pfet mirror probes
+* One-finger copies of XM6 and XM4 outside the cell read their Vdsat, because the extracted cell renumbers its devices.
+xh_replica vlo_cm xbias.vbp vdd vdd headroom_pfet w=5 l=0.5
+xh_gm vgm xbias.vbp vdd vdd headroom_pfet w=5 l=0.5
 
 .control
 set num_threads=1
@@ -22,8 +28,8 @@ let slice_drain_v = v(xbias.vgx)
 print vgm_v vlo_cm_v vlo_in_v vbleed_v vrep_v slice_drain_v
 
 * pfet mirror margins
-let replica_pfet_margin_v = vdd - v(vlo_cm) - abs(@m.xbias.xm6.msky130_fd_pr__pfet_01v8[vdsat])
-let gm_pfet_margin_v = vdd - v(vgm) - abs(@m.xbias.xm4.msky130_fd_pr__pfet_01v8[vdsat])
+let replica_pfet_margin_v = -v(xh_replica.drain) - abs(@m.xh_replica.xm.msky130_fd_pr__pfet_01v8[vdsat])
+let gm_pfet_margin_v = -v(xh_gm.drain) - abs(@m.xh_gm.xm.msky130_fd_pr__pfet_01v8[vdsat])
 print replica_pfet_margin_v gm_pfet_margin_v
 
 * current
