@@ -424,3 +424,34 @@ The quad run's conversion is exact; the transconductor drives the running node
 
 The residue is the time-varying feedback through Cgd and the gate network. A
 conversion matrix over the core's nodes across the LO states would hold it.
+
+Bias cell supplies shorted in the first drawing
+-----------------------------------------------
+
+The first extraction of the drawn bias cell stopped with ``vdd`` and ``vss``
+shorted (``signoff extract signoff/bqm_bias.toml bqm_bias``). The bleed
+reference XM12 stands beyond the right channel, and its tap rail was joined to
+the ``vdd`` trunks on both sides like every other pfet row. The wire to the
+left trunk ran across the whole cell on met1, at the height of the nfet
+mirror's ``vss`` rail. The bleed reference now joins only the right channel,
+beside it.
+
+Via enclosure on a lone bias switch finger
+------------------------------------------
+
+KLayout's deck (m2.5) and Magic's rules (met2.5) flagged the drain via of the
+1 um replica gate switch XMSR (``signoff run signoff/bqm_bias.toml --only
+drc,lvs``). Its row held that one finger, and its 0.30 um drain bus, which
+leaves the row on the other side, ended 70 nm past the via. No two adjacent
+sides then had the 85 nm enclosure. Every row of the cell now has a dummy
+finger at each end, so every bus runs past its vias.
+
+Bias testbench stopped on the extracted cell
+--------------------------------------------
+
+On the drawn cell the bias testbench gave no figure at all (``signoff sim
+signoff/bqm_bias.toml block_bias --corner tt``). Its pfet margins read the
+Vdsat of XM6 and XM4 by device name, which the extracted netlist renumbers,
+and ngspice's error voided the run. Two one-finger copies outside the cell
+now take the devices' terminal voltages and give their margins, equal to the
+schematic's to the last printed digit at tt.
