@@ -62,7 +62,7 @@ Every port is labelled on its trunk. The internal nets ``vbp``, ``vrep`` and
 layout no longer matches the schematic.
 
 The cell is 65.80 um by 103.37 um, 6802 um2 (the LVS check gives
-6801.7 um2). The capacitors set its height.
+6801.7 um2).
 
 Matching
 --------
