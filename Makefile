@@ -19,14 +19,15 @@ pytest:
 	$(PYTHON) -m pytest -v tests
 
 # drawn cells and their pictures
-layout: build/gds/bqm_core.gds build/gds/bqm_lo_buffer.gds
+layout: build/gds/bqm_core.gds build/gds/bqm_lo_buffer.gds build/gds/bqm_bias.gds
 
 build/gds/%.gds: layout/%.py layout/draw.py
 	$(LAYOUT_PYTHON) layout/$*.py $@
 
-layout-png: build/gds/bqm_core.gds build/gds/bqm_lo_buffer.gds layout/plot_core.py
+layout-png: build/gds/bqm_core.gds build/gds/bqm_lo_buffer.gds build/gds/bqm_bias.gds layout/plot_core.py
 	$(LAYOUT_PYTHON) layout/plot_core.py build/gds/bqm_core.gds doc/bqm_core_layout.png
 	$(LAYOUT_PYTHON) layout/plot_core.py build/gds/bqm_lo_buffer.gds doc/bqm_lo_buffer_layout.png 900
+	$(LAYOUT_PYTHON) layout/plot_core.py build/gds/bqm_bias.gds doc/bqm_bias_layout.png 900
 
 signoff: layout
 	@for config in $(CONFIGS); do \
