@@ -469,3 +469,78 @@ Vdsat of XM6 and XM4 by device name, which the extracted netlist renumbers,
 and ngspice's error voided the run. Two one-finger copies outside the cell
 now take the devices' terminal voltages and give their margins, equal to the
 schematic's to the last printed digit at tt.
+
+Transconductor bias ran away at wake-up
+---------------------------------------
+
+In the first power-down cut every sleep switch acted on ``en`` alone, and the
+slice's switch finger XM5 took its gate from ``vlo_cm`` as in the running
+circuit. At wake-up ``vgm`` rose from 0.73 V to 1.19 V within 30 ns, the RF gates
+followed it through their DC blocks, and the IF outputs stood 100 mV off for
+well over 100 ns (one-off schematic run at tt with 10 pF DC blocks and 50 ns of
+sleep, not kept).
+
+The cause is the order in which the loop around ``vgm`` wakes. XM4 sources its
+full 125 uA as soon as the pfet mirror gate falls, within 20 ns. ``vlo_cm`` takes
+about 100 ns more, because it recharges the four quad-gate coupling caps through
+their 16 kohm bias resistors, and until it does XM5 is off and nothing sinks
+XM4's current.
+
+XM5 now takes its gate from ``vlo_rep``, a fifth-size copy of the replica
+(XM13, XM14, XR3) with no quad gates on it, pulled down in sleep by XMSR. It
+rises with the pfet mirror, so the slice closes its loop as XM4 turns on.
+``vgm`` then stays within 6 mV of its running level and settles to 1 % in 37 ns
+(schematic, tt).
+
+LO buffer input bias dropped as its diodes woke
+-----------------------------------------------
+
+The switch that opens the ``vlo_in`` diodes' path in sleep first took its gate
+from ``en``. At wake-up the diodes then sank their 100 uA about 20 ns before
+their pfet XM8 sourced it, ``vlo_in`` fell by 227 mV (schematic, tt), and the LO
+buffer coupling nodes, which follow it through 16 kohm, were the last nets to
+settle: 223 ns at ss (wake_up bench at ss, extracted core and LO buffer,
+schematic bias cell, commit 39a1b23 before the fix).
+
+Gated from ``vbn`` instead, the switch saw only 0.73 V of gate drive and dropped
+70 mV in the running circuit, which moved ``vlo_in`` from 1.046 V to 1.115 V,
+near the top of the range that the pair accepts (schematic, tt).
+
+The switch now takes its gate from ``vlo_rep``, which sits at 1.1 V in the
+running circuit and rises with the pfet mirror at wake-up. ``vlo_in`` falls by
+33 mV at most and the coupling nodes settle in 150 ns (schematic, ss).
+
+DC blocks of 10 pF held the IF outputs off at 300 ns
+----------------------------------------------------
+
+With 10 pF DC blocks on the RF pins the IF outputs were still 5.7 mV off the
+steady state 300 ns after ``en`` rose at ss_cold, and 7.4 mV off at 250 ns
+(schematic runs outside CI against a settled en-high reference, not kept).
+
+The cause is a kick on the RF gates. When the quads turn on, the
+transconductor drains rise by about 0.3 V and couple into the gates through
+Cgd, and the kick returns through the 10 kohm gate bias with a time constant of
+10 kohm times the DC block. Each mV left on the gates moves the IF outputs by
+about 7 mV. The residue at 300 ns is worst for blocks near 10 pF: the same run
+gave 287 ns with 4.7 pF, 176 ns with 22 pF and 193 ns with 100 pF, because a
+small block returns fast and a large one takes only a small kick.
+
+The ports table now asks for a DC-floating source or DC blocks of at least
+100 pF, and the wake-up bench uses 100 pF.
+
+Sleep current read the LO's start-up charge
+-------------------------------------------
+
+The first sleep bench ran the LO from the start of its short transient and read
+0.68 uA at tt on the extracted core, against 0.23 nA from the operating point.
+A 500 ns run showed the average falling from 0.43 uA over the first 55 ns to
+25 nA over the last (schematic, tt, runs outside CI, not kept).
+
+The LO swings the LO buffers' pair gates while their tails are off, and the
+pairs pump charge from ``vdd`` into the tail nodes until these reach the peak
+gate level less a threshold, which takes microseconds in deep subthreshold. A
+short window reads that charge as supply current.
+
+The sleep bench now keeps the LO sources idle at their mid level, as they are
+while the receiver sleeps. The datasheet gives the case of an LO left running
+into a sleeping mixer.

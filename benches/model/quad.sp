@@ -45,7 +45,7 @@ xif_q if_q_p if_q_n 0 bench_if_load
 set num_threads=1
 option klu
 save xdut.loi_p xdut.loi_n xdut.loq_p xdut.loq_n if_i_p if_i_n if_q_p if_q_n
-save xdut.xlo_i.gate_p xdut.xlo_i.gate_n xdut.xlo_q.gate_p xdut.xlo_q.gate_n
+save xdut.pi_p xdut.pi_n xdut.pq_p xdut.pq_n
 save xdut.vgm xdut.xcore.di_p xdut.xcore.di_n xdut.xcore.dq_p xdut.xcore.dq_n xdut.xcore.li_p xdut.xcore.li_n xdut.xcore.lq_p xdut.xcore.lq_n
 save l.xdut.xls_ip.l1#branch l.xdut.xls_in.l1#branch l.xdut.xls_qp.l1#branch l.xdut.xls_qn.l1#branch
 tran 10p $STOP 0 10p
@@ -55,10 +55,10 @@ let loi_p = v(xdut.loi_p)
 let loi_n = v(xdut.loi_n)
 let loq_p = v(xdut.loq_p)
 let loq_n = v(xdut.loq_n)
-let bufi_p = v(xdut.xlo_i.gate_p)
-let bufi_n = v(xdut.xlo_i.gate_n)
-let bufq_p = v(xdut.xlo_q.gate_p)
-let bufq_n = v(xdut.xlo_q.gate_n)
+let bufi_p = v(xdut.pi_p)
+let bufi_n = v(xdut.pi_n)
+let bufq_p = v(xdut.pq_p)
+let bufq_n = v(xdut.pq_n)
 foreach net di_p di_n dq_p dq_n li_p li_n lq_p lq_n
   let $net = v(xdut.xcore.$net)
 end

@@ -52,10 +52,10 @@ vloi_p hold_ip 0 dc 1.1
 vloi_n hold_in 0 dc 1.1
 vloq_p hold_qp 0 dc 1.1
 vloq_n hold_qn 0 dc 1.1
-lchoke_bip xlo_i.gate_p hold_bip 1
-lchoke_bin xlo_i.gate_n hold_bin 1
-lchoke_bqp xlo_q.gate_p hold_bqp 1
-lchoke_bqn xlo_q.gate_n hold_bqn 1
+lchoke_bip pi_p hold_bip 1
+lchoke_bin pi_n hold_bin 1
+lchoke_bqp pq_p hold_bqp 1
+lchoke_bqn pq_n hold_bqn 1
 vbufi_p hold_bip 0 dc 1
 vbufi_n hold_bin 0 dc 1
 vbufq_p hold_bqp 0 dc 1

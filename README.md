@@ -28,11 +28,12 @@ The model reads the conversion gain 0.25 to 0.44 dB above the transistors, insid
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.8 V nominal, 1.62 to 1.98 V |
-| rf_p, rf_n | input | 100 ohm differential from the balun. The pins have no DC path of their own, so the source must be DC-floating (a transformer secondary, or a series capacitor). |
+| rf_p, rf_n | input | 100 ohm differential from the balun. The pins have no DC path of their own, so the source must be DC-floating: a transformer secondary, or DC blocks of at least 100 pF a side. Blocks between about 5 pF and 50 pF slow the wake-up past 300 ns (see Power-down). |
 | lo_i_p, lo_i_n | input | I LO, 0.9 V differential peak at 1.8 GHz from 50 ohm, AC coupled |
 | lo_q_p, lo_q_n | input | Q LO, the same, a quarter LO period behind the I LO |
-| ibias | input | 100 uA reference current sourced into the pin |
-| if_i_p, if_i_n | output | I follower outputs, for 10 kohm and 1 pF differential |
+| ibias | input | 100 uA reference current sourced into the pin. Turn it off while en is low. Left on, it flows to vss through the diversion switch (180 uW at 1.8 V), with the pin at about 20 mV. |
+| en | input | 1.8 V CMOS level, high to run, low to sleep |
+| if_i_p, if_i_n | output | I follower outputs, for 10 kohm and 1 pF differential. With en low they are pulled up by the followers, whose sinks are off, to vdd less a threshold (1.45 V at tt, 1.31 V at ss). |
 | if_q_p, if_q_n | output | Q follower outputs, the same |
 
 The quadrature order is part of the interface. With the Q LO a quarter period behind the I LO and the RF above the LO, IF_Q leads IF_I by 90 degrees at the IF. An RF below the LO makes IF_Q lag. The row `iq_quadrature` holds the measured phase to 85 to 95 degrees at every corner, so a Q buffer wired to the I pins or a swapped pair fails sign-off even though every gain, offset and match row still passes.
