@@ -450,10 +450,22 @@ Review of the drawn core and the model
      - The LO path has never been seen extracted, and the IP has no
        power-down mode.
      - minor
-     - Open. The LO buffers and the bias cell are to be drawn, and an
-       enable pin added with rows on the sleep current and the wake-up.
-     - Each drawn block's analog configuration and the power-down rows.
-     - Not yet worked.
+     - The LO buffer and the bias cell are drawn, each with its own
+       configuration of kind analog and a row at every corner, and both are
+       simulated from their extracted layouts in the mixer's configuration.
+       An ``en`` pin cuts the current at the reference, the mirrors, the
+       tails and the quad gates.
+     - ``signoff/bqm_lo_buffer.toml``, ``signoff/bqm_bias.toml``, the rows
+       sleep_current_typical, sleep_current and wake_up.
+     - Both blocks give SIGNOFF PASS, with their layout faults caught by
+       LVS. Drawn and extracted, the LO buffer gives 0.753 V of LO swing at
+       the quad gates at tt against 0.762 V on the schematic with its
+       estimated wire loads, and a duty cycle of 50.013 % against 50.004 %.
+       Through the whole mixer the gain at tt moved from 18.55 dB to
+       18.52 dB, the worst gain from 16.53 dB to 16.38 dB (ff_hot), and the
+       3-sigma offsets from -9.51 and 10.01 mV to 9.67 and -9.28 mV
+       (sign-off run on commit 1c535a8, before the model's decks were
+       mended).
 
 Review of the plan for the gate resistance, the model and the power-down mode
 -----------------------------------------------------------------------------
@@ -491,22 +503,47 @@ Review of the plan for the gate resistance, the model and the power-down mode
      - A sleep that pulls every bias net to its rail takes about 400 ns to
        wake.
      - serious
-     - Open, with the power-down mode.
-     - A wake-up budget by net and the wake-up row.
-     - Not yet worked.
+     - The current is cut at the reference, the mirrors, the tails and the
+       quad gates. ``vgm``, ``vlo_in`` and the nets behind their coupling
+       caps keep their charge, because their discharge paths open in sleep.
+       The slice's switch finger and the ``vlo_in`` diodes' path switch take
+       their gate from a fast replica that wakes with the pfet mirror, and
+       the switch gate replica runs at twice its current (see Wake-up
+       budget and the failure notes). The RF pins take a DC-floating source
+       or DC blocks of at least 100 pF.
+     - The wake-up budget below, and the row wake_up at ss, where the
+       budget puts the slowest wake-up.
+     - 197.2 ns at ss, extracted, against 300 ns (sign-off run on commit
+       1c535a8). ``vlo_cm`` settles last among the bias nets (191 ns) and
+       the IF outputs follow it.
    * - 24
      - A wake-up judged on the differential IF DC cannot fail.
      - serious
-     - Open, with the power-down mode.
-     - The wake-up row, on each single-ended output.
-     - Not yet worked.
+     - Each single-ended IF output is held to 5 mV, the bias nets and the
+       nets behind coupling caps to 1 % and the LO swing at the quad gates
+       to 0.1 dB, each against an en-high reference run in the same bench,
+       a period at a time. The reference run floats the RF termination, as
+       a transformer balun would, so that its own LO start settles within
+       it, and is read over its last 20 ns.
+     - The row wake_up, and ``tests/test_wake.py``.
+     - The IF outputs are the last to settle at ss (197 ns). A DC-floating
+       and a DC-blocked port share one steady state, and the floating
+       reference read 0.4 mV from the blocked one's at tt (schematic, runs
+       outside CI).
    * - 25
      - A sleep current taken as supply less reference, or a fault of nA,
        cannot be judged against 10 uA.
      - serious
-     - Open, with the power-down mode.
-     - The sleep-current row and its fault.
-     - Not yet worked.
+     - The sleep bench feeds the reference from its own source, so
+       ``vdd`` carries the IP's current alone, and averages it over a
+       window of ten LO periods of a transient started from the operating
+       point with ``en`` low. The figure is listed in the bench's
+       as_printed. The planted fault leaves out the reference diversion
+       switch.
+     - The rows sleep_current_typical and sleep_current, and the fault
+       reference_not_diverted.
+     - 0.59 nA at tt and 7.8 nA at worst (ff_hot), extracted, and the
+       fault is caught (sign-off run on commit 1c535a8).
    * - 26
      - The model bench cannot reach 150 s a corner with the
        specification's tones.
@@ -555,9 +592,109 @@ Review of the plan for the gate resistance, the model and the power-down mode
    * - 29
      - A reference left flowing in sleep sends 100 uA into vss.
      - minor
-     - Open, with the power-down mode.
-     - The ports table.
-     - Not yet worked.
+     - The ports table asks for the reference to be off while ``en`` is
+       low, and says that a reference left on flows to vss through the
+       diversion switch (180 uW at 1.8 V).
+     - The ports table in the README and the datasheet.
+     - Stated.
+
+Wake-up budget
+--------------
+
+Each net that must settle after ``en`` rises is charged from its own source,
+first at that source's current (C dV / I) and then with its own time constant,
+about 4.6 time constants to 1 %. The capacitances are estimates from the gate
+areas and the capacitors drawn, before the runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Charged C
+     - Swing
+     - Source
+     - Slew
+     - To 1 %
+   * - ``vbn``: reference diode and mirror gates
+     - 2.5 pF
+     - 0 to 0.73 V
+     - 100 uA
+     - 18 ns
+     - 27 ns
+   * - LO buffer tail filters, behind 10 kohm
+     - 1.7 pF each
+     - 0 to 0.73 V
+     - ``vbn``
+     -
+     - 105 ns
+   * - ``vbp``: pfet mirror gates
+     - 1.0 pF
+     - 1.8 to 0.66 V
+     - 100 uA
+     - 11 ns
+     - 45 ns
+   * - ``vlo_rep``: slice switch gate
+     - 0.05 pF
+     - 0 to 1.1 V
+     - 25 uA
+     - 2 ns
+     - 45 ns
+   * - ``vgm``, held, closed loop
+     - 1.8 pF
+     - a few mV
+     - 125 uA
+     -
+     - 45 ns
+   * - ``vlo_in`` and the LO coupling nodes, held, behind 16 kohm
+     - 1.8 pF and 4 x 1.5 pF
+     - a droop of tens of mV
+     - 100 uA
+     -
+     - 110 ns
+   * - ``vbleed``
+     - 7 pF
+     - 1.0 to 0.74 V
+     - 50 uA
+     - 38 ns
+     - 90 ns
+   * - ``vlo_cm`` and the quad gates, behind 16 kohm
+     - 1.8 pF and 4 x 1.1 pF
+     - 0 to 1.1 V
+     - 250 uA
+     - 34 ns
+     - 160 ns
+   * - ``g_p``, ``g_n``, held behind the DC blocks
+     - 100 pF
+     - a kick of 0.5 mV
+     - 10 kohm
+     -
+     - 1 us
+
+``vlo_cm`` is the longest: the quad-gate coupling caps must swing 1.5 V
+(from ``vdd`` on the LO buffer side and ground on the gate side in sleep), about
+8.5 pC with ``vlo_cm``'s own cap, before the 18 ns time constant of the 16 kohm
+bias resistors. The IF outputs follow it, because the quad gate level sets the
+transconductor drains. Its resistors are highest and its threshold slowest at
+ss, so the row runs there in CI. The held gates of the transconductors take a
+kick of about 0.3 V of drain swing through Cgd when the quads turn on, which
+returns through the 10 kohm gate bias with the DC block's time constant. It
+moves the IF outputs by about 7 mV for each mV left, which is why the DC blocks
+must be either small enough to return fast or large enough to take little
+(see the failure note "DC blocks of 10 pF held the IF outputs off at 300 ns").
+
+At ss on the extracted cells (sign-off run on commit 1c535a8) the nets settled
+to their bounds at: ``vbn`` 57 ns, ``vgm`` 45 ns, ``vbleed`` 87 ns, ``vlo_in``
+102 ns, the LO coupling nodes 129 ns, the LO swing 157 ns, ``vlo_cm`` 191 ns and
+the IF outputs 197 ns. ``g_p`` and ``g_n`` stayed within 0.6 mV throughout.
+
+The nets keep their charge only while leakage leaves it. In sleep at ss and
+ff_hot, ``g_p`` and ``vgm`` drift by about 0.08 mV a millisecond and ``vlo_in``
+by up to 64 mV a millisecond (2 us sleep runs on the schematic, outside CI). After
+a sleep long enough for every held net to reach its leakage level (a wake run
+from the operating point with ``en`` low, schematic, ss), the LO coupling nodes
+take 340 ns and the 100 pF DC blocks recharge through the 10 kohm gate bias with
+a 1 us time constant, so the IF outputs take about 6 us (an estimate from that
+time constant, since the run lasted 1 us). The datasheet states both cases.
 
 Matching, model against transistors
 -----------------------------------
