@@ -1,13 +1,12 @@
 # bqm_bias layout
 
-import os
 import sys
 from collections import defaultdict
 
 import klayout.db as db
 
 import draw
-from draw import GRID, ROW_GAP, check_centroids, mim, mos_row, resistor, resistor_implants, row_width
+from draw import GRID, ROW_GAP, mim, mos_row, resistor, resistor_implants, row_width
 
 # trunk columns, inner to outer
 # vbleed and vdd sit outermost on the right, where the tall bleed reference joins them from outside the channel.
@@ -217,21 +216,9 @@ def draw_bias():
 
 
 def main():
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: bqm_bias.py OUT.gds")
     d = draw_bias()
-
-    # check the mirror centroids
-    failed = check_centroids(d, MATCHED)
-    if failed:
-        raise SystemExit(f"common centroid broken: centroids differ by more than 2.5 nm in {', '.join(failed)}")
-
-    # report the size and write the GDS
-    box = d.cell.bbox()
-    print(f"cell: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um, {box.area() / 1e6:.0f} um2")
-    os.makedirs(os.path.dirname(sys.argv[1]) or ".", exist_ok=True)
-    d.layout.write(sys.argv[1])
-    print(f"wrote {sys.argv[1]}")
+    # The bias gates carry DC alone, so their fingers and straps are printed and none enters the netlist.
+    draw.finish(d, MATCHED, sys.argv, draw.finger_resistance(d), "the drawn poly and contacts, buses and trunks not counted")
 
 
 if __name__ == "__main__":

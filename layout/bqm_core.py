@@ -1,14 +1,13 @@
 # bqm_core layout
 
-import os
 import sys
 from collections import defaultdict
 
 import klayout.db as db
 
 import draw
-from draw import (GRID, MET2_OHM, MET3_OHM, ONE_END, ROW_GAP, Gates, check_centroids, gate_units, mim, mos_row,
-                  point_symmetric, print_gate_resistance, resistor, resistor_implants, row_width, units_for)
+from draw import (GRID, MET2_OHM, MET3_OHM, ONE_END, ROW_GAP, Gates, gate_units, mim, mos_row,
+                  point_symmetric, resistor, resistor_implants, row_width, units_for)
 
 # trunk columns, inner to outer
 # RF nets are split between the sides by polarity, LO and IF nets by channel. I and Q RF nets carry the same
@@ -360,22 +359,8 @@ MATCHED = {
 
 
 def main():
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: bqm_core.py OUT.gds")
     d = draw_core()
-
-    # check the common centroids
-    failed = check_centroids(d, MATCHED)
-    if failed:
-        raise SystemExit(f"common centroid broken: centroids differ by more than 2.5 nm in {', '.join(failed)}")
-    print_gate_resistance(gate_resistance(d))
-
-    # report the size and write the GDS
-    box = d.cell.bbox()
-    print(f"cell: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um, {box.area() / 1e6:.0f} um2")
-    os.makedirs(os.path.dirname(sys.argv[1]) or ".", exist_ok=True)
-    d.layout.write(sys.argv[1])
-    print(f"wrote {sys.argv[1]}")
+    draw.finish(d, MATCHED, sys.argv, gate_resistance(d))
 
 
 if __name__ == "__main__":

@@ -1,13 +1,12 @@
 # bqm_lo_buffer layout
 
-import os
 import sys
 
 import klayout.db as db
 
 import draw
-from draw import (GRID, MET2_OHM, MET3_OHM, ONE_END, Gates, check_centroids, gate_units, labelled, mim, mos_row,
-                  print_gate_resistance, resistor, resistor_implants, row_width, units_for)
+from draw import (GRID, MET2_OHM, MET3_OHM, ONE_END, Gates, gate_units, labelled, mim, mos_row, resistor,
+                  resistor_implants, row_width, units_for)
 
 # device sizes from the schematic (nm)
 PAIR_LENGTH, PAIR_WIDTH = 150, 5000
@@ -293,22 +292,8 @@ def gate_resistance(d):
 
 
 def main():
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: bqm_lo_buffer.py OUT.gds")
     d = draw_buffer()
-
-    # check the common centroids
-    failed = check_centroids(d, MATCHED)
-    if failed:
-        raise SystemExit(f"common centroid broken: centroids differ by more than 2.5 nm in {', '.join(failed)}")
-    print_gate_resistance(gate_resistance(d))
-
-    # report the size and write the GDS
-    box = d.cell.bbox()
-    print(f"cell: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um, {box.area() / 1e6:.0f} um2")
-    os.makedirs(os.path.dirname(sys.argv[1]) or ".", exist_ok=True)
-    d.layout.write(sys.argv[1])
-    print(f"wrote {sys.argv[1]}")
+    draw.finish(d, MATCHED, sys.argv, gate_resistance(d))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 # Shared drawing helpers
 
+import os
+import sys
 from collections import defaultdict
 
 import klayout.db as db
@@ -382,11 +384,33 @@ def gate_units(d):
     return units, fingers, both
 
 
-def print_gate_resistance(figures):
-    print("gate resistance, from the drawn poly, contacts, buses and trunks:")
+def finger_resistance(d):
+    """Each gate net's fingers and straps in parallel, without its buses and trunk, in ohm."""
+    units, fingers, both = gate_units(d)
+    return {net: (1.0 / sum(1.0 / unit for unit in units[net]), fingers[net], both[net]) for net in units}
+
+
+def print_gate_resistance(figures, counted="the drawn poly, contacts, buses and trunks"):
+    print(f"gate resistance, from {counted}:")
     for net, figure in figures.items():
         if figure is None:
             print(f"  {net:6} no drawn finger")
             continue
         ohm, count, both = figure
-        print(f"  {net:6} {ohm:8.2f} ohm  ({count} fingers, contacted at {'both ends' if both else 'one end'})")
+        print(f"  {net:6} {ohm:8.2f} ohm  ({count} finger{'s' if count != 1 else ''}, contacted at {'both ends' if both else 'one end'})")
+
+
+def finish(d, matched, argv, figures=None, counted=None):
+    """Stop on a broken centroid, print the gate resistance and the size, and write the GDS named in argv."""
+    if len(argv) != 2:
+        raise SystemExit(f"usage: {os.path.basename(argv[0])} OUT.gds")
+    failed = check_centroids(d, matched)
+    if failed:
+        raise SystemExit(f"common centroid broken: centroids differ by more than 2.5 nm in {', '.join(failed)}")
+    if figures is not None:
+        print_gate_resistance(figures, *([counted] if counted else []))
+    box = d.cell.bbox()
+    print(f"cell: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um, {box.area() / 1e6:.0f} um2")
+    os.makedirs(os.path.dirname(argv[1]) or ".", exist_ok=True)
+    d.layout.write(argv[1])
+    print(f"wrote {argv[1]}")

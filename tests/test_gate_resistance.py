@@ -89,5 +89,5 @@ def test_net_without_fingers_has_no_figure(capsys):
     figures = layout.gate_resistance(layout.Drawing("empty"))
     assert set(figures) == set(layout.GATE_NETS)
     assert all(figure is None for figure in figures.values())
-    layout.print_gate_resistance(figures)
+    draw.print_gate_resistance(figures)
     assert "  g_p    no drawn finger" in capsys.readouterr().out
