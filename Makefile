@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := conversion band_edge s11 s11_transient mismatch model sleep wake_up
 BLOCKS  := block_bias block_lo_buffer block_gm block_quad block_load
 
-.PHONY: all test pytest layout signoff benches blocks $(BENCHES) $(BLOCKS) layout-png load-offset-300 mismatch-300 mismatch-corners two-tone band band-plot crossings wake-up plots clean
+.PHONY: all test pytest layout signoff benches blocks $(BENCHES) $(BLOCKS) layout-png load-offset-300 mismatch-300 mismatch-corners two-tone band band-plot crossings wake-up ledger plots clean
 
 all: test
 
@@ -101,6 +101,10 @@ wake-up: $(foreach corner,$(WAKE_CORNERS),build/wake_up/$(corner).log)
 build/wake_up/%.log: FORCE layout
 	@mkdir -p $(@D)
 	signoff sim $(CONFIG) wake_up --corner $* --out build/wake_up/$* > $@ 2>&1
+
+# CPU ledger of CI in conversion runs: each bench alone at tt, one after another (make ledger)
+ledger: layout
+	$(PYTHON) -m bqm.ledger --out build/ledger
 
 # crossings of the specification's ranges that no locked corner holds (make -j4 crossings)
 CROSSINGS := ss_rc_low_hot ss_rc_low_cold ff_rc_high_hot ff_rc_high_cold tt_low_hot tt_low_cold
