@@ -54,13 +54,7 @@ class Drawing(draw.Drawing):
         x = column_x(net, side)
         half = TRUNK_WIDTHS.get(net, 500) // 2
         far = x - half if edge < x else x + half
-        self.box(layer, min(edge, far), y - height // 2, max(edge, far), y + height // 2)
-        pad = max(height, 400) // 2
-        if layer == "met4":
-            self.stack("met3", "met4", x - half, y - pad, x + half, y + pad)
-        else:
-            self.stack(layer, "met3", x - half, y - pad, x + half, y + pad)
-        self.joints[net, side].append((y - height // 2, y + height // 2))
+        self.land(net, side, layer, edge, x, half, far, y, height)
 
     def trunks(self):
         for (net, side), spans in self.joints.items():

@@ -58,15 +58,7 @@ class Drawing(draw.Drawing):
         x = column_x(COLUMNS[net], side)
         half = max(TRUNK_WIDTHS.get(net, 500), 500) // 2
         far = x - half if side == "left" else x + half
-        self.box(layer, min(edge, far), y - height // 2, max(edge, far), y + height // 2)
-
-        # make the landing pad tall enough to enclose its cuts, whatever the wire's height
-        pad = max(height, 400) // 2
-        if layer == "met4":
-            self.stack("met3", "met4", x - half, y - pad, x + half, y + pad)
-        else:
-            self.stack(layer, "met3", x - half, y - pad, x + half, y + pad)
-        self.joints[net, side].append((y - height // 2, y + height // 2))
+        self.land(net, side, layer, edge, x, half, far, y, height)
 
     def extent(self, net):
         """The y span of a net's trunks, widened to its family's so that I, Q, p and n trunks load alike."""

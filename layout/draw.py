@@ -62,6 +62,17 @@ class Drawing:
                 self.box(layer, x, y, x + size, y + size)
         return columns * rows
 
+    def land(self, net, side, layer, edge, x, half, far, y, height):
+        """Run a wire from x = edge to far, the near side of a trunk at x, and drop onto the trunk with a pad."""
+        self.box(layer, min(edge, far), y - height // 2, max(edge, far), y + height // 2)
+        # make the landing pad tall enough to enclose its cuts, whatever the wire's height
+        pad = max(height, 400) // 2
+        if layer == "met4":
+            self.stack("met3", "met4", x - half, y - pad, x + half, y + pad)
+        else:
+            self.stack(layer, "met3", x - half, y - pad, x + half, y + pad)
+        self.joints[net, side].append((y - height // 2, y + height // 2))
+
     def stack(self, lower, upper, left, bottom, right, top):
         """Metal pads from lower to upper over the box, with a cut array between each pair."""
         first, last = METALS.index(lower), METALS.index(upper)
