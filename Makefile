@@ -106,7 +106,7 @@ build/wake_up/%.log: FORCE layout
 ledger: layout
 	$(PYTHON) -m bqm.ledger --out build/ledger
 
-# crossings of the specification's ranges that no locked corner holds (make -j4 crossings)
+# crossings of the specification's ranges that no locked corner holds (make -j8 crossings)
 CROSSINGS := ss_rc_low_hot ss_rc_low_cold ff_rc_high_hot ff_rc_high_cold tt_low_hot tt_low_cold
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(BLOCKS) conversion s11,build/crossings/$(bench)@$(corner).log))
 

@@ -7,7 +7,11 @@ quad gates, ``vlo_in`` for the LO buffer inputs and ``vbleed`` for the load
 bleeds. An nfet mirror copies the reference diode into a pfet diode, and the
 pfet mirror feeds the transconductor slice, the switch replica stacks and the
 LO input diodes. When ``en`` is low, the power-down switches divert the
-reference, pull the pfet mirror gate up and pull ``vlo_cm`` down.
+reference, pull the pfet mirror gate up and pull ``vlo_cm`` down, and the
+switch XMSI opens the LO input diodes' path so that ``vlo_in`` keeps its
+charge. XMSI takes its gate from the fast replica (``vlo_rep``, the gate of the
+slice switch), so at wake-up the diodes sink no current before their pfet
+sources it.
 
 The schematic is ``spice/bqm_bias.spice``. The layout is drawn by
 ``layout/bqm_bias.py`` with the shared drawing helpers into
@@ -32,7 +36,7 @@ Layout
 .. image:: bqm_bias_layout.png
    :width: 60 %
 
-The picture is written by ``make layout-png`` from the GDS of commit 0524d4c.
+The picture is written by ``make layout-png`` from the GDS of commit 872c1a7.
 
 The devices are placed in rows stacked upward in one column, and the three
 decoupling capacitors (XC1 to XC3, 30 um by 30 um) are placed over them on
@@ -100,7 +104,7 @@ That window is the input range of the LO buffer pair (LO buffer note, section
 While you draw, ``signoff extract signoff/bqm_bias.toml bqm_bias`` runs the
 extraction and the LVS match in a few seconds.
 
-``signoff run signoff/bqm_bias.toml`` on commit ed7dfdc gave SIGNOFF PASS.
+``signoff run signoff/bqm_bias.toml`` in ``make signoff`` on commit 872c1a7 gave SIGNOFF PASS.
 KLayout's deck and Magic's rules found no DRC error, LVS matched, and the row
 was met at every corner. The extracted figures of the block testbench
 (``benches/blocks/bias.sp``) from that run are:
@@ -108,7 +112,7 @@ was met at every corner. The extracted figures of the block testbench
 ========================= ===== ===== ======= ===== ======
 Figure                    tt    ss    ss_cold ff    ff_hot
 ========================= ===== ===== ======= ===== ======
-vlo_in_v (V)              1.046 1.081 1.079   1.011 0.982
+vlo_in_v (V)              1.050 1.085 1.082   1.015 0.989
 vgm_v (V)                 0.733 0.731 0.784   0.707 0.680
 vlo_cm_v (V)              1.098 1.152 1.162   1.030 0.995
 vbleed_v (V)              0.738 0.641 0.465   0.854 0.675
@@ -119,9 +123,12 @@ gm_pfet_margin_v (V)      0.885 0.688 0.670   1.107 0.746
 bias_ma (mA)              0.629 0.614 0.584   0.647 0.626
 ========================= ===== ===== ======= ===== ======
 
-The schematic gives the same figures at tt, within 0.03 mV, and differs from
-them by at most 2.6 mV at the other corners (``vlo_in`` by at most 0.54 mV).
-The row keeps its least margin, 22 mV, at ff_hot.
+At tt the schematic gives the same figures to the printed digit
+(``signoff sim signoff/bidquadmixer.toml block_bias --corner tt --schematic``
+on the same commit). On commit ed7dfdc, before XMSI took its gate from
+``vlo_rep``, the schematic differed from the extracted cell by at most 2.6 mV at
+the other corners (``vlo_in`` by at most 0.54 mV); that comparison was not
+repeated. The row keeps its least margin, 29 mV, at ff_hot.
 
 The pfet margins are read from one-finger copies of XM6 and XM4 outside the
 cell, which take the devices' terminal voltages, because the extracted cell

@@ -8,16 +8,20 @@ delivers I and Q at a 20 MHz IF through source followers. I and Q share one
 inductively degenerated input. Each channel has its own LO buffer, switching
 quad and res_high_po load with a pfet bleed. The transconductors, quads, loads
 and followers of both channels are drawn as one common-centroid core, so the
-I/Q gain balance and the IF DC offset hold without calibration.
+I/Q gain balance and the IF DC offset hold without calibration. The LO buffer
+(placed once for I and once for Q) and the bias cell are drawn too, and every
+figure below that names the transistors comes from the three extracted cells.
+A pin ``en`` puts the mixer to sleep (see Power-down).
 
-You integrate the cell ``bqm`` (``spice/bqm.spice``). The drawn core
-``bqm_core`` is built by ``make layout`` into ``build/gds/bqm_core.gds``. The
-gate coils (8.2 nH) and source coils (1.5 nH) are lumped models with a Q of 8
-and stay outside the core, so your package or board must provide them. The
-gate resistance of the drawn transconductor and switch fingers is carried in
-``bqm`` as resistors between the coils or LO buffers and the core
-(``spice/bqm_gate_res.spice``), because neither the kit's models nor the
-capacitance-only extraction include it.
+You integrate the cell ``bqm`` (``spice/bqm.spice``). ``make layout`` builds the
+drawn cells ``bqm_core``, ``bqm_lo_buffer`` and ``bqm_bias`` into
+``build/gds/``. The gate coils (8.2 nH) and source coils (1.5 nH) are lumped
+models with a Q of 8 and stay outside the core, so your package or board must
+provide them. The wire loads between the cells are estimates in ``bqm``. The
+gate resistance of the drawn transconductor, switch and LO buffer pair fingers
+is carried in ``bqm`` as resistors outside the drawn cells
+(``spice/bqm_gate_res.spice`` and ``spice/bqm_lo_gate_res.spice``), because
+neither the kit's models nor the capacitance-only extraction include it.
 
 Ports
 -----
@@ -34,7 +38,11 @@ Ports
    * - ``rf_p``, ``rf_n``
      - input
      - 100 ohm differential from the balun. The pins have no DC path of
-       their own, so the source must be DC-floating.
+       their own, so the source must be DC-floating: a transformer
+       secondary, or DC blocks of 22 pF to 100 pF a side. 100 pF is the
+       largest allowed, and the wake-up bench uses it. Blocks near 10 pF
+       slow the wake-up past 300 ns, and blocks over 100 pF lengthen the
+       recovery after a long sleep (see Power-down).
    * - ``lo_i_p``, ``lo_i_n``
      - input
      - I LO, 0.9 V differential peak at 1.8 GHz from 50 ohm, AC coupled
@@ -43,10 +51,17 @@ Ports
      - Q LO, the same, a quarter LO period behind the I LO
    * - ``ibias``
      - input
-     - 100 uA reference current sourced into the pin
+     - 100 uA reference current sourced into the pin. Turn it off while
+       ``en`` is low. Left on, it flows to ``vss`` through the diversion
+       switch (180 uW at 1.8 V), with the pin at 14 mV to 28 mV.
+   * - ``en``
+     - input
+     - 1.8 V CMOS level, high to run, low to sleep
    * - ``if_i_p``, ``if_i_n``
      - output
-     - I follower outputs, for 10 kohm and 1 pF differential
+     - I follower outputs, for 10 kohm and 1 pF differential. With ``en``
+       low they are pulled up by the followers, whose sinks are off, to
+       ``vdd`` less a threshold (1.45 V at tt, 1.21 V to 1.54 V over the corners).
    * - ``if_q_p``, ``if_q_n``
      - output
      - Q follower outputs, the same
@@ -73,7 +88,9 @@ Operating conditions
    * - IF load
      - 10 kohm and 1 pF differential a channel
    * - Reference
-     - 100 uA into ``ibias``
+     - 100 uA into ``ibias``, off while ``en`` is low
+   * - Enable
+     - ``en`` at ``vdd`` to run, at ``vss`` to sleep
 
 Every figure below is given at the six corners of the sign-off.
 
@@ -133,140 +150,283 @@ Performance
      - Source
    * - Conversion gain, I (dB)
      - at least 12
-     - 18.55
-     - 18.70
-     - 19.33
-     - 19.27
-     - 16.53
-     - 16.78
+     - 18.52
+     - 18.80
+     - 19.46
+     - 19.08
+     - 16.38
+     - 16.86
      - extracted
    * - Conversion gain, Q (dB)
      - at least 12
-     - 18.56
-     - 18.70
-     - 19.33
-     - 19.28
-     - 16.53
-     - 16.78
+     - 18.52
+     - 18.80
+     - 19.47
+     - 19.09
+     - 16.38
+     - 16.86
      - extracted
    * - Gain at 1.90 GHz, LO 1.88 GHz, lower of I and Q (dB)
      - at least 12
-     - 17.70
-     - 17.93
-     - 18.54
-     - 18.52
-     - 15.59
-     - 16.00
+     - 17.68
+     - 18.03
+     - 18.68
+     - 18.32
+     - 15.46
+     - 16.08
      - extracted
    * - S11, worst over 1.7 to 1.9 GHz, LO static (dB)
      - at most -8
-     - -11.85
-     - -11.24
-     - -12.21
-     - -11.19
-     - -10.46
-     - -11.35
+     - -11.79
+     - -11.31
+     - -12.31
+     - -10.99
+     - -10.30
+     - -11.41
      - extracted
    * - S11 at 1.8 GHz, LO running (dB)
      - at most -8
-     - -15.37
+     - -15.29
+     - -15.52
+     - -16.61
      - -15.50
-     - -16.52
-     - -15.81
-     - -13.23
-     - -14.99
+     - -13.11
+     - -15.03
      - extracted
    * - Supply current (mA)
      - at most 12, tt
-     - 9.22
-     - 8.69
-     - 8.48
-     - 10.34
-     - 9.62
-     - 8.67
+     - 9.38
+     - 9.00
+     - 8.80
+     - 10.18
+     - 9.58
+     - 8.98
      - extracted
    * - IF_Q phase against IF_I (deg)
      - 85 to 95
-     - 89.988
+     - 89.980
+     - 89.978
+     - 89.983
+     - 89.992
+     - 89.970
      - 89.984
-     - 89.988
-     - 89.973
-     - 89.981
-     - 89.994
      - extracted
    * - Headroom, least Vds - Vdsat (V)
      - at least 0.1
-     - 0.215
-     - 0.208
-     - 0.194
-     - 0.202
-     - 0.155
-     - 0.121
+     - 0.214
+     - 0.212
+     - 0.207
+     - 0.212
+     - 0.165
+     - 0.127
      - extracted
    * - Transconductor current, LO running (mA a device)
      - 
-     - 1.118
-     - 0.998
-     - 0.961
-     - 1.383
-     - 1.225
-     - 0.993
+     - 1.097
+     - 1.017
+     - 0.987
+     - 1.280
+     - 1.154
+     - 1.009
+     - extracted
+   * - Sleep current, en low (nA)
+     - at most 1000 at tt, 10000
+     - 0.59
+     - 5.07
+     - 0.35
+     - 0.46
+     - 7.77
+     - 5.07
      - extracted
    * - Two-tone IIP3, available power a tone (dBm)
      - at least -11, ss
-     - -4.89
-     - -5.76
-     - -6.56
-     - -3.53
-     - -4.01
-     - -6.14
+     - -5.05
+     - -5.60
+     - -6.28
+     - -4.11
+     - -4.19
+     - -5.96
      - model
    * - DSB noise figure at 20 MHz (dB), estimate
      - at most 15
-     - 5.69
-     - 6.00
-     - 5.42
-     - 5.37
-     - 7.02
-     - 6.24
+     - 5.73
+     - 6.01
+     - 5.43
+     - 5.39
+     - 7.01
+     - 6.26
      - model
    * - Conversion gain, lower of I and Q (dB)
      - 
-     - 18.88
-     - 19.00
-     - 19.62
-     - 19.68
-     - 16.96
-     - 17.01
+     - 18.85
+     - 19.10
+     - 19.75
+     - 19.53
+     - 16.84
+     - 17.09
      - model
    * - Model less transistors, conversion gain (dB)
      - at most 0.5
      - 0.34
      - 0.32
-     - 0.32
-     - 0.42
-     - 0.44
-     - 0.25
+     - 0.30
+     - 0.45
+     - 0.46
+     - 0.24
      - model and extracted
 
-The figures come from the sign-off in a clean-clone run of ``.ci/run`` on
-commit 8ce5217 (``build/signoff/bidquadmixer/spec`` there). Its transistor
-figures are those of the run on commit 56dcbab to the last printed digit, since
-the circuit is the same. The runs outside CI (``make band``,
-``make mismatch-corners``) were made on commit 74ca4b7 and ``make two-tone`` on
-commit 8ce5217, all of the same circuit. The model's gain meets the 0.5 dB
-agreement limit at every corner, 0.25 to 0.44 dB above the transistors. The LO-sum product at
-3.6 GHz on the load nodes is rejected by 38.5 to 46.2 dB differentially and by
-19.0 to 24.5 dB in common mode against the 20 MHz IF, over tt, ss, ss_cold,
-ff and ff_hot (``make block_load``, schematic of the load alone).
+The figures come from ``make signoff`` on commit 872c1a7
+(``build/signoff/bidquadmixer/spec`` there), which gave SIGNOFF PASS for the
+mixer and for each drawn cell. The runs outside CI named below
+(``make band``, ``make mismatch-corners``, ``make two-tone``) were made on
+commits 74ca4b7 and 8ce5217, before the LO buffer and the bias cell were drawn
+and before the power-down switches, and were not repeated. The model's gain
+meets the 0.5 dB agreement limit at every corner, 0.24 to 0.46 dB above the
+transistors. The LO-sum product at 3.6 GHz on the load nodes is rejected by
+38.5 to 46.2 dB differentially and by 19.0 to 24.5 dB in common mode against
+the 20 MHz IF, over tt, ss, ss_cold, ff and ff_hot (``make block_load``,
+schematic of the load alone, on commit 74ca4b7).
 
 The gain, match, current, headroom and phase come from transistor
-simulations with ``bqm_core`` extracted from its layout by Magic (wiring
-capacitance only), the drawn gate resistance outside it, and the bias cell,
-LO buffers and coils on their schematics. IIP3 and the noise figure come from
-the model. Transients run 100 ns after 60 ns of settling, with -30 dBm of RF
-at 1.82 GHz and the LO at 1.8 GHz, or at 1.90 GHz and 1.88 GHz for the band
-edge.
+simulations with the three drawn cells (``bqm_core``, ``bqm_lo_buffer`` and
+``bqm_bias``) extracted from their layouts by Magic (wiring capacitance only),
+the drawn gate resistance outside them, and the coils and the wire loads
+between the cells as models. IIP3 and the noise figure come from the model.
+Transients run 100 ns after 60 ns of settling, with -30 dBm of RF at 1.82 GHz
+and the LO at 1.8 GHz, or at 1.90 GHz and 1.88 GHz for the band edge.
+
+What drawing the LO path cost: with only the LO buffer on its schematic and the
+other two cells extracted, the gain at tt reads 18.60 dB against 18.53 dB with
+all three extracted, and the offset without mismatch 0.15 mV (I) and -0.70 mV
+(Q) against 0.08 mV and -0.66 mV (mismatch bench without samples, runs outside
+CI on commit 872c1a7). The LO swing at the quad gates reads 0.753 V at tt
+extracted against 0.762 V on the schematic with its former estimated wire
+loads, and the duty cycle 50.013 % against 50.004 % (block_lo_buffer, LO buffer
+note).
+
+Power-down
+----------
+
+Pull ``en`` low to sleep and turn the reference off. The enable inverter then
+diverts ``vbn`` to ``vss``, lifts ``vbp`` to ``vdd`` and pulls ``vlo_cm`` and the
+slice switch's gate to ``vss``, so the mirrors, the LO buffer tails, the
+transconductors, the bleeds and the follower sinks carry no current. ``vgm``,
+``vlo_in`` and the nets behind coupling capacitors (the RF gates behind their DC
+blocks and the LO buffer inputs) keep their charge, because their discharge
+paths open instead of being pulled to a rail, and so do not have to be
+recharged at wake-up.
+
+The sleep current is the current of ``vdd`` alone with ``en`` low, averaged
+over ten LO periods of a transient from the operating point, with the reference
+fed from its own source and the LO sources idle at their mid level (bench
+``sleep``). The IF outputs rise to ``vdd`` less a follower threshold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ff_hot
+     - ss_rc_low_hot
+     - Source
+   * - Sleep current (nA)
+     - at most 1000 at tt, 10000 at every corner
+     - 0.59
+     - 5.07
+     - 0.35
+     - 0.46
+     - 7.77
+     - 5.07
+     - extracted
+   * - IF outputs asleep, single-ended (V)
+     -
+     - 1.446
+     - 1.306
+     - 1.206
+     - 1.543
+     - 1.315
+     - 1.306
+     - extracted
+   * - Wake-up, from ``en`` rising (ns)
+     - at most 300
+     - 171.1
+     - 197.2
+     - 190.6
+     - 148.9
+     - 155.6
+     - 130.0
+     - extracted
+   * - Bias nets within 1 % (ns)
+     -
+     - 157.2
+     - 191.1
+     - 183.9
+     - 127.8
+     - 135.0
+     - 130.0
+     - extracted
+   * - LO swing at the quad gates within 0.1 dB (ns)
+     -
+     - 137.2
+     - 157.2
+     - 155.0
+     - 120.0
+     - 121.1
+     - 117.8
+     - extracted
+   * - Each single-ended IF output within 5 mV (ns)
+     -
+     - 171.1
+     - 197.2
+     - 190.6
+     - 148.9
+     - 155.6
+     - 126.7
+     - extracted
+
+The sleep figures come from the sign-off run named under Performance. The
+wake-up figures come from ``make -j6 wake-up`` on commit f51b264, of the same
+circuit; CI runs the bench at ss alone, where the wake-up budget of the design
+review puts the slowest wake-up, and the six corners confirm it. The wake-up
+bench (``wake_up``) first runs with ``en`` high and the RF termination floating
+for a reference, then holds ``en`` low for 85 ns with 100 pF DC blocks and 50
+ohm to ground on each RF pin, starts the LO 5 ns before ``en`` rises, and reads
+each LO period after ``en`` rises against the reference's last 20 ns. The
+wake-up time is the end of the last period after which the bias nets (``ibias``,
+``vgm``, ``vlo_cm``, ``vlo_in``, ``vbleed``, the RF gates and the LO buffer
+input nodes) stay within 1 %, the LO swing at the quad gates within 0.1 dB and
+each single-ended IF output within 5 mV. At ss ``vlo_cm`` settles last among
+the bias nets, because the quad-gate coupling capacitors must swing about 1.5 V,
+and the IF outputs follow it.
+
+What the power-down does not cover:
+
+- The DC blocks on the RF pins. Outside CI, on the schematic at ss_cold, 4.7 pF
+  blocks gave a wake-up of 287 ns, 10 pF 321 ns, 22 pF 176 ns and 100 pF
+  193 ns: the quads' turn-on kicks the RF gates through Cgd, and the kick
+  returns through the 10 kohm gate bias with the DC block's time constant.
+  Blocks of 22 pF to 100 pF are allowed; smaller and larger ones were not run
+  at the other corners.
+- A long sleep. The held nets keep their charge only while leakage leaves it:
+  at ss and ff_hot ``g_p`` and ``vgm`` drift by about 0.08 mV a millisecond
+  and ``vlo_in`` by up to 64 mV a millisecond (2 us sleep runs on the
+  schematic, outside CI). From a sleep long enough for every held net to reach
+  its leakage level (a wake run from the operating point with ``en`` low, on
+  the schematic at ss), the LO buffer inputs take 340 ns and the 100 pF DC
+  blocks recharge through the 10 kohm gate bias with a 1 us time constant, so
+  the IF outputs take about 6 us. That figure is an estimate from the time
+  constant, since the run lasted 1 us.
+- An LO left running into a sleeping mixer. The pairs of the LO buffers then
+  pump charge from ``vdd`` into their tail nodes until these reach the peak
+  gate level less a threshold: the supply current averaged 0.43 uA over the
+  first 55 ns and 25 nA over the last of a 500 ns run (schematic, tt, outside
+  CI). Stop the LO while the mixer sleeps.
+- A reference left on. It flows to ``vss`` through the diversion switch, 100 uA
+  or 180 uW at 1.8 V, with ``ibias`` at about 20 mV.
 
 Gain across the band
 ~~~~~~~~~~~~~~~~~~~~
@@ -524,12 +684,34 @@ named above).
 Area
 ----
 
-``bqm_core`` is 60.60 um by 341.13 um, 20673 um2, from the LVS check of
-``signoff run signoff/bqm_core.toml``. The bias cell, the LO buffers and the
-coils are not drawn.
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+   * - ``bqm_core``
+     - 60.60 um by 341.13 um
+     - 20673 um2
+   * - ``bqm_lo_buffer``, placed twice
+     - 88.40 um by 55.77 um
+     - 4930 um2
+   * - ``bqm_bias``
+     - 65.80 um by 103.37 um
+     - 6802 um2
+
+The areas are those of the LVS checks in ``make signoff`` on commit 872c1a7.
+The cells take 37,335 um2 together, the LO buffer counted twice, before the
+coils and the wiring between the cells, which are not drawn.
 
 .. image:: bqm_core_layout.png
    :alt: bqm_core layout
+
+.. image:: bqm_lo_buffer_layout.png
+   :alt: bqm_lo_buffer layout
+
+.. image:: bqm_bias_layout.png
+   :alt: bqm_bias layout
 
 Model
 -----
@@ -692,12 +874,12 @@ title gives its source and corners.
 What was not run
 ----------------
 
-- The model's conversion gain reads 0.25 to 0.44 dB above the transistors,
+- The model's conversion gain reads 0.24 to 0.46 dB above the transistors,
   inside the 0.5 dB limit but above the 0.2 dB aimed at. This is open in
   ``signoff/pending``.
-- The model bench's own decks took up to 1.14 times its reference transient
-  inside CI (ss), against the aim of no more than it. This is open in
-  ``signoff/pending``.
+- The model bench's own decks took up to 1.15 times its reference transient
+  in ``make signoff`` on commit 872c1a7 (ff_hot), against the aim of no more
+  than it. This is open in ``signoff/pending``.
 - The model's offset leaves out LO self-mixing and the products of
   transconductor and switch mismatch, and reads about two thirds of the
   transistors' figure.
@@ -711,10 +893,13 @@ What was not run
   carries a scatter of several tens of percent. Only tt was run with 300, on
   the previous core.
 - Extraction is of wiring capacitance only. The gate resistance of the
-  transconductor and switch fingers is computed from the layout and added
-  outside the core. The resistance of the other gates, of the source, drain
+  transconductor, switch and LO buffer pair fingers is computed from the layout
+  and added outside the drawn cells. The resistance of the other gates, of the source, drain
   and load wiring and of the supply buses is not modelled.
-- The bias cell and the LO buffers are simulated from their schematics with
-  estimated wire loads. They are not drawn.
+- The wire loads between the drawn cells are estimates, because the cells are
+  not placed and wired together. The mixer's top level is not drawn.
+- The figures from ``make band``, ``make mismatch-corners``, ``make two-tone``
+  and ``make mismatch-300`` come from trees before the LO buffer and the bias
+  cell were drawn, and were not repeated.
 - The coils are ideal lumped models with a Q of 8 and no coupling between
   them.

@@ -460,12 +460,18 @@ Review of the drawn core and the model
      - Both blocks give SIGNOFF PASS, with their layout faults caught by
        LVS. Drawn and extracted, the LO buffer gives 0.753 V of LO swing at
        the quad gates at tt against 0.762 V on the schematic with its
-       estimated wire loads, and a duty cycle of 50.013 % against 50.004 %.
-       Through the whole mixer the gain at tt moved from 18.55 dB to
-       18.52 dB, the worst gain from 16.53 dB to 16.38 dB (ff_hot), and the
-       3-sigma offsets from -9.51 and 10.01 mV to 9.67 and -9.28 mV
-       (sign-off run on commit 1c535a8, before the model's decks were
-       mended).
+       estimated wire loads, and a duty cycle of 50.013 % against 50.004 %
+       (block_lo_buffer). In the whole mixer at tt, with the LO buffer
+       extracted against the same mixer with the LO buffer on its schematic
+       and the other two cells extracted, the gain reads 18.53 dB against
+       18.60 dB and the offset without mismatch 0.08 mV (I) and -0.66 mV (Q)
+       against 0.15 mV and -0.70 mV (mismatch bench without samples, runs
+       outside CI on commit 872c1a7). With the bias cell's power-down
+       switches added and all three cells extracted, the gain at tt moved
+       from 18.55 dB to 18.52 dB, the worst gain from 16.53 dB to 16.38 dB
+       (ff_hot), and the 3-sigma offsets from -9.51 and 10.01 mV to 9.67
+       and -9.28 mV (``make signoff`` on commit 872c1a7, SIGNOFF PASS for
+       the mixer and each drawn cell).
 
 Review of the plan for the gate resistance, the model and the power-down mode
 -----------------------------------------------------------------------------
@@ -510,12 +516,15 @@ Review of the plan for the gate resistance, the model and the power-down mode
        their gate from a fast replica that wakes with the pfet mirror, and
        the switch gate replica runs at twice its current (see Wake-up
        budget and the failure notes). The RF pins take a DC-floating source
-       or DC blocks of at least 100 pF.
+       or DC blocks of 22 pF to 100 pF, and the wake-up bench uses the
+       largest.
      - The wake-up budget below, and the row wake_up at ss, where the
        budget puts the slowest wake-up.
-     - 197.2 ns at ss, extracted, against 300 ns (sign-off run on commit
-       1c535a8). ``vlo_cm`` settles last among the bias nets (191 ns) and
-       the IF outputs follow it.
+     - 197.2 ns at ss, extracted, against 300 ns (``make signoff`` on
+       commit 872c1a7). ``vlo_cm`` settles last among the bias nets
+       (191 ns) and the IF outputs follow it. ``make -j6 wake-up`` on commit
+       f51b264 gave 130.0 to 197.2 ns over the six corners, ss the
+       slowest, as the budget put it.
    * - 24
      - A wake-up judged on the differential IF DC cannot fail.
      - serious
@@ -542,8 +551,8 @@ Review of the plan for the gate resistance, the model and the power-down mode
        switch.
      - The rows sleep_current_typical and sleep_current, and the fault
        reference_not_diverted.
-     - 0.59 nA at tt and 7.8 nA at worst (ff_hot), extracted, and the
-       fault is caught (sign-off run on commit 1c535a8).
+     - 0.59 nA at tt and 7.77 nA at worst (ff_hot), extracted, and the
+       fault is caught at 2.80 mA (``make signoff`` on commit 872c1a7).
    * - 26
      - The model bench cannot reach 150 s a corner with the
        specification's tones.
@@ -682,7 +691,8 @@ moves the IF outputs by about 7 mV for each mV left, which is why the DC blocks
 must be either small enough to return fast or large enough to take little
 (see the failure note "DC blocks of 10 pF held the IF outputs off at 300 ns").
 
-At ss on the extracted cells (sign-off run on commit 1c535a8) the nets settled
+At ss on the extracted cells (sign-off run on commit 1c535a8, of the same
+circuit as commit 872c1a7, whose sign-off gave the same 197.2 ns) the nets settled
 to their bounds at: ``vbn`` 57 ns, ``vgm`` 45 ns, ``vbleed`` 87 ns, ``vlo_in``
 102 ns, the LO coupling nodes 129 ns, the LO swing 157 ns, ``vlo_cm`` 191 ns and
 the IF outputs 197 ns. ``g_p`` and ``g_n`` stayed within 0.6 mV throughout.

@@ -525,8 +525,8 @@ about 7 mV. The residue at 300 ns is worst for blocks near 10 pF: the same run
 gave 287 ns with 4.7 pF, 176 ns with 22 pF and 193 ns with 100 pF, because a
 small block returns fast and a large one takes only a small kick.
 
-The ports table now asks for a DC-floating source or DC blocks of at least
-100 pF, and the wake-up bench uses 100 pF.
+The ports table now asks for a DC-floating source or DC blocks of 22 pF to
+100 pF, and the wake-up bench uses the largest, 100 pF.
 
 Sleep current read the LO's start-up charge
 -------------------------------------------
@@ -544,3 +544,22 @@ short window reads that charge as supply current.
 The sleep bench now keeps the LO sources idle at their mid level, as they are
 while the receiver sleeps. The datasheet gives the case of an LO left running
 into a sleeping mixer.
+
+Model decks probed the LO buffer's old gate nets
+------------------------------------------------
+
+In the first sign-off run with the LO buffer drawn (commit 1c535a8) the model
+bench stopped with an error at every corner, so its four rows were not judged
+and the replica fault, which the model bench catches, counted as not caught.
+Every other row was met.
+
+The quad run and the states deck held and read the LO buffer's pair gates by
+their names inside the cell, ``xlo_i.gate_p`` and its kin. The pair gates had
+become ports of the LO buffer, joined outside it through the drawn gate
+resistance to the nets ``pi_p``, ``pi_n``, ``pq_p`` and ``pq_n`` of ``bqm``, and
+an extracted cell keeps only its port names.
+
+The decks now read and hold the top-level nets ``pi_p`` to ``pq_n``, which
+survive extraction. The model bench then met its rows at every corner (model
+bench at each corner on commit f51b264, and ``make signoff`` on commit
+872c1a7).
