@@ -1,18 +1,16 @@
 # Gate resistance of the drawn core
 
-import importlib.util
 from pathlib import Path
 
 import pytest
 
+# the core's layout script and the shared drawing module, on the path from conftest.py
+# A missing klayout module fails these imports, so the tests fail rather than skip.
+import bqm_core as layout
+import draw
+
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "spice" / "bqm_gate_res.spice"
-
-klayout = pytest.importorskip("klayout.db", reason="the layout script needs the klayout module")
-import draw  # noqa: E402, the shared drawing module, on the path from conftest.py
-loader = importlib.util.spec_from_file_location("bqm_core_layout", ROOT / "layout" / "bqm_core.py")
-layout = importlib.util.module_from_spec(loader)
-loader.loader.exec_module(layout)
 
 POLY, LICON, MCON, VIA = 48.2, 152.0, 9.3, 4.5
 

@@ -1,18 +1,15 @@
 # Gate resistance of the drawn LO buffer pair
 
-import importlib.util
 from pathlib import Path
 
 import pytest
 
+# the LO buffer's layout script and the shared drawing module, on the path from conftest.py
+import bqm_lo_buffer as layout
 import draw
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "spice" / "bqm_lo_gate_res.spice"
-
-loader = importlib.util.spec_from_file_location("bqm_lo_buffer_layout", ROOT / "layout" / "bqm_lo_buffer.py")
-layout = importlib.util.module_from_spec(loader)
-loader.loader.exec_module(layout)
 
 POLY, LICON, MCON, VIA = 48.2, 152.0, 9.3, 4.5
 
