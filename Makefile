@@ -92,7 +92,7 @@ build/band/%.log: FORCE layout
 band-plot:
 	$(PYTHON) doc/plots.py --band build/band doc --config $(CONFIG)
 
-# wake-up at every corner, recorded in the datasheet (make -j3 wake-up); CI runs the slowest corner alone
+# wake-up at every corner, recorded in the datasheet (make -j6 wake-up); CI runs the slowest corner alone
 WAKE_CORNERS := tt ss ss_cold ff ff_hot ss_rc_low_hot
 
 wake-up: $(foreach corner,$(WAKE_CORNERS),build/wake_up/$(corner).log)

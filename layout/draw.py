@@ -401,8 +401,8 @@ def finger_resistance(d):
     return {net: (1.0 / sum(1.0 / unit for unit in units[net]), fingers[net], both[net]) for net in units}
 
 
-def print_gate_resistance(figures, counted="the drawn poly, contacts, buses and trunks"):
-    print(f"gate resistance, from {counted}:")
+def print_gate_resistance(figures, counted=None):
+    print(f"gate resistance, from {counted or 'the drawn poly, contacts, buses and trunks'}:")
     for net, figure in figures.items():
         if figure is None:
             print(f"  {net:6} no drawn finger")
@@ -419,7 +419,7 @@ def finish(d, matched, argv, figures=None, counted=None):
     if failed:
         raise SystemExit(f"common centroid broken: centroids differ by more than 2.5 nm in {', '.join(failed)}")
     if figures is not None:
-        print_gate_resistance(figures, *([counted] if counted else []))
+        print_gate_resistance(figures, counted)
     box = d.cell.bbox()
     print(f"cell: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um, {box.area() / 1e6:.0f} um2")
     os.makedirs(os.path.dirname(argv[1]) or ".", exist_ok=True)
