@@ -2,26 +2,38 @@
 
 CONFIG  ?= signoff/bidquadmixer.toml
 CORNER  ?= tt
+VENV    := .venv
 PYTHON  ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := conversion band_edge s11 s11_transient mismatch model sleep wake_up
 BLOCKS  := block_bias block_lo_buffer block_gm block_quad block_load
 
-.PHONY: all test pytest layout signoff benches blocks $(BENCHES) $(BLOCKS) layout-png load-offset-300 mismatch-300 mismatch-corners two-tone band band-plot crossings wake-up ledger plots clean
+.PHONY: all venv test pytest layout signoff benches blocks $(BENCHES) $(BLOCKS) layout-png load-offset-300 mismatch-300 mismatch-corners two-tone band band-plot crossings wake-up ledger plots clean
 
 all: test
+
+# project Python environment, made on first use from requirements.txt
+# Every target runs its scripts and signoff's post scripts with this environment's python3 first on PATH.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # tests, then sign-off on every configuration
 test: pytest signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -v tests
 
 # drawn cells and their pictures
 layout: build/gds/bqm_core.gds build/gds/bqm_lo_buffer.gds build/gds/bqm_bias.gds
 
-build/gds/%.gds: layout/%.py layout/draw.py
+build/gds/%.gds: layout/%.py layout/draw.py | venv
 	$(LAYOUT_PYTHON) layout/$*.py $@
 
 layout-png: build/gds/bqm_core.gds build/gds/bqm_lo_buffer.gds build/gds/bqm_bias.gds layout/plot_core.py
@@ -44,7 +56,7 @@ $(BENCHES) $(BLOCKS): layout
 blocks: $(BLOCKS)
 
 # datasheet plots from the last sign-off run
-plots:
+plots: venv
 	$(PYTHON) doc/plots.py build/signoff/bidquadmixer/spec doc
 
 # long runs, recorded in doc/, not part of CI
@@ -89,7 +101,7 @@ build/band/%.log: FORCE layout
 	signoff sim $(CONFIG) band_edge --corner $(word 1,$(subst @, ,$*)) --at rf_hz=$(word 2,$(subst @, ,$*)) \
 	  --at lo_hz=$$($(PYTHON) -c "print($(word 2,$(subst @, ,$*)) - 20e6)") --out build/band/$* > $@ 2>&1
 
-band-plot:
+band-plot: venv
 	$(PYTHON) doc/plots.py --band build/band doc --config $(CONFIG)
 
 # wake-up at every corner, recorded in the datasheet (make -j6 wake-up); CI runs the slowest corner alone

@@ -218,7 +218,7 @@ def s11_transient(waves, off, on):
     # subtract the LO leakage seen with RF off
     port = phasor(time, waves["vport"], S11_HZ, *on) - phasor(time, waves["vport"], S11_HZ, *off)
     s11 = 2.0 * port / source - 1.0
-    return {"s11_db": 20.0 * np.log10(abs(s11))}
+    return {"s11_db": 20.0 * np.log10(abs(s11)), "s11_re": s11.real, "s11_im": s11.imag}
 
 
 # command line
