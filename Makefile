@@ -33,7 +33,7 @@ pytest: venv
 # drawn cells and their pictures
 layout: build/gds/bqm_core.gds build/gds/bqm_lo_buffer.gds build/gds/bqm_bias.gds
 
-build/gds/%.gds: layout/%.py layout/draw.py | venv
+build/gds/%.gds: layout/%.py layout/draw.py
 	$(LAYOUT_PYTHON) layout/$*.py $@
 
 layout-png: build/gds/bqm_core.gds build/gds/bqm_lo_buffer.gds build/gds/bqm_bias.gds layout/plot_core.py
@@ -41,7 +41,7 @@ layout-png: build/gds/bqm_core.gds build/gds/bqm_lo_buffer.gds build/gds/bqm_bia
 	$(LAYOUT_PYTHON) layout/plot_core.py build/gds/bqm_lo_buffer.gds doc/bqm_lo_buffer_layout.png 900
 	$(LAYOUT_PYTHON) layout/plot_core.py build/gds/bqm_bias.gds doc/bqm_bias_layout.png 900
 
-signoff: layout
+signoff: venv layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -50,7 +50,7 @@ signoff: layout
 # one bench at one corner while designing
 benches: $(BENCHES)
 
-$(BENCHES) $(BLOCKS): layout
+$(BENCHES) $(BLOCKS): venv layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 blocks: $(BLOCKS)
@@ -63,7 +63,7 @@ plots: venv
 load-offset-300:
 	signoff sim $(CONFIG) block_load_offset --corner tt --samples 300
 
-mismatch-300: layout
+mismatch-300: venv layout
 	signoff sim $(CONFIG) mismatch --corner tt --samples 300 --out build/mismatch-300
 
 # 30 samples at the slow and the fast-hot corner, beside the model's imbalance and offset
@@ -71,7 +71,7 @@ MISMATCH_CORNERS := ss ff_hot
 
 mismatch-corners: $(foreach corner,$(MISMATCH_CORNERS),build/mismatch-$(corner).log)
 
-build/mismatch-%.log: FORCE layout
+build/mismatch-%.log: FORCE venv layout
 	@mkdir -p $(@D)
 	signoff sim $(CONFIG) mismatch --corner $* --samples 30 --out build/mismatch-$* > $@ 2>&1
 	@grep -h "^mismatch" $@
@@ -82,7 +82,7 @@ TWO_TONE_CORNERS := tt ss
 
 two-tone: $(foreach corner,$(TWO_TONE_CORNERS),build/two_tone-$(corner).log)
 
-build/two_tone-%.log: FORCE layout
+build/two_tone-%.log: FORCE venv layout
 	@mkdir -p $(@D)
 	signoff sim benches/cross_checks.toml two_tone --corner $* --out build/two_tone-$* > $@ 2>&1
 	$(PYTHON) -m bqm.two_tone --start 60e-9 --slope build/two_tone-$*/spec/two_tone/*/ >> $@ 2>&1
@@ -90,13 +90,13 @@ build/two_tone-%.log: FORCE layout
 
 # gain across the band at every corner, the LO 20 MHz below the RF (make -j8 band)
 BAND_CORNERS := tt ss ss_cold ff ff_hot ss_rc_low_hot
-BAND_RF := 1.72e9 1.76e9 1.80e9 1.84e9 1.88e9 1.90e9
+BAND_RF := 1.70e9 1.72e9 1.76e9 1.80e9 1.84e9 1.88e9 1.90e9
 BAND_RUNS := $(foreach corner,$(BAND_CORNERS),$(foreach rf,$(BAND_RF),build/band/$(corner)@$(rf).log))
 
 band: $(BAND_RUNS)
 	@grep -h "^band_edge" $(BAND_RUNS)
 
-build/band/%.log: FORCE layout
+build/band/%.log: FORCE venv layout
 	@mkdir -p $(@D)
 	signoff sim $(CONFIG) band_edge --corner $(word 1,$(subst @, ,$*)) --at rf_hz=$(word 2,$(subst @, ,$*)) \
 	  --at lo_hz=$$($(PYTHON) -c "print($(word 2,$(subst @, ,$*)) - 20e6)") --out build/band/$* > $@ 2>&1
@@ -110,12 +110,12 @@ WAKE_CORNERS := tt ss ss_cold ff ff_hot ss_rc_low_hot
 wake-up: $(foreach corner,$(WAKE_CORNERS),build/wake_up/$(corner).log)
 	@grep -h "^wake_up" $^
 
-build/wake_up/%.log: FORCE layout
+build/wake_up/%.log: FORCE venv layout
 	@mkdir -p $(@D)
 	signoff sim $(CONFIG) wake_up --corner $* --out build/wake_up/$* > $@ 2>&1
 
 # CPU ledger of CI in conversion runs: each bench alone at tt, one after another (make ledger)
-ledger: layout
+ledger: venv layout
 	$(PYTHON) -m bqm.ledger --out build/ledger
 
 # crossings of the specification's ranges that no locked corner holds (make -j8 crossings)
@@ -125,7 +125,7 @@ CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(BLOCKS) convers
 crossings: $(CROSSING_RUNS)
 	@grep -h "^[a-z_]* [a-z_]*:" $(CROSSING_RUNS)
 
-build/crossings/%.log: FORCE layout
+build/crossings/%.log: FORCE venv layout
 	@mkdir -p $(@D)
 	signoff sim benches/crossings.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) --out build/crossings/$* > $@ 2>&1
 

@@ -37,13 +37,14 @@ save rf_p rf_n if_i_p if_i_n if_q_p if_q_n
 * 10 ps steps read the offsets within 0.01 mV and the gains within 0.01 dB of 5 ps steps, at a fifth less CPU
 tran 10p 150n 0 10p
 
-* write the offset and gain windows for the extractor
+* write the offset and gain windows for the extractor, with the LO leakage at the port in the offset window
 let rf = v(rf_p) - v(rf_n)
+let rf_cm = 0.5 * (v(rf_p) + v(rf_n))
 let if_i = v(if_i_p) - v(if_i_n)
 let if_q = v(if_q_p) - v(if_q_n)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata mismatch.dat rf if_i if_q
+wrdata mismatch.dat rf rf_cm if_i if_q
 .endc
 .end

@@ -36,12 +36,13 @@ option klu
 save sp sn rf_p rf_n
 tran 10p 45n 0 10p
 
-* write the LO-only and RF windows for the extractor
+* write the LO-only and RF windows for the extractor, which reads the LO leakage in the first
 let vs = v(sp) - v(sn)
 let vport = v(rf_p) - v(rf_n)
+let vport_cm = 0.5 * (v(rf_p) + v(rf_n))
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata s11_transient.dat vs vport
+wrdata s11_transient.dat vs vport vport_cm
 .endc
 .end

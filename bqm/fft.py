@@ -15,11 +15,17 @@ GAIN_WINDOW_S = 100e-9
 PERIOD_TOLERANCE = 1e-6
 SAMPLES_PER_PERIOD = 8
 
+# LO leakage: harmonics up to 6 x LO reach 10.8 GHz, inside the 1 to 12.75 GHz of the spurious-emission requirement
+LEAKAGE_HARMONICS = (1, 2, 3, 4, 5, 6)
+SOURCE_OHM = 100.0
+STATIONARY_TOLERANCE = 0.2
+STATIONARY_RANGE_DB = 20.0
+
 COLUMNS = {
     "conversion": ("rf", "if_i", "if_q", "idd"),
     "band_edge": ("rf", "if_i", "if_q"),
-    "mismatch": ("rf", "if_i", "if_q"),
-    "s11_transient": ("vs", "vport"),
+    "mismatch": ("rf", "rf_cm", "if_i", "if_q"),
+    "s11_transient": ("vs", "vport", "vport_cm"),
 }
 
 
@@ -175,6 +181,43 @@ def iq_gains(waves, start, rf_hz=RF_HZ, lo_hz=LO_HZ):
     return gain_db(if_i, rf), gain_db(if_q, rf), iq_phase_deg(if_i, if_q)
 
 
+def lo_leakage(time, port, common, start, stop):
+    """LO power leaving the RF port into the source's 100 ohm, at 1 to 6 times the LO, with the RF source off.
+
+    The window must hold an even number of LO periods: each component is also read on both halves, and one
+    that is not the same on each (a tone near the LO, such as the RF at 1.82 GHz) is refused.
+    """
+    periods = round(LO_HZ * (stop - start))
+    check_window(time, start, stop, [k * LO_HZ for k in LEAKAGE_HARMONICS])
+    if periods % 2:
+        raise ExtractionError(f"leakage window {start:.9g} to {stop:.9g} s holds {periods} LO periods, "
+                              f"an odd number, so its halves are not whole")
+
+    # read each harmonic on the whole window and on its halves
+    middle = start + 0.5 * (stop - start)
+    components = {}
+    for k in LEAKAGE_HARMONICS:
+        hz = k * LO_HZ
+        whole = phasor(time, port, hz, start, stop)
+        change = abs(phasor(time, port, hz, start, middle) - phasor(time, port, hz, middle, stop))
+        components[k] = (10.0 * np.log10(abs(whole) ** 2 / (2.0 * SOURCE_OHM) / 1e-3), change / abs(whole))
+
+    # refuse a component near the largest that is not stationary
+    largest = max(components, key=lambda k: components[k][0])
+    for k, (dbm, change) in components.items():
+        if dbm > components[largest][0] - STATIONARY_RANGE_DB and change > STATIONARY_TOLERANCE:
+            raise ExtractionError(
+                f"the {k} x LO component changes by {100 * change:.0f} % between the halves of the leakage "
+                f"window {start:.9g} to {stop:.9g} s: a tone other than the LO is present")
+
+    return {
+        "lo_leakage_dbm": components[largest][0],
+        "lo_leakage_lo_dbm": components[1][0],
+        "lo_leakage_harmonic": float(largest),
+        "lo_leakage_cm_mv": abs(phasor(time, common, LO_HZ, start, stop)) * 1e3,
+    }
+
+
 # benches
 
 def band_edge(waves, start, rf_hz, lo_hz):
@@ -206,6 +249,7 @@ def mismatch(waves, offset_start, offset_stop, start):
         "cg_q_db": cg_q,
         "imbalance_db": cg_i - cg_q,
         "iq_phase_deg": phase,
+        **lo_leakage(time, waves["rf"], waves["rf_cm"], offset_start, offset_stop),
     }
 
 
@@ -218,7 +262,12 @@ def s11_transient(waves, off, on):
     # subtract the LO leakage seen with RF off
     port = phasor(time, waves["vport"], S11_HZ, *on) - phasor(time, waves["vport"], S11_HZ, *off)
     s11 = 2.0 * port / source - 1.0
-    return {"s11_db": 20.0 * np.log10(abs(s11)), "s11_re": s11.real, "s11_im": s11.imag}
+    return {
+        "s11_db": 20.0 * np.log10(abs(s11)),
+        "s11_re": s11.real,
+        "s11_im": s11.imag,
+        **lo_leakage(time, waves["vport"], waves["vport_cm"], *off),
+    }
 
 
 # command line

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 from bqm import fft  # noqa: E402
 
 BAND_HZ = (1.7e9, 1.9e9)
-BAND_RF_HZ = (1.72e9, 1.76e9, 1.80e9, 1.84e9, 1.88e9, 1.90e9)
+BAND_RF_HZ = (1.70e9, 1.72e9, 1.76e9, 1.80e9, 1.84e9, 1.88e9, 1.90e9)
 BAND_IF_HZ = 20e6
 SPECTRUM_START_S = 60e-9
 SPECTRUM_SAMPLES = 20000

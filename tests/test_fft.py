@@ -176,3 +176,21 @@ def test_window_mean_between_samples():
     time = np.linspace(0.0, 10e-9, 1001)
     mean = fft.window_mean(time, time * 1e9, 2.0025e-9, 7.0025e-9, [fft.LO_HZ])
     assert mean == pytest.approx(4.5025, rel=1e-9)
+
+
+def test_leakage_window_not_whole():
+    time = np.linspace(0.0, 20e-9, 4001)
+    port = 1e-4 * np.cos(2 * np.pi * fft.LO_HZ * time)
+    with pytest.raises(fft.ExtractionError, match="not a whole number"):
+        fft.lo_leakage(time, port, port, 2e-9, 11.9e-9)
+
+
+def test_leakage_of_known_harmonics():
+    time = np.linspace(0.0, 20e-9, 8001)
+    port = 2e-4 * np.cos(2 * np.pi * fft.LO_HZ * time + 0.3) + 3e-4 * np.cos(2 * np.pi * 4 * fft.LO_HZ * time)
+    common = 0.9 + 1e-3 * np.sin(2 * np.pi * fft.LO_HZ * time)
+    figures = fft.lo_leakage(time, port, common, 5e-9, 15e-9)
+    assert figures["lo_leakage_dbm"] == pytest.approx(10 * np.log10(3e-4 ** 2 / 200 / 1e-3), abs=1e-3)
+    assert figures["lo_leakage_lo_dbm"] == pytest.approx(10 * np.log10(2e-4 ** 2 / 200 / 1e-3), abs=1e-3)
+    assert figures["lo_leakage_harmonic"] == 4
+    assert figures["lo_leakage_cm_mv"] == pytest.approx(1.0, rel=1e-4)

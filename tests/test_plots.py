@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "doc" / "plots.py"
 CORNERS = ("tt", "ss", "ss_cold", "ff", "ff_hot", "ss_rc_low_hot")
 PNGS = ("bqm_s11.png", "bqm_conversion_gain.png", "bqm_iip3.png", "bqm_if_spectrum.png", "bqm_headroom.png")
-BAND_RF = ("1.72e9", "1.76e9", "1.80e9", "1.84e9", "1.88e9", "1.90e9")
+BAND_RF = ("1.70e9", "1.72e9", "1.76e9", "1.80e9", "1.84e9", "1.88e9", "1.90e9")
 EXTRACTED_CELLS = "* The cells of bench {bench}\n* bqm_core, extracted by Magic\n.subckt bqm_core vdd vss\n.ends bqm_core\n"
 SCHEMATIC_CELLS = "* The cells of bench {bench}\n* bqm_core\n.subckt bqm_core vdd vss\n.ends bqm_core\n"
 
@@ -243,7 +243,7 @@ def band_gains(corner, rf):
     """I and Q gain of a synthetic band run: I is the lower at 1.72, 1.80 and 1.88 GHz, Q at the others."""
     offset = CORNERS.index(corner) * 0.4 if corner in CORNERS else 0
     gain = 18 - offset - (float(rf) - 1.8e9) / 0.1e9
-    step = -0.25 if rf in BAND_RF and BAND_RF.index(rf) % 2 else 0.25
+    step = -0.25 if rf in BAND_RF and BAND_RF.index(rf) % 2 == 0 else 0.25
     return gain, gain + step
 
 
@@ -289,10 +289,10 @@ def test_band_lower_channel(band):
         assert frequency.tolist() == [float(rf) for rf in BAND_RF]
         assert gain.tolist() == pytest.approx([min(band_gains(corner, rf)) for rf in BAND_RF], abs=1e-4)
 
-    # I is the lower channel at 1.72 GHz, Q at 1.76 GHz
+    # Q is the lower channel at 1.70 GHz, I at 1.72 GHz
     frequency, gain = found["curves"]["ss"]
-    assert gain[0] == pytest.approx(18 - 0.4 + 0.8, abs=1e-4)
-    assert gain[1] == pytest.approx(18 - 0.4 + 0.4 - 0.25, abs=1e-4)
+    assert gain[0] == pytest.approx(18 - 0.4 + 1.0 - 0.25, abs=1e-4)
+    assert gain[1] == pytest.approx(18 - 0.4 + 0.8, abs=1e-4)
 
 
 def test_band_command_line(band, tmp_path):
@@ -331,7 +331,7 @@ def remove_run(band, corner, rf):
 
 
 @pytest.mark.parametrize("removed, message", [
-    ([("ss_cold", rf) for rf in BAND_RF], "no run of ss_cold at 1.72, 1.76, 1.8, 1.84, 1.88, 1.9 GHz"),
+    ([("ss_cold", rf) for rf in BAND_RF], "no run of ss_cold at 1.7, 1.72, 1.76, 1.8, 1.84, 1.88, 1.9 GHz"),
     ([("ff", "1.84e9")], "no run of ff at 1.84 GHz"),
     ([("tt", "1.90e9"), ("ss_rc_low_hot", "1.72e9")], "no run of tt at 1.9 GHz; ss_rc_low_hot at 1.72 GHz"),
 ])
