@@ -16,7 +16,7 @@ BENCHES = {
                    "6 corners of the mixer, 5 of the drawn core, faults quad_uncrossed and q_lo_on_i_pins"),
     "band_edge": ("signoff/bidquadmixer.toml", None, 6, "6 corners"),
     "s11": ("signoff/bidquadmixer.toml", None, 6, "6 corners"),
-    "s11_transient": ("signoff/bidquadmixer.toml", None, 6, "6 corners"),
+    "s11_transient": ("signoff/bidquadmixer.toml", None, 7, "6 corners, fault switch_unit_on_opposite_lo"),
     "mismatch": ("signoff/bidquadmixer.toml", 2, 30, "30 samples at tt"),
     "model": ("signoff/bidquadmixer.toml", None, 7, "6 corners, fault replica_resistor_tenth"),
     "sleep": ("signoff/bidquadmixer.toml", None, 7, "6 corners, fault reference_not_diverted"),

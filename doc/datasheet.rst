@@ -522,9 +522,9 @@ and trunks:
      - both ends
      - 43.58 each
 
-What is left costs 0.53 dB of gain at tt (18.55 dB with it,
-19.09 dB with the transconductor gate resistors shorted, conversion
-bench, one-off runs on this core). In the model's noise runs at tt the
+What is left costs 0.54 dB of gain at tt (18.52 dB with it,
+19.06 dB with the transconductor gate resistors shorted, extracted
+cells, conversion bench at tt on commit 5b89596, the shorted run on a copy). In the model's noise runs at tt the
 transconductor gate resistors give 1.7 % of the output noise with the
 switches static at the first LO state, against 37.5 % from the
 source.
@@ -883,7 +883,7 @@ What was not run
 - The model's offset leaves out LO self-mixing and the products of
   transconductor and switch mismatch, and reads about two thirds of the
   transistors' figure.
-- The gate resistance left costs 0.53 dB at tt against an aim of 0.3 dB.
+- The gate resistance left costs 0.54 dB at tt against an aim of 0.3 dB.
   This is open in ``signoff/pending``.
 - The two-tone transient ran at tt and ss only. The other corners have the
   model's figure alone.

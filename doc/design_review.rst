@@ -397,9 +397,9 @@ Review of the drawn core and the model
        Every row at every corner with the resistors in. The model's noise
        runs.
      - 2.22 ohm and 2.20 ohm on ``g_p`` and ``g_n``, 43.58 ohm at each LO
-       pin. The resistance left costs 0.53 dB at tt (18.55 dB
-       with it, 19.09 dB with the transconductor gate resistors
-       shorted, conversion bench, one-off runs), against an aim of 0.3 dB.
+       pin. The resistance left costs 0.54 dB at tt (18.52 dB
+       with it, 19.06 dB with the transconductor gate resistors
+       shorted, extracted cells, conversion bench at tt on commit 5b89596, the shorted run on a copy), against an aim of 0.3 dB.
        The poly of the 5 um fingers alone is 1.5 ohm a side, and shorter
        fingers would take CI past its CPU bar (finding 22), so the design
        stops here. The arrangements tried are in the design failure note

@@ -284,9 +284,8 @@ The poly of 96 fingers of 5 um a side is itself 1.5 ohm, so the aim of a
 0.3 dB cost could not be reached with 5 um fingers. Shorter fingers were not
 taken because each step adds fingers to every transient and the 5 um core
 already brings CI close to its CPU bar (see the CPU ledger in the README).
-The gate resistance left costs 0.55 dB at tt: 18.70 dB with it and 19.25 dB
-with the transconductor gate resistors shorted (conversion bench at tt,
-one-off run on this core).
+The gate resistance left costs 0.54 dB at tt: 18.52 dB with it and 19.06 dB
+with the transconductor gate resistors shorted (extracted cells, conversion bench at tt on commit 5b89596, the shorted run on a copy).
 
 Three arrangements were drawn on the way, each measured at tt on the extracted
 core with the coils of its time:
@@ -297,7 +296,7 @@ core with the coils of its time:
 - Lower straps on the row below's buses, two contact rows, 1 um buses: 2.76 ohm
   in the netlist (the trunk then counted as 2 um wide, where it was drawn
   0.5 um), 0.62 dB of cost with 8.5 nH coils.
-- The present one: 2.22 ohm, 0.55 dB of cost with 8.0 nH coils. Four contact
+- The present one: 2.22 ohm, 0.54 dB of cost with 8.2 nH coils, as above. Four contact
   rows, 2 um buses and a 4 um trunk gave 2.09 ohm for 37 fF more on each gate,
   and were not kept.
 

@@ -135,7 +135,7 @@ The script computes each gate net's resistance from the drawn shapes and prints 
 
 The followers' gate resistance against their gate capacitance is a pole above 2 GHz, far from the 20 MHz IF, and the sinks and bleeds carry no signal on their gates, so these three stay out of the netlist.
 
-The gate resistance left costs 0.53 dB of gain at tt: 18.55 dB with it and 19.09 dB with the transconductor gate resistors shorted (conversion bench at tt, one-off runs on this core, not kept). The poly of the 96 fingers of 5 um on each side is 1.5 ohm of the 2.2 ohm, so the 0.3 dB that was aimed at needs shorter fingers, which would add about 64 devices to every transient and take CI past its CPU bar (see the CPU ledger). The design failure note "Gate resistance left out of every run" records the arrangements tried. The second straps add wiring capacitance on the gates (212 fF on g_p, against 52 fF on the previous core), for which the gate coils were retuned from 10.5 nH to 8.2 nH.
+The gate resistance left costs 0.54 dB of gain at tt: 18.52 dB with it and 19.06 dB with the transconductor gate resistors shorted (extracted cells, conversion bench at tt on commit 5b89596, the shorted run on a copy). The poly of the 96 fingers of 5 um on each side is 1.5 ohm of the 2.2 ohm, so the 0.3 dB that was aimed at needs shorter fingers, which would add about 64 devices to every transient and take CI past its CPU bar (see the CPU ledger). The design failure note "Gate resistance left out of every run" records the arrangements tried. The second straps add wiring capacitance on the gates (212 fF on g_p, against 52 fF on the previous core), for which the gate coils were retuned from 10.5 nH to 8.2 nH.
 
 The centroids printed by `make layout`, in um, each shared by every device of its set:
 
