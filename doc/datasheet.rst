@@ -497,37 +497,13 @@ The gain falls toward the upper band edge at every corner and stays at least
 Gate resistance
 ~~~~~~~~~~~~~~~
 
-Each transconductor and switch finger is contacted at both ends. The layout
-script computes each gate net's resistance from the drawn poly (48.2 ohm a
-square, R/12 for a finger fed at both ends), its necks, contacts, gate buses
-and trunks:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Gate net
-     - Fingers
-     - Contacted
-     - Resistance (ohm)
-   * - ``g_p``
-     - 96 of 5 um
-     - both ends
-     - 2.22
-   * - ``g_n``
-     - 96 of 5 um
-     - both ends
-     - 2.20
-   * - ``loi_p``, ``loi_n``, ``loq_p``, ``loq_n``
-     - 8 of 10 um each
-     - both ends
-     - 43.58 each
-
-What is left costs 0.54 dB of gain at tt (18.52 dB with it,
-19.06 dB with the transconductor gate resistors shorted, extracted
-cells, conversion bench at tt on commit 5b89596, the shorted run on a copy). In the model's noise runs at tt the
-transconductor gate resistors give 1.7 % of the output noise with the
-switches static at the first LO state, against 37.5 % from the
-source.
+Each transconductor and switch finger is contacted at both ends, and the
+layout script computes each gate net's resistance from the drawn shapes: 2.22
+ohm on ``g_p``, 2.20 ohm on ``g_n`` and 43.58 ohm at each quad's LO pin. The
+Drawn cells page (``doc/layout.rst``) gives the table and how it is computed.
+What is left costs 0.54 dB of gain at tt (18.52 dB with it, 19.06 dB with the
+transconductor gate resistors shorted, extracted cells, conversion bench at tt
+on commit 5b89596, the shorted run on a copy).
 
 Matching
 --------
