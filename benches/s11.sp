@@ -43,13 +43,15 @@ print gm_i_op_ma gm_q_op_ma
 ac lin 41 1.7G 1.9G
 let s11 = 2 * (v(rf_p) - v(rf_n)) - 1
 let s11mag = db(s11)
+let s11_re = real(s11)
+let s11_im = imag(s11)
 meas ac s11_db max s11mag
 meas ac s11_1g8_db find s11mag at=1.8G
 
-* write the band for the datasheet
+* write the band for the datasheet and the Touchstone files
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata s11.dat s11mag
+wrdata s11.dat s11mag s11_re s11_im
 .endc
 .end

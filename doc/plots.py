@@ -114,16 +114,16 @@ def read_s11_curve(path):
     """Frequency and S11 in dB from the wrdata file of the s11 bench."""
     lines = read_text(path).splitlines()
     header = lines[0].split() if lines else []
-    if header != ["frequency", "s11mag"]:
-        raise PlotError(f"{path}: header is '{' '.join(header)}', not 'frequency s11mag'")
+    if header[:2] != ["frequency", "s11mag"]:
+        raise PlotError(f"{path}: header is '{' '.join(header)}', not 'frequency s11mag ...'")
     try:
         data = np.loadtxt(lines[1:], ndmin=2, comments=None)
     except ValueError as error:
         raise PlotError(f"{path}: {error}") from None
 
     # check the band and the values
-    if data.shape[0] < 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
-        raise PlotError(f"{path}: expected rows of two finite numbers")
+    if data.shape[0] < 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
+        raise PlotError(f"{path}: expected rows of {len(header)} finite numbers")
     frequency, s11_db = data[:, 0], data[:, 1]
     if np.any(np.diff(frequency) <= 0) or not np.allclose([frequency[0], frequency[-1]], BAND_HZ, rtol=1e-6):
         raise PlotError(f"{path}: sweep runs {frequency[0]:.6g} to {frequency[-1]:.6g} Hz, "

@@ -1,13 +1,13 @@
 * bqm I/Q down-conversion mixer
 .subckt bqm vdd vss rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n ibias en
-+ if_i_p if_i_n if_q_p if_q_n
++ if_i_p if_i_n if_q_p if_q_n lg=8.2n
 
 * bias
 xbias vdd vss ibias en vbleed vgm vlo_cm vlo_in bqm_bias
 
 * gate coils
-xlg_p rf_p gc_p bqm_coil l=8.2n
-xlg_n rf_n gc_n bqm_coil l=8.2n
+xlg_p rf_p gc_p bqm_coil l={lg}
+xlg_n rf_n gc_n bqm_coil l={lg}
 
 * source coils
 xls_ip si_p vss bqm_coil l=1.5n
