@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := conversion band_edge s11 s11_transient mismatch model sleep wake_up
 BLOCKS  := block_bias block_lo_buffer block_gm block_quad block_load
 
-.PHONY: all venv test pytest layout signoff benches blocks $(BENCHES) $(BLOCKS) layout-png load-offset-300 mismatch-300 mismatch-corners two-tone band band-plot crossings wake-up ledger plots clean
+.PHONY: all venv test pytest layout signoff benches blocks $(BENCHES) $(BLOCKS) layout-png load-offset-300 mismatch-300 mismatch-corners two-tone band band-plot crossings wake-up ledger plots touchstone touchstone-check smith-plot pad-cap clean
 
 all: test
 
@@ -24,8 +24,8 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# tests, then sign-off on every configuration
-test: pytest signoff
+# tests, then sign-off on every configuration, then the committed Touchstone files against the sign-off's
+test: pytest signoff touchstone-check
 
 pytest: venv
 	$(PYTHON) -m pytest -v tests
@@ -58,6 +58,31 @@ blocks: $(BLOCKS)
 # datasheet plots from the last sign-off run
 plots: venv
 	$(PYTHON) doc/plots.py build/signoff/bidquadmixer/spec doc
+
+# RF port as Touchstone files, one s11 run at each corner (make -j3 touchstone)
+TOUCHSTONE_CORNERS := tt ss ss_cold ff ff_hot ss_rc_low_hot
+TOUCHSTONE_RUN = signoff sim $(CONFIG) s11 --corner {corner} --out build/touchstone-runs/{corner}
+
+touchstone: $(foreach corner,$(TOUCHSTONE_CORNERS),build/touchstone-runs/$(corner).log)
+	$(PYTHON) -m bqm.touchstone write doc/touchstone \
+	  $(foreach corner,$(TOUCHSTONE_CORNERS),build/touchstone-runs/$(corner)/spec) \
+	  --config $(CONFIG) --command "$(TOUCHSTONE_RUN)"
+
+build/touchstone-runs/%.log: FORCE layout
+	@mkdir -p $(@D)
+	$(subst {corner},$*,$(TOUCHSTONE_RUN)) > $@ 2>&1
+	@grep -h "^s11 " $@
+
+# the sign-off's s11 runs written afresh into build/touchstone and compared with doc/touchstone
+touchstone-check: venv
+	$(PYTHON) -m bqm.touchstone check build/signoff/bidquadmixer/spec \
+	  --config signoff/bidquadmixer.toml --command "signoff run signoff/bidquadmixer.toml"
+
+# Smith chart from doc/touchstone and the s11_transient runs of a spec folder
+SMITH_SPEC ?= build/signoff/bidquadmixer/spec
+
+smith-plot: venv
+	$(PYTHON) doc/plots.py --smith $(SMITH_SPEC) doc --config $(CONFIG)
 
 # long runs, recorded in doc/, not part of CI
 load-offset-300:
@@ -128,6 +153,27 @@ crossings: $(CROSSING_RUNS)
 build/crossings/%.log: FORCE layout
 	@mkdir -p $(@D)
 	signoff sim benches/crossings.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) --out build/crossings/$* > $@ 2>&1
+
+# input match against the pad capacitance of each RF pin at the worst S11 corner and at tt, then the
+# gate coil that restores it at 150 fF a pin
+# Each sweep runs three points side by side, and the coil sweep waits for the other so that no more run at once.
+PAD_CORNERS := ff_hot,tt
+PAD_CAP := 0,50f,100f,150f,200f,250f,300f
+PAD_COIL_CAP := 150f
+PAD_COIL := 8.2n,8.3n,8.4n,8.5n,8.6n,8.7n,8.8n,8.9n,9.0n,9.1n,9.2n,9.3n,9.4n
+
+pad-cap: build/pad_cap/cap.log build/pad_cap/coil.log
+	$(PYTHON) -m bqm.pad_cap build/pad_cap/cap/spec/s11_pad build/pad_cap/coil/spec/s11_pad --coil-cap $(PAD_COIL_CAP)
+
+build/pad_cap/cap.log: FORCE layout
+	@mkdir -p $(@D)
+	signoff sim benches/cross_checks.toml s11_pad --corner $(PAD_CORNERS) --at cpad=$(PAD_CAP) --at lg=8.2n \
+	  -j 3 --out build/pad_cap/cap > $@ 2>&1
+
+build/pad_cap/coil.log: FORCE layout | build/pad_cap/cap.log
+	@mkdir -p $(@D)
+	signoff sim benches/cross_checks.toml s11_pad --corner $(PAD_CORNERS) --at cpad=$(PAD_COIL_CAP) --at lg=$(PAD_COIL) \
+	  -j 3 --out build/pad_cap/coil > $@ 2>&1
 
 FORCE:
 

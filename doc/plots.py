@@ -1,6 +1,7 @@
 # Datasheet plots
 
 import argparse
+import functools
 import math
 import re
 import sys
@@ -12,10 +13,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+import skrf  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from bqm import fft  # noqa: E402
+from bqm import fft, touchstone  # noqa: E402
 
 BAND_HZ = (1.7e9, 1.9e9)
 BAND_RF_HZ = (1.72e9, 1.76e9, 1.80e9, 1.84e9, 1.88e9, 1.90e9)
@@ -26,8 +28,9 @@ SPECTRUM_RANGE_HZ = (10e6, 10e9)
 MARGINS = ("switch_margin_v", "gm_margin_v", "follower_margin_v", "sink_margin_v", "bleed_margin_v")
 PLOTS = ("s11", "gain", "iip3", "spectrum", "headroom")
 FIGURE_SIZE = (6, 3.5)
+SMITH_SIZE = (6, 4)
+SMITH_RANGE = 0.5
 DPI = 100
-EXTRACTED = re.compile(r"(?m)^\* bqm_core, extracted by ")
 BAND_RUN = re.compile(r"(?P<corner>\w+)@(?P<rf>[^@]+)")
 BAND_POINT = re.compile(r"(?P<corner>\w+?)_lo_hz_(?P<lo>[^_]+)_rf_hz_(?P<rf>[^_]+)")
 
@@ -99,7 +102,7 @@ def read_figure(path, name):
 
 def netlist_source(folder):
     """Whether a deck's run simulated the extracted core or its schematic."""
-    return "extracted layout" if EXTRACTED.search(read_text(folder / "cells.spice")) else "schematic"
+    return touchstone.netlist_source(read_text(folder / "cells.spice"))
 
 
 def common_source(sources):
@@ -281,6 +284,53 @@ def read_band(band, corners, rows):
             "limit": find_row(rows, "band_edge.cg_min_db", "min")["min"]}
 
 
+def short_tree(tree):
+    """'git commit HASH, clean' as 'commit abc1234', keeping what follows the hash."""
+    match = re.fullmatch(r"git commit (?P<commit>[0-9a-f]{40})(?P<rest>.*)", tree)
+    return f"commit {match['commit'][:7]}{match['rest']}" if match else tree
+
+
+def read_smith(spec, corners, rows, touchstone_dir):
+    """Static S11 over the band from the Touchstone files, and the LO-running S11 of the s11_transient runs."""
+    curves, running, sources, trees = {}, {}, {}, set()
+    for corner in corners:
+        path = touchstone_dir / touchstone.FILE_NAME.format(corner=corner)
+        try:
+            data = touchstone.read_file(path)
+            sources[f"{corner} static"] = touchstone.comment_field(data, "Netlist", path).split(",")[0]
+            trees.add(short_tree(touchstone.comment_field(data, "Tree", path)))
+        except touchstone.TouchstoneError as error:
+            raise PlotError(str(error)) from None
+        at = np.flatnonzero(np.isclose(data["frequency"], fft.S11_HZ, rtol=1e-9))
+        if at.size != 1:
+            raise PlotError(f"{path}: no point at {fft.S11_HZ / 1e9:g} GHz")
+        curves[corner] = (data["frequency"], data["s11"], int(at[0]))
+
+        # take the running S11, checked against the figure that was judged
+        folder = run_folder(spec, "s11_transient", corner)
+        post = folder / "post.log"
+        value = complex(read_figure(post, "s11_re"), read_figure(post, "s11_im"))
+        judged = read_figure(post, "s11_db")
+        if value == 0 or abs(20 * np.log10(abs(value)) - judged) > 0.02:
+            raise PlotError(f"{post}: s11_re and s11_im give {20 * np.log10(max(abs(value), 1e-12)):.4f} dB "
+                            f"but s11_db = {judged:.4f}")
+        running[corner] = value
+        sources[f"{corner} running"] = netlist_source(folder)
+
+    limits = {find_row(rows, f"{bench}.s11_db", "max")["max"] for bench in ("s11", "s11_transient")}
+    if len(limits) != 1:
+        raise PlotError(f"the static and the running S11 have different limits ({sorted(limits)})")
+    runs = (f"LO static from {display_path(touchstone_dir)} ({', '.join(sorted(trees))})",
+            f"LO running from the s11_transient runs in {display_path(spec)}")
+    return {"curves": curves, "running": running, "source": common_source(sources), "runs": runs,
+            "limit": limits.pop()}
+
+
+def display_path(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
 # drawing
 
 def new_figure(title, source, corners):
@@ -406,17 +456,49 @@ def draw_band(data, corners):
     return figure
 
 
+def draw_smith(data, corners):
+    figure, axes = plt.subplots(figsize=SMITH_SIZE, dpi=DPI)
+    skrf.plotting.smith(ax=axes, chart_type="z", draw_labels=True, ref_imm=1.0)
+    for text in axes.texts:
+        text.set_fontsize(6)
+    static, running = data["runs"]
+    axes.set_title(f"S11, 100 ohm differential, {BAND_HZ[0] / 1e9:g} to {BAND_HZ[1] / 1e9:g} GHz, {data['source']}\n"
+                   f"corners {', '.join(corners)}\n{static}\n{running}", fontsize=7)
+
+    # draw each corner's band, its static point and its running point at the same frequency
+    for index, corner in enumerate(corners):
+        frequency, s11, at = data["curves"][corner]
+        color = f"C{index}"
+        axes.plot(s11.real, s11.imag, color=color, linewidth=1.2, label=corner)
+        axes.plot(s11[at].real, s11[at].imag, "o", color=color, markersize=5)
+        axes.plot(data["running"][corner].real, data["running"][corner].imag, "*", color=color, markersize=8)
+    radius = 10 ** (data["limit"] / 20)
+    axes.add_patch(plt.Circle((0, 0), radius, fill=False, color="red", linestyle="--", linewidth=1))
+
+    # explain the markers once
+    axes.plot([], [], "o", color="0.3", markersize=5, label=f"{fft.S11_HZ / 1e9:g} GHz, LO static")
+    axes.plot([], [], "*", color="0.3", markersize=8, label=f"{fft.S11_HZ / 1e9:g} GHz, LO running")
+    axes.plot([], [], color="red", linestyle="--", linewidth=1, label=f"limit {data['limit']:g} dB")
+    axes.set_xlim(-SMITH_RANGE, SMITH_RANGE)
+    axes.set_ylim(-SMITH_RANGE, SMITH_RANGE)
+    axes.set_aspect("equal")
+    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.02, 0.5))
+    return figure
+
+
 READERS = {"s11": read_s11, "gain": read_gain, "iip3": read_iip3, "spectrum": read_spectrum, "headroom": read_headroom,
            "band": read_band}
 DRAWERS = {"s11": draw_s11, "gain": draw_gain, "iip3": draw_iip3, "spectrum": draw_spectrum, "headroom": draw_headroom,
-           "band": draw_band}
+           "band": draw_band, "smith": draw_smith}
 FILES = {"s11": "bqm_s11.png", "gain": "bqm_conversion_gain.png", "iip3": "bqm_iip3.png",
-         "spectrum": "bqm_if_spectrum.png", "headroom": "bqm_headroom.png", "band": "bqm_band_gain.png"}
+         "spectrum": "bqm_if_spectrum.png", "headroom": "bqm_headroom.png", "band": "bqm_band_gain.png",
+         "smith": "bqm_smith.png"}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet plots from a sign-off run, "
-                                                 "or with --band the gain across the band from make band.")
+                                                 "with --band the gain across the band from make band, "
+                                                 "or with --smith the RF port's S11 on a Smith chart.")
     parser.add_argument("spec", nargs="?", type=Path,
                         help="spec folder of the run (default build/signoff/bidquadmixer/spec), "
                              "or with --band the folder of make band's runs (default build/band)")
@@ -426,14 +508,21 @@ def main(argv=None):
     parser.add_argument("--only", help=f"some of the plots, with commas between them: {', '.join(PLOTS)}")
     parser.add_argument("--band", action="store_true",
                         help=f"draw only {FILES['band']}, one curve per corner, from make band's runs")
+    parser.add_argument("--smith", action="store_true",
+                        help=f"draw only {FILES['smith']} from the Touchstone files and the spec folder's "
+                             "s11_transient runs")
+    parser.add_argument("--touchstone", type=Path, default=ROOT / "doc" / "touchstone",
+                        help="folder of the Touchstone files for --smith (default doc/touchstone)")
     args = parser.parse_args(argv)
 
     if args.spec is None:
         args.spec = ROOT / ("build/band" if args.band else "build/signoff/bidquadmixer/spec")
-    if args.band:
+    if args.band and args.smith:
+        parser.error("--band does not go with --smith")
+    if args.band or args.smith:
         if args.only:
-            parser.error("--only does not go with --band")
-        chosen = ["band"]
+            parser.error(f"--only does not go with --{'band' if args.band else 'smith'}")
+        chosen = ["band" if args.band else "smith"]
     else:
         chosen = args.only.split(",") if args.only else list(PLOTS)
         if unknown := [name for name in chosen if name not in PLOTS]:
@@ -449,9 +538,10 @@ def main(argv=None):
         print(f"plots: error: {error}", file=sys.stderr)
         return 1
     print(f"plots: {args.spec}, corners {', '.join(corners)}")
+    readers = {**READERS, "smith": functools.partial(read_smith, touchstone_dir=args.touchstone)}
     for name in chosen:
         try:
-            found[name] = READERS[name](args.spec, corners, rows)
+            found[name] = readers[name](args.spec, corners, rows)
             print(f"  read {name} ({found[name]['source']})")
         except PlotError as error:
             errors.append(f"{name}: {error}")
