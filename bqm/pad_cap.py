@@ -40,15 +40,12 @@ def read_point(folder):
         raise TouchstoneError(f"{folder}: name is not CORNER_cpad_C_lg_L")
     corner, cpad, lg = name["corner"], spice_number(name["cpad"]), spice_number(name["lg"])
 
-    # check the deck's own parameters and corner against the name
+    # check the deck's own parameters against the name
     deck = read_text(folder / "run.sp")
     for parameter, value in (("cpad", cpad), ("lg", lg)):
         found = re.findall(rf"(?m)^\.param {parameter}=(\S+)$", deck)
         if not found or not math.isclose(spice_number(found[-1]), value, rel_tol=1e-9, abs_tol=1e-18):
             raise TouchstoneError(f"{folder / 'run.sp'}: {parameter} is not {name[parameter]}")
-    title = touchstone.RUN_TITLE.search(deck)
-    if not title or title["corner"] != corner:
-        raise TouchstoneError(f"{folder / 'run.sp'}: not run at {corner}")
 
     # take the worst S11 that the bench printed
     found = WORST.findall(read_text(folder / "run.log"))

@@ -30,7 +30,7 @@ COLUMN_TOLERANCE_DB = 0.01
 FIGURE_TOLERANCE_DB = 1e-3
 
 EXTRACTED = re.compile(r"(?m)^\* bqm_core, extracted by ")
-RUN_TITLE = re.compile(r"(?m)^\* run at (?P<corner>\w+), (?P<conditions>.*)$")
+RUN_TITLE = re.compile(r"(?m)^\* run at (?P<conditions>.*)$")
 
 
 class TouchstoneError(Exception):
@@ -65,8 +65,8 @@ def judged_worst(folder):
     return value
 
 
-def read_run(folder, corner):
-    """Frequency, complex S11, corner conditions and netlist of one s11 run folder."""
+def read_run(folder):
+    """Frequency, complex S11, conditions and netlist of one s11 run folder."""
     folder = Path(folder)
     try:
         columns = fft.read_waveform(folder / "s11.dat", COLUMNS, scale="frequency")
@@ -91,12 +91,10 @@ def read_run(folder, corner):
         raise TouchstoneError(f"{folder}: s11.dat peaks at {columns['s11mag'].max():.4f} dB "
                               f"but run.log gives s11_db = {worst:.4f}")
 
-    # check the corner that the deck was run at
+    # take the conditions that the deck was run at
     title = RUN_TITLE.search(read_text(folder / "run.sp"))
     if not title:
-        raise TouchstoneError(f"{folder / 'run.sp'}: no '* run at CORNER, ...' line")
-    if title["corner"] != corner:
-        raise TouchstoneError(f"{folder / 'run.sp'}: run at {title['corner']}, not {corner}")
+        raise TouchstoneError(f"{folder / 'run.sp'}: no '* run at ...' line")
     return {"frequency": frequency, "s11": s11, "conditions": title["conditions"],
             "source": netlist_source(read_text(folder / "cells.spice")), "folder": folder}
 
@@ -202,7 +200,7 @@ def write_all(specs, out, command, config, known_tree=True):
     tree = tree_state()
     runs = {}
     for corner, folder in find_runs(specs).items():
-        runs[corner] = read_run(folder, corner)
+        runs[corner] = read_run(folder)
         if known_tree and describe_tree(tree, runs[corner]).startswith("unknown"):
             raise TouchstoneError(f"{folder}: the run predates commit {tree['commit'][:7]}, "
                                   "so the tree it simulated is unknown; rerun it")

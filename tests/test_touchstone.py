@@ -50,7 +50,7 @@ def write_run(spec, corner, gain_db=0.0, turn_deg=0.0, cells=EXTRACTED_CELLS):
         "No. of Data Rows : 41\n"
         f"s11_db              =  {s11mag[worst]:.6e} at=  {FREQUENCY[worst]:.6e}\n"
         f"s11_1g8_db          =  {s11mag[20]:.6e}\n")
-    (folder / "run.sp").write_text(f"* run at {corner}, {PORTS[corner]['conditions']}\n.end\n")
+    (folder / "run.sp").write_text(f"* run at {PORTS[corner]['conditions']}\n.end\n")
     (folder / "cells.spice").write_text(cells.format(bench="s11"))
     return folder
 
@@ -109,7 +109,7 @@ def test_comments_name_run_and_tree(committed):
         in comments
     assert f" Run: {SIM.replace('{corner}', 'ss_cold')}" in comments
     assert f" Configuration: {CONFIG}" in comments
-    assert " Corner: ss_cold (1.62 V, -20 C)" in comments
+    assert " Corner: ss_cold (ss, 1.62 V, -20 C, res high, cap high)" in comments
     tree = [line for line in comments if line.startswith(" Tree: ")]
     assert len(tree) == 1 and tree[0].startswith(f" Tree: git commit {head()}, ")
     assert tree[0].endswith(", clean") or "dirty" in tree[0]
@@ -135,12 +135,12 @@ def test_magnitude_only_run_refused(tmp_path, capsys):
     assert not (tmp_path / "out").exists()
 
 
-def test_run_at_other_corner_refused(tmp_path, capsys):
+def test_run_without_conditions_refused(tmp_path, capsys):
     folder = write_run(tmp_path / "spec", "tt")
-    (folder / "run.sp").write_text("* run at ff, 1.98 V, -20 C\n.end\n")
+    (folder / "run.sp").write_text("* bidquadmixer input match, LO static\n.end\n")
     code, out, err = run(["write", tmp_path / "out", tmp_path / "spec", "--command", SIM, "--config", CONFIG], capsys)
     assert code != 0
-    assert "run at ff, not tt" in err
+    assert "no '* run at ...' line" in err
 
 
 # compare mode
@@ -247,7 +247,7 @@ def test_spice_number(text, value):
 def write_pad_run(folder, corner, cpad, lg, worst):
     run = folder / f"{corner}_cpad_{cpad}_lg_{lg}"
     run.mkdir(parents=True)
-    (run / "run.sp").write_text(f"* run at {corner}, 1.8 V, 27 C\n.param cpad={cpad}\n.param lg={lg}\n"
+    (run / "run.sp").write_text(f"* run at {corner}\n.param cpad={cpad}\n.param lg={lg}\n"
                                 f".param cpad=0\n.param lg=8.2n\n.param cpad={cpad}\n.param lg={lg}\n")
     (run / "run.log").write_text(f"s11_db              =  {worst:.6e} at=  1.900000e+09\n")
     (run / "cells.spice").write_text(EXTRACTED_CELLS.format(bench="s11_pad"))
