@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := conversion band_edge s11 s11_transient mismatch model sleep wake_up
 BLOCKS  := block_bias block_lo_buffer block_gm block_quad block_load
 
-.PHONY: all venv test pytest layout signoff benches blocks $(BENCHES) $(BLOCKS) layout-png load-offset-300 mismatch-300 mismatch-corners two-tone band band-plot crossings wake-up ledger plots clean
+.PHONY: all venv test pytest layout signoff benches blocks $(BENCHES) $(BLOCKS) layout-png load-offset-300 mismatch-300 mismatch-corners two-tone band band-plot compression compression-plot crossings wake-up ledger plots clean
 
 all: test
 
@@ -103,6 +103,26 @@ build/band/%.log: FORCE layout
 
 band-plot: venv
 	$(PYTHON) doc/plots.py --band build/band doc --config $(CONFIG)
+
+# input 1 dB compression at every corner, the RF stepped in available power (make -j3 compression)
+COMPRESSION_CORNERS := tt ss ss_cold ff ff_hot ss_rc_low_hot
+COMPRESSION_DBM := -30 -20 -15 -12 -10 -5
+COMPRESSION_RUNS := $(foreach corner,$(COMPRESSION_CORNERS),$(foreach level,$(COMPRESSION_DBM),build/compression/$(corner)@$(level).log))
+
+compression: $(COMPRESSION_RUNS)
+	@grep -h "^cpu_s" $(COMPRESSION_RUNS)
+	$(PYTHON) -m bqm.compression build/compression --corners $(COMPRESSION_CORNERS) --levels $(COMPRESSION_DBM) \
+	  --csv build/compression/compression.csv
+
+# The upper levels miss rows such as headroom, so signoff's non-zero exit is taken when the log
+# shows a missed row. The reader then checks every run's waveform.
+build/compression/%.log: FORCE layout
+	@mkdir -p $(@D)
+	/usr/bin/time -f "cpu_s $* = %U user %S system" signoff sim $(CONFIG) conversion --corner $(word 1,$(subst @, ,$*)) \
+	  --at prf_dbm=$(word 2,$(subst @, ,$*)) --out build/compression/$* > $@ 2>&1 || grep -q "^row [a-z0-9_]*, missed:" $@
+
+compression-plot: venv
+	$(PYTHON) doc/plots.py --compression build/compression/compression.csv doc --config $(CONFIG)
 
 # wake-up at every corner, recorded in the datasheet (make -j6 wake-up); CI runs the slowest corner alone
 WAKE_CORNERS := tt ss ss_cold ff ff_hot ss_rc_low_hot

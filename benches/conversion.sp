@@ -16,8 +16,11 @@ vsupply vdd 0 {vdd}
 iref vdd ibias 100u
 ven en 0 {vdd}
 
-* RF: -30 dBm available at 1.82 GHz, floating 100 ohm differential
-vrf sp sn sin(0 28.28m 1.82G)
+* available RF power in dBm, -30 unless make compression sets it
+.param prf_dbm=-30
+
+* RF: 1.82 GHz, floating 100 ohm differential, EMF sqrt(8 * 100 ohm * P) peak
+vrf sp sn sin(0 {sqrt(0.8) * pow(10, prf_dbm / 20)} 1.82G)
 rsp sp rf_p 50
 rsn sn rf_n 50
 
@@ -70,6 +73,7 @@ set num_threads=1
 * KLU gives the same figures about a tenth faster. The model's states deck keeps the default solver, which .noise needs.
 option klu
 save rf_p rf_n if_i_p if_i_n if_q_p if_q_n vsupply#branch
+save sp sn
 save l.xdut.xls_ip.l1#branch l.xdut.xls_in.l1#branch l.xdut.xls_qp.l1#branch l.xdut.xls_qn.l1#branch
 * headroom probe voltages and saturation voltages
 foreach dev sw_i1 sw_i2 sw_i3 sw_i4 sw_q1 sw_q2 sw_q3 sw_q4 gm_ip gm_in gm_qp gm_qn fol_ip fol_in fol_qp fol_qn sink_ip sink_in sink_qp sink_qn
@@ -131,9 +135,10 @@ let rf = v(rf_p) - v(rf_n)
 let if_i = v(if_i_p) - v(if_i_n)
 let if_q = v(if_q_p) - v(if_q_n)
 let idd = i(vsupply)
+let vs = v(sp) - v(sn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata conversion.dat rf if_i if_q idd
+wrdata conversion.dat rf if_i if_q idd vs
 .endc
 .end
