@@ -1,6 +1,7 @@
 # Datasheet plots
 
 import argparse
+import csv
 import math
 import re
 import sys
@@ -30,6 +31,9 @@ DPI = 100
 EXTRACTED = re.compile(r"(?m)^\* bqm_core, extracted by ")
 BAND_RUN = re.compile(r"(?P<corner>\w+)@(?P<rf>[^@]+)")
 BAND_POINT = re.compile(r"(?P<corner>\w+?)_lo_hz_(?P<lo>[^_]+)_rf_hz_(?P<rf>[^_]+)")
+COMPRESSION_CORNERS = ("tt", "ss", "ff_hot")
+COMPRESSION_FIELDS = ("corner", "netlist", "prf_dbm", "cg_i_db", "cg_q_db", "cg_min_db", "p1db_dbm", "low_dbm",
+                      "high_dbm")
 
 
 class PlotError(Exception):
@@ -281,6 +285,61 @@ def read_band(band, corners, rows):
             "limit": find_row(rows, "band_edge.cg_min_db", "min")["min"]}
 
 
+def read_number(path, line, name, text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise PlotError(f"{path}: line {line}: {name} is {text!r}, not a number")
+    return value
+
+
+def read_compression(path, corners, rows):
+    """Lower of I and Q gain against available input power, and the P1dB, from make compression's CSV."""
+    text = read_text(path)
+    table = list(csv.reader(text.splitlines()))
+    if not table or tuple(table[0]) != COMPRESSION_FIELDS:
+        raise PlotError(f"{path}: header is not {','.join(COMPRESSION_FIELDS)}")
+
+    # collect each corner's levels
+    found, sources = {}, {}
+    for line, fields in enumerate(table[1:], 2):
+        if len(fields) != len(COMPRESSION_FIELDS):
+            raise PlotError(f"{path}: line {line}: {len(fields)} fields, header has {len(COMPRESSION_FIELDS)}")
+        row = dict(zip(COMPRESSION_FIELDS, fields))
+        corner = row["corner"]
+        if corner not in corners:
+            raise PlotError(f"{path}: line {line}: {corner} is not a corner of the configuration")
+        numbers = {name: read_number(path, line, name, row[name]) for name in COMPRESSION_FIELDS[2:]}
+        if abs(min(numbers["cg_i_db"], numbers["cg_q_db"]) - numbers["cg_min_db"]) > 1e-3:
+            raise PlotError(f"{path}: line {line}: cg_min_db is not the lower of cg_i_db and cg_q_db")
+        p1db = tuple(numbers[name] for name in ("p1db_dbm", "low_dbm", "high_dbm"))
+        point = found.setdefault(corner, {"levels": {}, "p1db": p1db})
+        if point["p1db"] != p1db:
+            raise PlotError(f"{path}: line {line}: {corner} has a second P1dB")
+        if numbers["prf_dbm"] in point["levels"]:
+            raise PlotError(f"{path}: line {line}: {corner} at {numbers['prf_dbm']:g} dBm is listed twice")
+        point["levels"][numbers["prf_dbm"]] = numbers["cg_min_db"]
+        if row["netlist"] not in ("extracted layout", "schematic"):
+            raise PlotError(f"{path}: line {line}: netlist {row['netlist']!r} is not extracted layout or schematic")
+        if corner in COMPRESSION_CORNERS:
+            sources[f"{corner} at {numbers['prf_dbm']:g} dBm"] = row["netlist"]
+
+    # every plotted corner, its P1dB between two of its levels
+    missing = [corner for corner in COMPRESSION_CORNERS if corner not in found]
+    if missing:
+        raise PlotError(f"{path}: no rows of {', '.join(missing)}")
+    curves = {}
+    for corner in COMPRESSION_CORNERS:
+        levels = sorted(found[corner]["levels"])
+        p1db, low, high = found[corner]["p1db"]
+        if len(levels) < 2 or low not in levels or high not in levels or not low <= p1db <= high:
+            raise PlotError(f"{path}: {corner} P1dB {p1db:g} dBm is not between two of its levels")
+        curves[corner] = (np.array(levels), np.array([found[corner]["levels"][level] for level in levels]), p1db)
+    return {"curves": curves, "source": common_source(sources)}
+
+
 # drawing
 
 def new_figure(title, source, corners):
@@ -406,34 +465,70 @@ def draw_band(data, corners):
     return figure
 
 
+def draw_compression(data, corners):
+    figure, axes = new_figure("Conversion gain from half the source EMF, lower of I and Q, RF 1.82 GHz",
+                              f"{data['source']}, make compression", COMPRESSION_CORNERS)
+    for corner in COMPRESSION_CORNERS:
+        levels, gain, p1db = data["curves"][corner]
+        line, = axes.plot(levels, gain, marker="o", markersize=3, linewidth=1.2,
+                          label=f"{corner}, P1dB {p1db:.1f} dBm")
+
+        # mark the P1dB on the curve
+        axes.axvline(p1db, color=line.get_color(), linestyle=":", linewidth=0.8)
+        axes.plot(p1db, np.interp(p1db, levels, gain), "v", color=line.get_color(), markersize=6)
+
+    levels = np.concatenate([curve[0] for curve in data["curves"].values()])
+    gains = np.concatenate([curve[1] for curve in data["curves"].values()])
+    axes.set_xlim(levels.min() - 1, levels.max() + 1)
+    axes.set_ylim(gains.min() - 2, gains.max() + 2)
+    axes.set_xlabel("Available input power (dBm)", fontsize=8)
+    axes.set_ylabel("Gain (dB)", fontsize=8)
+    axes.legend(fontsize=7, loc="lower left")
+    return figure
+
+
 READERS = {"s11": read_s11, "gain": read_gain, "iip3": read_iip3, "spectrum": read_spectrum, "headroom": read_headroom,
-           "band": read_band}
+           "band": read_band, "compression": read_compression}
 DRAWERS = {"s11": draw_s11, "gain": draw_gain, "iip3": draw_iip3, "spectrum": draw_spectrum, "headroom": draw_headroom,
-           "band": draw_band}
+           "band": draw_band, "compression": draw_compression}
 FILES = {"s11": "bqm_s11.png", "gain": "bqm_conversion_gain.png", "iip3": "bqm_iip3.png",
-         "spectrum": "bqm_if_spectrum.png", "headroom": "bqm_headroom.png", "band": "bqm_band_gain.png"}
+         "spectrum": "bqm_if_spectrum.png", "headroom": "bqm_headroom.png", "band": "bqm_band_gain.png",
+         "compression": "bqm_compression.png"}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet plots from a sign-off run, "
-                                                 "or with --band the gain across the band from make band.")
+                                                 "with --band the gain across the band from make band, "
+                                                 "or with --compression the gain against input power "
+                                                 "from make compression.")
     parser.add_argument("spec", nargs="?", type=Path,
                         help="spec folder of the run (default build/signoff/bidquadmixer/spec), "
-                             "or with --band the folder of make band's runs (default build/band)")
+                             "with --band the folder of make band's runs (default build/band), "
+                             "or with --compression make compression's CSV (default build/compression/compression.csv)")
     parser.add_argument("out", nargs="?", type=Path, default=ROOT / "doc", help="folder for the PNGs (default doc)")
     parser.add_argument("--config", type=Path, default=ROOT / "signoff/bidquadmixer.toml",
                         help="configuration that gives the corners and limits")
     parser.add_argument("--only", help=f"some of the plots, with commas between them: {', '.join(PLOTS)}")
     parser.add_argument("--band", action="store_true",
                         help=f"draw only {FILES['band']}, one curve per corner, from make band's runs")
+    parser.add_argument("--compression", action="store_true",
+                        help=f"draw only {FILES['compression']}, at {', '.join(COMPRESSION_CORNERS)}, "
+                             "from make compression's CSV")
     args = parser.parse_args(argv)
 
+    if args.band and args.compression:
+        parser.error("--band does not go with --compression")
     if args.spec is None:
-        args.spec = ROOT / ("build/band" if args.band else "build/signoff/bidquadmixer/spec")
-    if args.band:
+        if args.band:
+            args.spec = ROOT / "build/band"
+        elif args.compression:
+            args.spec = ROOT / "build/compression/compression.csv"
+        else:
+            args.spec = ROOT / "build/signoff/bidquadmixer/spec"
+    if args.band or args.compression:
         if args.only:
-            parser.error("--only does not go with --band")
-        chosen = ["band"]
+            parser.error(f"--only does not go with {'--band' if args.band else '--compression'}")
+        chosen = ["band" if args.band else "compression"]
     else:
         chosen = args.only.split(",") if args.only else list(PLOTS)
         if unknown := [name for name in chosen if name not in PLOTS]:
@@ -443,7 +538,10 @@ def main(argv=None):
     errors, found = [], {}
     try:
         corners, rows = read_config(args.config)
-        if not args.spec.is_dir():
+        if args.compression:
+            if not args.spec.is_file():
+                raise PlotError(f"{args.spec}: no such compression CSV")
+        elif not args.spec.is_dir():
             raise PlotError(f"{args.spec}: no such {'band' if args.band else 'spec'} folder")
     except PlotError as error:
         print(f"plots: error: {error}", file=sys.stderr)
