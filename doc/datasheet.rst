@@ -275,12 +275,13 @@ Performance
      - 0.24
      - model and extracted
 
-The figures come from ``make signoff`` on commit 872c1a7
+The figures come from ``make signoff`` on commit 2628659
 (``build/signoff/bidquadmixer/spec`` there), which gave SIGNOFF PASS for the
-mixer and for each drawn cell. The runs outside CI named below
-(``make band``, ``make mismatch-corners``, ``make two-tone``) were made on
-commits 74ca4b7 and 8ce5217, before the LO buffer and the bias cell were drawn
-and before the power-down switches, and were not repeated. The model's gain
+mixer and for each drawn cell. Of the runs outside CI named below,
+``make mismatch-corners`` and ``make two-tone`` were made on commits 74ca4b7
+and 8ce5217, before the LO buffer and the bias cell were drawn and before the
+power-down switches, and were not repeated. ``make band``, ``make compression``,
+``make touchstone`` and ``make pad-cap`` ran on the signed-off circuit. The model's gain
 meets the 0.5 dB agreement limit at every corner, 0.24 to 0.46 dB above the
 transistors. The LO-sum product at 3.6 GHz on the load nodes is rejected by
 38.5 to 46.2 dB differentially and by 19.0 to 24.5 dB in common mode against
@@ -431,9 +432,11 @@ What the power-down does not cover:
 Gain across the band
 ~~~~~~~~~~~~~~~~~~~~
 
-``make -j3 band`` runs the band-edge transient with the RF at 1.72, 1.76,
-1.80, 1.84, 1.88 and 1.90 GHz and the LO 20 MHz below, at every corner, on the
-extracted core. The lower of the I and Q gains, in dB:
+``make -j3 band`` runs the band-edge transient with the RF at 1.70, 1.72,
+1.76, 1.80, 1.84, 1.88 and 1.90 GHz and the LO 20 MHz below, at every corner,
+on the three extracted cells. The lower of the I and Q gains, in dB, from
+``make -j2 band`` started on commit 5b89596 (the circuit did not change while
+it ran):
 
 .. list-table::
    :header-rows: 1
@@ -445,51 +448,59 @@ extracted core. The lower of the I and Q gains, in dB:
      - ff
      - ff_hot
      - ss_rc_low_hot
+   * - 1.70
+     - 19.13
+     - 19.28
+     - 20.08
+     - 19.50
+     - 16.88
+     - 17.30
    * - 1.72
-     - 19.14
-     - 19.16
-     - 19.90
-     - 19.69
-     - 17.05
-     - 17.21
+     - 19.09
+     - 19.26
+     - 20.03
+     - 19.50
+     - 16.88
+     - 17.29
    * - 1.76
-     - 18.98
-     - 19.05
-     - 19.74
-     - 19.60
-     - 16.94
-     - 17.12
-   * - 1.80
-     - 18.72
-     - 18.84
-     - 19.49
+     - 18.94
+     - 19.15
+     - 19.87
      - 19.41
-     - 16.69
-     - 16.92
+     - 16.78
+     - 17.20
+   * - 1.80
+     - 18.68
+     - 18.94
+     - 19.62
+     - 19.22
+     - 16.54
+     - 17.00
    * - 1.84
-     - 18.37
-     - 18.53
-     - 19.16
-     - 19.11
-     - 16.33
-     - 16.62
+     - 18.34
+     - 18.64
+     - 19.29
+     - 18.92
+     - 16.18
+     - 16.70
    * - 1.88
-     - 17.94
-     - 18.14
-     - 18.76
-     - 18.73
-     - 15.86
-     - 16.22
-   * - 1.90
-     - 17.70
-     - 17.93
+     - 17.91
+     - 18.25
+     - 18.90
      - 18.54
-     - 18.52
-     - 15.59
-     - 16.00
+     - 15.72
+     - 16.30
+   * - 1.90
+     - 17.68
+     - 18.03
+     - 18.68
+     - 18.32
+     - 15.46
+     - 16.08
 
 The gain falls toward the upper band edge at every corner and stays at least
-15.59 dB, above the 15 dB stretch.
+15.46 dB (ff_hot, 1.90 GHz), above the 15 dB stretch. The 1.90 GHz figures
+equal the sign-off's band-edge row.
 
 .. image:: bqm_band_gain.png
    :alt: Conversion gain against RF frequency by corner
@@ -657,6 +668,352 @@ and that of the switch fingers on the IF side. The estimate is 5.37 dB
 (ff) to 7.02 dB (ff_hot) against the 15 dB limit (model bench in the sign-off
 named above).
 
+Direct-conversion figures
+-------------------------
+
+In the receiver the mixer faces the antenna through the balun with no
+amplifier ahead of it. Its LO leakage at the RF port is therefore radiated,
+its compression sets what blockers it can take, and the board's match needs
+the port's S-parameters. The specification names none of these, so the
+figures below are the project's own.
+
+LO leakage at the RF port
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The LO leakage is the power that the LO puts into the source's 100 ohm at the
+RF port while the RF source is off, the largest of its components at 1 to 6
+times the LO (1.8 to 10.8 GHz). Two project rows hold it to at most -57 dBm:
+``lo_leakage`` on every one of the 30 sign-off mismatch samples at tt, read
+from the mismatch bench's offset window (30 to 40 ns, RF port terminated), and
+``lo_leakage_typical`` at tt without mismatch, read from the RF-off window of
+s11_transient (20 to 30 ns). Both come from transients that the sign-off runs
+anyway. The -57 dBm is 10 dB under the general receiver spurious-emission
+requirement of 3GPP TS 36.101 ("Receiver spurious emissions", -47 dBm in 1 MHz
+from 1 to 12.75 GHz at the antenna connector). The 10 dB leaves room for your
+balun and board, which must not raise the leakage by more than that on its way
+to the antenna.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Median
+     - Worst
+     - Best
+     - Source
+   * - LO leakage, largest of 1 to 6 times the LO, 30 samples at tt (dBm)
+     - at most -57
+     - -70.61
+     - -64.58
+     - -78.08
+     - extracted
+   * - Common-mode voltage of the two pins at the LO, 30 samples at tt (mV)
+     -
+     - 0.21
+     - 0.41
+     -
+     - extracted
+
+The component at the LO is the largest in 23 of the 30 samples and the one at
+4 times the LO (7.2 GHz) in the other 7. Without mismatch the leakage is the
+same at every corner to within 0.9 dB, and always largest at the LO:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ff_hot
+     - ss_rc_low_hot
+     - Source
+   * - LO leakage, largest of 1 to 6 times the LO (dBm)
+     - -74.27
+     - -73.90
+     - -74.27
+     - -74.17
+     - -74.46
+     - -74.71
+     - extracted
+   * - Common-mode voltage at the LO (mV)
+     - 0.097
+     - 0.082
+     - 0.093
+     - 0.086
+     - 0.064
+     - 0.069
+     - extracted
+
+Both tables come from ``make signoff`` on commit 2628659. The row at tt is
+``lo_leakage_typical``. The other corners' figures are printed by the same
+bench and gate nothing. The mismatch-free figure of -74 dBm is the drawn
+layout's own, systematic leakage. The leakage stays on the extracted samples, because about 3 fF of
+unbalanced coupling from a switch gate to ``g_p`` would reach -57 dBm, and the
+schematic has none of the drawn wiring. The planted fault
+``switch_unit_on_opposite_lo`` (one unit of one switch strapped to the opposite
+LO bus) raises the typical figure to -44.06 dBm.
+
+Compression
+~~~~~~~~~~~
+
+``make -j3 compression`` runs the conversion bench at -30, -20, -15, -12, -10
+and -5 dBm of available RF power at every corner, on the extracted cells, and
+``bqm/compression.py`` reads the gain of each run against half the source EMF,
+that is against the available power, rather than against the port voltage,
+because the match moves with the level. The input 1 dB compression point is
+the available power at which the lower of the I and Q gains falls 1 dB below
+its value at -30 dBm, interpolated linearly between the two levels that
+bracket it. The figures come from ``make -j3 compression`` on commit 4e7787f,
+whose circuit is the one signed off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain at -30 dBm (dB)
+     - at -20 dBm
+     - at -15 dBm
+     - at -12 dBm
+     - at -10 dBm
+     - at -5 dBm
+     - Input P1dB (dBm)
+     - Between
+   * - tt
+     - 17.04
+     - 16.97
+     - 16.75
+     - 16.11
+     - 14.36
+     - 3.56
+     - -11.92
+     - -12 and -10 dBm
+   * - ss
+     - 17.29
+     - 17.19
+     - 16.58
+     - 14.21
+     - 10.59
+     - -9.76
+     - -14.63
+     - -15 and -12 dBm
+   * - ss_cold
+     - 18.27
+     - 18.16
+     - 17.29
+     - 14.16
+     - 9.99
+     - -12.84
+     - -14.98
+     - -15 and -12 dBm
+   * - ff
+     - 17.51
+     - 17.35
+     - 17.00
+     - 16.52
+     - 15.84
+     - 8.65
+     - -11.98
+     - -12 and -10 dBm
+   * - ff_hot
+     - 14.31
+     - 14.18
+     - 13.87
+     - 13.32
+     - 12.34
+     - 5.42
+     - -11.98
+     - -12 and -10 dBm
+   * - ss_rc_low_hot
+     - 15.21
+     - 15.14
+     - 14.90
+     - 14.22
+     - 12.82
+     - 5.15
+     - -11.98
+     - -12 and -10 dBm
+
+The gains are the lower of I and Q, which differ by at most 0.01 dB up to
+-10 dBm. Referred to the port voltage, as the conversion gain row is, the gain
+at -30 dBm reads 18.52 dB at tt and 16.38 dB at ff_hot. The difference is
+the factor 1 + S11 between the port voltage and half the EMF. The slow
+corners compress first, at -15.0 dBm (ss_cold) and -14.6 dBm (ss). Past
+-10 dBm the gain collapses at every corner. The headroom row holds at the
+-30 dBm of the sign-off only: in the same runs the least Vds - Vdsat fell
+below 0.1 V at -20 dBm at ss (0.067 V), ss_cold (0.064 V) and ss_rc_low_hot
+(0.055 V), and at -15 dBm at every corner.
+
+.. image:: bqm_compression.png
+   :alt: Conversion gain against available input power at tt, ss and ff_hot
+
+RF port and pin capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The RF port (``rf_p``, ``rf_n``) is matched to 100 ohm differential by the
+gate coils (8.2 nH, Q of 8), the I and Q transconductor gates in parallel and
+their source coils (1.5 nH each). The balun and the board see the port through
+its S-parameters, which are given here as Touchstone files, and through the
+pad and ESD capacitance that each pin adds ahead of the gate coil.
+
+Every figure below comes from the extracted cells (Magic, wiring capacitance
+only), with the coils and the wire loads between the cells as models.
+
+Touchstone files
+^^^^^^^^^^^^^^^^
+
+``doc/touchstone/`` holds one file for each corner, ``bqm_rf_CORNER.s1p``. Each
+is a one-port file in real and imaginary form against 100 ohm, with the 41
+points of the s11 testbench from 1.7 to 1.9 GHz, taken with the LO inputs held
+at DC through their 50 ohm. Its comment lines name the command, configuration
+and corner of the run, the git commit that was simulated and whether the tree
+was clean, and the netlist. The files are generated by ``bqm/touchstone.py``,
+so you should rerun it rather than edit them:
+
+.. code-block:: sh
+
+   make -j3 touchstone
+
+This runs the s11 testbench at the six corners, each with its own folder under
+``build/touchstone-runs/``, and writes ``doc/touchstone/``. ``make test`` runs
+``make touchstone-check`` after the sign-off. It writes the sign-off's own s11
+runs afresh into ``build/touchstone/`` and fails if a corner, a file or a
+frequency point is missing on either side, or if any point differs from the
+committed file by more than 0.1 dB in magnitude or 1 degree in phase. You must
+therefore regenerate and commit the files whenever a change moves S11 by more
+than that.
+
+The committed files come from ``make -j3 touchstone`` on commit f40c5d5.
+
+============= ================ ======================= ======================
+Corner        S11 at 1.8 GHz   S11 at 1.8 GHz (re, im) Worst, 1.7 to 1.9 GHz
+============= ================ ======================= ======================
+tt            -13.14 dB        -0.2198, -0.0155        -11.79 dB at 1.70 GHz
+ss            -12.83 dB        -0.2254, -0.0352        -11.31 dB at 1.70 GHz
+ss_cold       -13.85 dB        -0.2023, -0.0165        -12.31 dB at 1.70 GHz
+ff            -12.62 dB        -0.2282, -0.0516        -10.99 dB at 1.70 GHz
+ff_hot        -11.43 dB        -0.2667, -0.0290        -10.30 dB at 1.70 GHz
+ss_rc_low_hot -12.91 dB        -0.2238, -0.0325        -11.41 dB at 1.70 GHz
+============= ================ ======================= ======================
+
+Smith chart
+^^^^^^^^^^^
+
+.. image:: bqm_smith.png
+   :alt: S11 on a Smith chart by corner, LO static and running
+
+The chart shows each corner's S11 across the band with the LO static, from the
+Touchstone files, and marks the 1.8 GHz point. Beside each static point it
+marks the S11 at 1.8 GHz with the LO running, which the s11_transient testbench
+prints as ``s11_re`` and ``s11_im``. The dashed circle is the -8 dB limit of
+both rows. Draw it from the Touchstone files and the s11_transient runs of a
+spec folder:
+
+.. code-block:: sh
+
+   make smith-plot SMITH_SPEC=build/signoff/bidquadmixer/spec
+
+The plot fails if a Touchstone file or a corner's ``s11_re`` or ``s11_im`` is
+missing. The committed chart takes the LO-running points from the
+s11_transient runs of ``make signoff`` on commit 2628659.
+
+============= =============== ================ ===============
+Corner        S11, LO running s11_re           s11_im
+============= =============== ================ ===============
+tt            -15.29 dB       -0.1618          0.0584
+ss            -15.52 dB       -0.1618          0.0428
+ss_cold       -16.61 dB       -0.1323          0.0658
+ff            -15.50 dB       -0.1663          0.0230
+ff_hot        -13.11 dB       -0.2172          0.0410
+ss_rc_low_hot -15.03 dB       -0.1748          0.0288
+============= =============== ================ ===============
+
+At 1.8 GHz the running S11 lies 1.7 dB (ff_hot) to 2.9 dB (ff) below the static
+one.
+
+Pad capacitance
+^^^^^^^^^^^^^^^
+
+The pad and its ESD diodes load each RF pin with a capacitance to ground ahead
+of the gate coil. The testbench ``benches/s11_pad.sp`` is the s11 testbench
+with a capacitance ``cpad`` from each pin to ground and the gate coil set by
+``lg`` (default 8.2 nH), which it passes to ``bqm`` as the subcircuit parameter
+``lg``. It belongs to ``benches/cross_checks.toml`` and is not part of CI.
+
+.. code-block:: sh
+
+   make pad-cap
+
+This sweeps the capacitance from 0 to 300 fF a pin at ff_hot, the corner with
+the highest in-band S11 in the sign-off, and at tt, then sweeps the gate coil
+with 150 fF a pin, and prints both tables. The figures below come from
+``make pad-cap`` on commit 877785d. The 0 fF column equals the s11 testbench.
+
+====================== ============ ============
+Pad capacitance a pin  ff_hot       tt
+====================== ============ ============
+0 fF                   -10.30 dB    -11.79 dB
+50 fF                  -10.08 dB    -11.52 dB
+100 fF                 -9.87 dB     -11.25 dB
+150 fF                 -9.66 dB     -10.99 dB
+200 fF                 -9.46 dB     -10.74 dB
+250 fF                 -9.26 dB     -10.49 dB
+300 fF                 -9.06 dB     -10.25 dB
+====================== ============ ============
+
+The values are the worst S11 from 1.7 to 1.9 GHz with the 8.2 nH coil, and the
+worst point stays at 1.7 GHz. Each 50 fF costs about 0.2 dB at ff_hot and
+0.25 dB at tt. At ff_hot the worst S11 reaches -10 dB at 70 fF, interpolated
+between 50 fF (-10.08 dB) and 100 fF (-9.87 dB). Neither corner reaches -8 dB
+within 300 fF, and tt does not reach -10 dB there either. A wider sweep on the
+same commit (0 and 300 fF to 1 pF in 100 fF steps) puts -8 dB at 596 fF at
+ff_hot (between 500 and 600 fF) and at 845 fF at tt (between 800 and 900 fF),
+and -10 dB at 354 fF at tt (between 300 and 400 fF).
+
+A slightly larger gate coil restores the match, because the pad's shunt
+susceptance must be cancelled by a little more series inductance ahead of the
+gates. With 150 fF a pin:
+
+========= ============ ============
+Gate coil ff_hot       tt
+========= ============ ============
+8.2 nH    -9.66 dB     -10.99 dB
+8.3 nH    -9.91 dB     -11.29 dB
+8.4 nH    -10.16 dB    -11.58 dB
+8.5 nH    -10.41 dB    -11.88 dB
+8.6 nH    -10.65 dB    -12.18 dB
+8.7 nH    -10.90 dB    -12.41 dB
+8.8 nH    -10.95 dB    -12.21 dB
+8.9 nH    -10.80 dB    -12.00 dB
+9.0 nH    -10.64 dB    -11.77 dB
+9.1 nH    -10.47 dB    -11.54 dB
+9.2 nH    -10.29 dB    -11.30 dB
+9.3 nH    -10.10 dB    -11.05 dB
+9.4 nH    -9.91 dB     -10.81 dB
+========= ============ ============
+
+The worst point moves from 1.7 GHz to 1.9 GHz at 8.7 nH (tt) and 8.8 nH
+(ff_hot), where each corner has its best figure. 8.5 nH is the smallest coil in
+0.1 nH steps that brings both corners back to their 0 fF figures (-10.41 dB
+against -10.30 dB at ff_hot, -11.88 dB against -11.79 dB at tt). 8.8 nH gives
+the best worst-case figure, -10.95 dB at ff_hot. A run of all six corners with
+150 fF and 8.5 nH on the same commit (``signoff sim benches/cross_checks.toml
+s11_pad --at cpad=150f --at lg=8.5n``) meets every corner's 0 fF figure, as
+follows:
+
+============= =============== ==============
+Corner        0 fF, 8.2 nH    150 fF, 8.5 nH
+============= =============== ==============
+tt            -11.79 dB       -11.88 dB
+ss            -11.31 dB       -11.39 dB
+ss_cold       -12.31 dB       -12.40 dB
+ff            -10.99 dB       -11.06 dB
+ff_hot        -10.30 dB       -10.41 dB
+ss_rc_low_hot -11.41 dB       -11.49 dB
+============= =============== ==============
+
 Area
 ----
 
@@ -676,7 +1033,7 @@ Area
      - 65.80 um by 103.37 um
      - 6802 um2
 
-The areas are those of the LVS checks in ``make signoff`` on commit 872c1a7.
+The areas are those of the LVS checks in ``make signoff`` on commit 2628659.
 The cells take 37,335 um2 together, the LO buffer counted twice, before the
 coils and the wiring between the cells, which are not drawn.
 
@@ -844,8 +1201,10 @@ Plots
    :alt: Headroom by corner and device class
 
 ``make plots`` draws them with ``doc/plots.py`` from the sign-off run named
-above, and ``make band-plot`` draws the band plot from ``make band``. Each
-title gives its source and corners.
+above. ``make band-plot``, ``make compression-plot`` and ``make smith-plot``
+draw the band, compression and Smith charts from ``make band``, ``make
+compression`` and the Touchstone files. Each title gives its source and
+corners.
 
 What was not run
 ----------------
@@ -853,9 +1212,10 @@ What was not run
 - The model's conversion gain reads 0.24 to 0.46 dB above the transistors,
   inside the 0.5 dB limit but above the 0.2 dB aimed at. This is open in
   ``signoff/pending``.
-- The model bench's own decks took up to 1.15 times its reference transient
-  in ``make signoff`` on commit 872c1a7 (ff_hot), against the aim of no more
-  than it. This is open in ``signoff/pending``.
+- The model bench's own decks took up to 1.27 times its reference transient
+  in earlier sign-offs under load, against the aim of no more than it, and
+  0.83 to 0.97 times in ``make signoff`` on commit 2628659. This is open in
+  ``signoff/pending``.
 - The model's offset leaves out LO self-mixing and the products of
   transconductor and switch mismatch, and reads about two thirds of the
   transistors' figure.
@@ -874,8 +1234,13 @@ What was not run
   and load wiring and of the supply buses is not modelled.
 - The wire loads between the drawn cells are estimates, because the cells are
   not placed and wired together. The mixer's top level is not drawn.
-- The figures from ``make band``, ``make mismatch-corners``, ``make two-tone``
-  and ``make mismatch-300`` come from trees before the LO buffer and the bias
-  cell were drawn, and were not repeated.
+- The figures from ``make mismatch-corners``, ``make two-tone`` and ``make
+  mismatch-300`` come from trees before the LO buffer and the bias cell were
+  drawn, and were not repeated.
+- IIP2 over the mismatch samples and the noise figure against IF below 20 MHz
+  are not built yet. ``signoff/pending`` lists them.
+- Compression, the Touchstone files and the pad capacitance budget are
+  from runs outside CI. CI checks only that the committed Touchstone files
+  match the sign-off's own s11 runs.
 - The coils are ideal lumped models with a Q of 8 and no coupling between
   them.

@@ -607,6 +607,161 @@ Review of the plan for the gate resistance, the model and the power-down mode
      - The ports table in the README and the datasheet.
      - Stated.
 
+Review of the landed tree and the direct-conversion plan
+--------------------------------------------------------
+
+The landed tree was run as a new user would and read. Runs outside the project
+on its extracted core then gave the leakage, compression and pad figures that
+the findings quote, and the plan for the direct-conversion figures was
+reviewed against them by reading and hand estimates. The results below are
+from the runs of this tree that each row names. Findings 37, 38 and 41 (IIP2
+and the noise against IF) belong to work not yet built, and
+``signoff/pending`` lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 20 20 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Result
+   * - 30
+     - CI's CPU in seconds moved 1.5 to 2.5 times between machines of one
+       kind (16,864 CPU s on one, 6,622 s on another), so a bar in seconds
+       neither holds nor warns. Counted in conversion runs CI was about 63,
+       which is 95 to 120 minutes on a 2-core machine.
+     - serious
+     - The README's CPU ledger counts conversion runs, measured as a ratio
+       in one sitting. CI stays at or under 65, and every new bench or
+       fault names its count. The mismatch, offset and leakage rows stay on
+       extracted samples (finding 36).
+     - ``make ledger`` and the README's CPU ledger.
+     - The CPU ledger's sitting on the tree of commit 6b45104 counts CI at
+       60.7 conversion runs (163.3 CPU s a conversion run alone at tt),
+       60.4 without this change's one added run, the leakage fault's
+       s11_transient at tt. The previous sitting, on commit 872c1a7,
+       counted 62.9, so ratios move by a few conversion runs between
+       sittings.
+   * - 31
+     - The gain row and band plot started at 1.72 GHz, and the band starts
+       at 1.70 GHz.
+     - minor
+     - ``make band`` and its plot include 1.70 GHz.
+     - ``make -j2 band`` and ``make band-plot``.
+     - At 1.70 GHz the lower of the I and Q gains is 16.88 dB (ff_hot)
+       to 20.08 dB (ss_cold), 19.13 dB at tt, and across the band at least
+       15.46 dB (ff_hot, 1.90 GHz). Extracted cells, ``make -j2 band``
+       started on commit 5b89596. The plot starts at 1.70 GHz.
+   * - 32
+     - Two figures for the gate resistance's cost (0.55 dB in the failure
+       note, 0.53 dB in the README and the pending list), and a netlist
+       comment of 1.9 ohm a side where the layout prints 2.22 and 2.20 ohm.
+     - minor
+     - One figure from a run of the tree as landed, in every place. The
+       transconductor's netlist comment names the printed resistance.
+     - The conversion bench at tt on commit 5b89596, whose circuit is the
+       landed one, and the same on a copy with the transconductor gate
+       resistors at 1 mohm.
+     - 18.52 dB with the resistors and 19.06 dB without, a cost of
+       0.54 dB (extracted cells). The README, the datasheet, the pending
+       list, the failure note and finding 22 give that figure, and
+       ``spice/bqm_gm.spice`` names 2.22 ohm and 2.20 ohm.
+   * - 33
+     - The RF pins meet a pad and its ESD diodes, 100 to 250 fF each, which
+       the match never saw, and the datasheet stated no budget.
+     - minor
+     - The datasheet states the pin capacitance that the match tolerates at
+       the worst corner, with the coil that restores it, and gives the RF
+       port as Touchstone files per corner, which CI rewrites from the
+       sign-off's s11 runs and compares.
+     - ``make pad-cap`` on commit 877785d (ff_hot and tt), ``make -j3
+       touchstone`` on commit f40c5d5, and ``make touchstone-check`` in
+       ``make test``.
+     - At ff_hot the worst in-band S11 reaches -10 dB at 70 fF a pin and
+       -8 dB at 596 fF, and 150 fF gives -9.66 dB. An 8.5 nH gate coil
+       brings all six corners back to their figures without the pad with
+       150 fF (ff_hot -10.41 dB against -10.30 dB). Extracted cells.
+   * - 34
+     - Compression was nowhere stated.
+     - minor
+     - ``make compression`` gives the input P1dB of every corner, with the
+       gain referred to the available power (finding 40), and the
+       datasheet plots it.
+     - ``make -j3 compression`` on commit 4e7787f.
+     - Input P1dB from -14.98 dBm (ss_cold) to -11.92 dBm (tt), extracted
+       cells. The datasheet gives each corner with its bracketing levels.
+   * - 35
+     - The direct-conversion figures were missing: the LO power leaving the
+       RF port, the second-order intercept set by mismatch, and the noise
+       at the 0 to 0.7 MHz where an LTE-M channel lands.
+     - serious
+     - A project row on the LO leakage at the RF port from the mismatch
+       samples' offset window, with no new transient. IIP2 over the
+       sign-off samples and the noise figure against IF follow as later
+       work.
+     - The rows ``lo_leakage`` and ``lo_leakage_typical`` in the sign-off.
+     - ``lo_leakage``: -64.58 dBm at worst and -70.61 dBm median of the 30
+       samples at tt. ``lo_leakage_typical``: -74.27 dBm. Extracted cells,
+       ``make signoff`` on commit 2628659, SIGNOFF PASS. IIP2 and the noise
+       against IF are not built yet and stand in ``signoff/pending``.
+   * - 36
+     - Moving the mismatch samples to the schematic to save CPU takes the
+       leakage row off the drawn wiring, where about 3 fF of unbalanced
+       coupling from a switch gate to ``g_p`` reaches -57 dBm.
+     - serious
+     - The mismatch, offset and leakage rows stay on extracted samples.
+     - The mismatch bench in the sign-off, on the extracted cells.
+     - The 30 samples ran on the extracted cells, and the leakage row is
+       read from them (``make signoff`` on commit 2628659).
+   * - 39
+     - A leakage fault made by a switch twice its partner's width moves its
+       centroid and stops the layout script, which counts as no catch.
+     - serious
+     - One of the two units of the I quad's switch sw_i1 is strapped to
+       the opposite LO bus, with the schematic patched to match, so LVS
+       passes and every centroid stays. A nominal twin of the leakage row
+       from the RF-off window of s11_transient at tt catches it.
+     - Fault ``switch_unit_on_opposite_lo`` in the sign-off.
+     - Caught by ``lo_leakage_typical`` at -44.06 dBm against -74.27 dBm
+       (``make signoff`` on commit 2628659). The patched copy's layout
+       script keeps every centroid, and its LVS passes.
+   * - 40
+     - The spurious requirement covers 1 to 12.75 GHz, so LO harmonics
+       count. A 1.82 GHz tone projects 93 % onto 1.8 GHz in 10 ns and
+       would be read as leakage. Compression referred to the port voltage
+       misreads P1dB as the match moves. Committed Touchstone files go
+       stale with nothing to check them.
+     - minor
+     - The leakage is the largest of 1 to 6 times the LO in one window.
+       The extractor reads each component on both halves of its window
+       and refuses one that moves. Compression is referred to half the
+       source EMF. CI rewrites the Touchstone files and compares them.
+     - ``tests/test_fft.py`` (known leakage and harmonics, an odd and a
+       non-whole window, an RF tone in the window), ``tests/test_compression.py``,
+       ``tests/test_touchstone.py`` and ``make touchstone-check``.
+     - The extractor's tests pass, the RF tone at 1.82 GHz refused in both
+       benches. At -30 dBm the gain referred to half the EMF is 17.04 dB at
+       tt against 18.52 dB referred to the port. ``make
+       touchstone-check`` against ``make signoff`` on commit 2628659: every
+       corner within 0.0000 dB and 0.0000 deg. The two noise corners belong
+       to the noise curve, which is not built yet.
+   * - 42
+     - Tried as a new user would, the README's ``make test`` stopped at
+       "No module named pytest", because only ``.ci/run`` installed the
+       Python packages.
+     - minor
+     - The Makefile makes the project's own environment in ``.venv`` on
+       first use from ``requirements.txt``, and ``.ci/run`` calls the same
+       (``make venv``).
+     - ``make pytest`` on a fresh clone of commit dd34f71 with an empty
+       HOME and no ``.venv``, and the clean-clone ``.ci/run``.
+     - ``make pytest`` made ``.venv`` from ``requirements.txt`` and passed
+       its 220 tests. ``.ci/run`` makes the same environment through ``make
+       venv``.
+
 Wake-up budget
 --------------
 

@@ -18,13 +18,13 @@ Benches
      - What it prints
    * - conversion
      - ``benches/conversion.sp``, then ``bqm.fft``
-     - cg_i_db, cg_q_db, cg_min_db, supply_ma, iq_phase_deg, gm_i_run_ma, gm_q_run_ma, headroom_v and its margins by device class
+     - cg_i_db, cg_q_db, cg_min_db, supply_ma, iq_phase_deg, gm_i_run_ma, gm_q_run_ma, headroom_v and its margins by device class, at -30 dBm available or at the level that ``--at prf_dbm=...`` sets
    * - band_edge
      - ``benches/band_edge.sp``, then ``bqm.fft band_edge``
      - cg_i_db, cg_q_db, cg_min_db and iq_phase_deg at RF 1.90 GHz, LO 1.88 GHz, or at the frequencies that ``--at rf_hz=... --at lo_hz=...`` sets
    * - s11
      - ``benches/s11.sp``, .ac with the LO pins at DC
-     - s11_db (worst over the band), s11_1g8_db, gm_i_op_ma, gm_q_op_ma
+     - s11_db (worst over the band), s11_1g8_db, gm_i_op_ma, gm_q_op_ma, and the complex S11 over the band in s11.dat for the Touchstone files
    * - s11_transient
      - ``benches/s11_transient.sp``, then ``bqm.fft``
      - s11_db, s11_re and s11_im at 1.8 GHz with the LO running, and the LO leakage at the port with the RF off (lo_leakage_dbm, lo_leakage_lo_dbm, lo_leakage_harmonic, lo_leakage_cm_mv)
@@ -139,7 +139,7 @@ gate. The row holds the least Vds - Vdsat of all 24 devices to 0.1 V at every
 corner.
 
 With the three cells extracted the least margin is 0.127 V (ss_rc_low_hot,
-``make signoff`` on commit 872c1a7). The crossings of the specification's
+``make signoff`` on commit 2628659). The crossings of the specification's
 ranges that no locked corner holds were run with ``make -j8 crossings`` on
 commit 872c1a7 (8 runs side by side): the conversion and s11 benches on the
 extracted cells, the bias and LO buffer benches on their extracted layouts, and
@@ -293,3 +293,38 @@ mirror keeps the finger width of its reference, because the kit's models move
 the current by several percent between 5 um and 10 um fingers. The bleed
 reference is one 60 um pfet finger at 50 uA, so each 50 um bleed finger carries
 42 uA.
+
+Longer runs
+-----------
+
+These runs are made by hand, outside CI, and recorded in the datasheet and the
+block notes with the commit they ran on. Each ``signoff sim`` run has its own
+folder under ``build/``, so the targets can run side by side with ``make -j``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - What it runs
+   * - ``make -j8 crossings``
+     - each block bench and the conversion and s11 benches at the crossings of the specification's ranges, from ``benches/crossings.toml``
+   * - ``make -j3 band``, then ``make band-plot``
+     - the band_edge bench from 1.70 to 1.90 GHz with the LO 20 MHz below, at every corner
+   * - ``make -j3 compression``, then ``make compression-plot``
+     - the conversion bench at -30 to -5 dBm available at every corner, and the input P1dB of each corner from ``bqm/compression.py``
+   * - ``make -j3 touchstone``, then ``make smith-plot``
+     - the s11 bench at every corner, written as ``doc/touchstone/bqm_rf_CORNER.s1p`` by ``bqm/touchstone.py``, and the Smith chart
+   * - ``make pad-cap``
+     - the s11 bench with a capacitance from each RF pin to ground (``benches/s11_pad.sp``), swept at ff_hot and tt, then the gate coil swept with 150 fF a pin
+   * - ``make mismatch-300``, ``make -j2 mismatch-corners``
+     - 300 mismatch samples at tt, and 30 at ss and ff_hot
+   * - ``make two-tone``
+     - the two-tone transient at tt and ss, from ``benches/cross_checks.toml``
+   * - ``make -j6 wake-up``
+     - the wake_up bench at every corner, where CI runs ss alone
+   * - ``make load-offset-300``
+     - the load's offset over 300 samples
+   * - ``make ledger``
+     - the CPU ledger of the README, each bench alone at tt, one after another, with nothing else on the machine
+   * - ``make plots``
+     - the datasheet's plots from the last ``make signoff``

@@ -37,7 +37,7 @@ The quadrature order is part of the interface. With the Q LO a quarter period be
 
 ## Results
 
-The sign-off gives SIGNOFF PASS for the mixer and for each of its three drawn cells: every row is met at every corner, and every planted fault is caught (`make signoff` on commit 872c1a7, build/signoff/bidquadmixer/spec/values.csv there). The transistor figures come from the three drawn cells simulated from their extracted layouts (Magic, wiring capacitance only), with the drawn gate resistance outside them and the coils and the wire loads between the cells as models. The model rows come from the model bench, which simulates the same extracted cells. The datasheet gives every figure at each of the six corners, and the corners themselves.
+The sign-off gives SIGNOFF PASS for the mixer and for each of its three drawn cells: every row is met at every corner, and every planted fault is caught (`make signoff` on commit 2628659, build/signoff/bidquadmixer/spec/values.csv there). The transistor figures come from the three drawn cells simulated from their extracted layouts (Magic, wiring capacitance only), with the drawn gate resistance outside them and the coils and the wire loads between the cells as models. The model rows come from the model bench, which simulates the same extracted cells. The datasheet gives every figure at each of the six corners, and the corners themselves.
 
 | Row | Limit | Worst | Where | Best | Source |
 |---|---|---|---|---|---|
@@ -58,6 +58,8 @@ The sign-off gives SIGNOFF PASS for the mixer and for each of its three drawn ce
 | Sleep current, en low, typical (project row) | at most 1 uA, tt | 0.59 nA | tt |  | extracted |
 | Sleep current, en low (project row) | at most 10 uA | 7.77 nA | ff_hot | 0.35 nA | extracted |
 | Wake-up from en rising (project row) | at most 300 ns, ss | 197.2 ns | ss |  | extracted |
+| LO leakage at the RF port, largest of 1 to 6 times the LO (project row) | at most -57 dBm, every one of 30 samples at tt | -64.58 dBm | tt, sample 23 | -78.08 dBm | extracted |
+| LO leakage at the RF port, typical (project row) | at most -57 dBm, tt | -74.27 dBm | tt |  | extracted |
 | S11 stretch | at most -10 dB (stretch) | -10.30 dB | ff_hot | -12.31 dB | extracted |
 | Gain stretch | at least 15 dB (stretch) | 16.38 dB | ff_hot | 19.46 dB | extracted |
 | Two-tone IIP3, available power | at least -11 dBm, ss | -5.60 dBm | ss |  | model |
@@ -89,23 +91,23 @@ make test
 
 CI's cost is counted in conversion runs: each bench's CPU time alone, over one extracted conversion run's at tt alone, measured in one sitting, times how often CI runs it. CI is kept at or under 65. `make ledger` (`bqm/ledger.py`) runs each bench that CI runs, alone at tt with `signoff sim ... --corner tt -j 1`, one after another, and prints the table below from the CPU time of every process that each run started (the mismatch bench with 2 samples, halved). Run it with nothing else on the machine. The conversion runs of the drawn core's configuration, whose LO buffers and bias are schematics, are counted at the mixer's cost. ngspice runs on one thread a run.
 
-The sitting below was one, on this machine (8 cores), on the day of commit 872c1a7: the "after" columns on that commit, with the three cells drawn, and the "before" columns right after on commit a833aec, before the LO buffer and the bias cell were drawn and the power-down was added (`python3 bqm/ledger.py` of commit 872c1a7 run in a checkout of a833aec on its benches).
+The sitting below ran on this machine (8 cores) on the tree of commit 6b45104, with the leakage rows, the leakage fault, the compression target and the Touchstone check in. The two leakage rows read transients that CI runs anyway, so the only run they add is the leakage fault's rerun of s11_transient at tt. The "before" column is the same sitting without that run. `make compression`, `make touchstone` and `make pad-cap` run outside CI, and the Touchstone check in CI reads the sign-off's own s11 runs.
 
-| Bench | Runs in CI | CPU alone at tt, before | Conversion runs in CI, before | CPU alone at tt, after | Conversion runs in CI, after |
+| Bench | Runs in CI | CPU alone at tt | Conversion runs | Conversion runs in CI, before | Conversion runs in CI, after |
 |---|---|---|---|---|---|
-| conversion | 13: 6 corners of the mixer, 5 of the drawn core, faults quad_uncrossed and q_lo_on_i_pins | 116.6 s | 13.0 | 188.3 s | 13.0 |
-| band_edge | 6 corners | 103.6 s | 5.3 | 163.3 s | 5.2 |
-| s11 | 6 corners | 9.3 s | 0.5 | 10.4 s | 0.3 |
-| s11_transient | 6 corners | 40.9 s | 2.1 | 54.8 s | 1.7 |
-| mismatch, one sample | 30 samples at tt | 112.9 s | 29.1 | 162.5 s | 25.9 |
-| model (its reference transient and its own decks) | 6 corners and the fault replica_resistor_tenth | 203.6 s | 12.2 | 344.7 s | 12.8 |
-| sleep | 6 corners and the fault reference_not_diverted | | | 14.9 s | 0.6 |
-| wake_up | ss | | | 530.7 s | 2.8 |
-| block_lo_buffer | 5 corners of the LO buffer's configuration | | | 17.5 s | 0.5 |
-| block_bias | 5 corners of the bias cell's configuration | | | 4.3 s | 0.1 |
-| total, before layout, extraction, DRC, LVS and pytest | | | 62.2 | | 62.9 |
+| conversion | 13: 6 corners of the mixer, 5 of the drawn core, faults quad_uncrossed and q_lo_on_i_pins | 163.3 s | 1.00 | 13.0 | 13.0 |
+| band_edge | 6 corners | 131.7 s | 0.81 | 4.8 | 4.8 |
+| s11 | 6 corners | 12.5 s | 0.08 | 0.5 | 0.5 |
+| s11_transient | 7: 6 corners and the fault switch_unit_on_opposite_lo (6 before) | 47.9 s | 0.29 | 1.8 | 2.1 |
+| mismatch, one sample | 30 samples at tt | 130.3 s | 0.80 | 23.9 | 23.9 |
+| model (its reference transient and its own decks) | 6 corners and the fault replica_resistor_tenth | 279.9 s | 1.71 | 12.0 | 12.0 |
+| sleep | 6 corners and the fault reference_not_diverted | 14.6 s | 0.09 | 0.6 | 0.6 |
+| wake_up | ss | 539.4 s | 3.30 | 3.3 | 3.3 |
+| block_lo_buffer | 5 corners of the LO buffer's configuration | 14.3 s | 0.09 | 0.4 | 0.4 |
+| block_bias | 5 corners of the bias cell's configuration | 3.1 s | 0.02 | 0.1 | 0.1 |
+| total, before layout, extraction, DRC, LVS and pytest | | | | 60.4 | 60.7 |
 
-Extracted, the two LO buffers and the bias cell put 172 transistor fingers, dummies included, into every transient of the mixer (36 in each LO buffer, 100 in the bias cell, where the schematics hold 3 and 21 transistors of several fingers), and made one conversion run 1.61 times as costly (188.3 s against 116.6 s), and the mismatch bench 1.44 times. Counted in conversion runs, CI moved from 62.2 to 62.9, inside the 65: the two power-down benches add 3.4 and the two cells' configurations 0.6, and the mismatch bench, whose deck gained less than the conversion run, gives back 3.2. In CPU seconds the same count is about 11,840 s against about 7,250 s, or about 99 minutes on a 2-core machine of this kind. The wake-up bench, 2.8 conversion runs, runs at ss alone in CI. Alone at tt the model's own decks took 162.9 s against 168.2 s for its reference transient (0.97), before 97.7 s against 95.4 s (1.02); `signoff/pending` lists their ratio under load. The block benches of the transconductor, quad and load are not run in CI, because no row uses them. `make mismatch-300`, outside CI, was not run on this tree.
+The previous sitting, on commit 872c1a7 on another day, counted the same benches at 62.9 with one conversion run at 188.3 s. The ratios moved between the two sittings by more than this change did (the mismatch sample from 0.86 to 0.80 of a conversion run, the model from 1.83 to 1.71, the wake-up from 2.82 to 3.30), so a count is good to a few conversion runs, and 65 is kept with that margin. In CPU seconds the count is about 9,900 s at this sitting's 163.3 s a conversion run, or about 83 minutes on a 2-core machine of this kind. In this sitting the model's own decks took 147.7 s alone at tt against 121.1 s for its reference transient (1.22), against 0.83 to 0.97 in `make signoff` on commit 2628659 with the corners side by side, and `signoff/pending` keeps the row. The block benches of the transconductor, quad and load are not run in CI, because no row uses them.
 
 ## Documents
 
@@ -124,11 +126,11 @@ Extracted, the two LO buffers and the bias cell put 172 transistor fingers, dumm
 |---|---|
 | `spice/` | one hand-written subcircuit a file: bqm_bias, bqm_lo_buffer, bqm_gm, bqm_quad, bqm_load (the leaf cells), bqm_coil, bqm_gate_res and bqm_lo_gate_res (the drawn gate resistance), bqm_core and bqm |
 | `layout/` | the klayout.db scripts that draw bqm_core, bqm_lo_buffer and bqm_bias, the drawing functions they share (`draw.py`), and the script that pictures a cell |
-| `benches/` | ngspice decks, the shared bench parts in `bqm_bench.spice`, the block benches in `blocks/`, the model's decks in `model/`, and the configurations of the crossing corners and the cross-checks |
-| `bqm/` | the FFT gain extractor, the model's equations (`model.py`), its reader of the extracted core (`core.py`), the kit's mismatch expressions (`kit.py`) and its ngspice decks and printed values (`ngspice.py`), the two-tone extractor, the mismatch sample summary, the wake-up extractor (`wake.py`) and the CPU ledger (`ledger.py`) |
+| `benches/` | ngspice decks, the shared bench parts in `bqm_bench.spice`, the block benches in `blocks/`, the model's decks in `model/`, and the configurations of the crossing corners and the cross-checks (two-tone, pad capacitance) |
+| `bqm/` | the FFT gain extractor, the model's equations (`model.py`), its reader of the extracted core (`core.py`), the kit's mismatch expressions (`kit.py`) and its ngspice decks and printed values (`ngspice.py`), the two-tone extractor, the mismatch sample summary, the wake-up extractor (`wake.py`), the compression reader (`compression.py`), the Touchstone writer and checker (`touchstone.py`), the pad capacitance reader (`pad_cap.py`) and the CPU ledger (`ledger.py`) |
 | `signoff/` | the locked limits, the four configurations and the pending list |
-| `tests/` | tests of the extractors, the model, the wake-up reader, the CPU ledger, the gate resistance of the core and of the LO buffer, and the plot script, their cases, and the planted faults in `faults/` |
-| `doc/` | the datasheet and its plots with the script that draws them, the layout pictures, the design review table, the block notes (load, LO buffer, bias) and the design failure notes |
+| `tests/` | tests of the extractors, the model, the readers, the Touchstone files, the CPU ledger, the gate resistance of the core and of the LO buffer, and the plot script, their cases, and the planted faults in `faults/` |
+| `doc/` | the datasheet and its plots with the script that draws them, the Touchstone files in `touchstone/`, the drawn cells and verification pages, the layout pictures, the design review, the block notes (load, LO buffer, bias) and the design failure notes |
 
 ## Open items
 
