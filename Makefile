@@ -68,7 +68,7 @@ touchstone: $(foreach corner,$(TOUCHSTONE_CORNERS),build/touchstone-runs/$(corne
 	  $(foreach corner,$(TOUCHSTONE_CORNERS),build/touchstone-runs/$(corner)/spec) \
 	  --config $(CONFIG) --command "$(TOUCHSTONE_RUN)"
 
-build/touchstone-runs/%.log: FORCE layout
+build/touchstone-runs/%.log: FORCE venv layout
 	@mkdir -p $(@D)
 	$(subst {corner},$*,$(TOUCHSTONE_RUN)) > $@ 2>&1
 	@grep -h "^s11 " $@
@@ -113,7 +113,7 @@ build/two_tone-%.log: FORCE venv layout
 	$(PYTHON) -m bqm.two_tone --start 60e-9 --slope build/two_tone-$*/spec/two_tone/*/ >> $@ 2>&1
 	@grep -h "^two_tone\|_slope_" $@
 
-# gain across the band at every corner, the LO 20 MHz below the RF (make -j8 band)
+# gain across the band at every corner, the LO 20 MHz below the RF (make -j3 band)
 BAND_CORNERS := tt ss ss_cold ff ff_hot ss_rc_low_hot
 BAND_RF := 1.70e9 1.72e9 1.76e9 1.80e9 1.84e9 1.88e9 1.90e9
 BAND_RUNS := $(foreach corner,$(BAND_CORNERS),$(foreach rf,$(BAND_RF),build/band/$(corner)@$(rf).log))
@@ -141,7 +141,7 @@ compression: $(COMPRESSION_RUNS)
 
 # The upper levels miss rows such as headroom, so signoff's non-zero exit is taken when the log
 # shows a missed row. The reader then checks every run's waveform.
-build/compression/%.log: FORCE layout
+build/compression/%.log: FORCE venv layout
 	@mkdir -p $(@D)
 	/usr/bin/time -f "cpu_s $* = %U user %S system" signoff sim $(CONFIG) conversion --corner $(word 1,$(subst @, ,$*)) \
 	  --at prf_dbm=$(word 2,$(subst @, ,$*)) --out build/compression/$* > $@ 2>&1 || grep -q "^row [a-z0-9_]*, missed:" $@
@@ -185,12 +185,12 @@ PAD_COIL := 8.2n,8.3n,8.4n,8.5n,8.6n,8.7n,8.8n,8.9n,9.0n,9.1n,9.2n,9.3n,9.4n
 pad-cap: build/pad_cap/cap.log build/pad_cap/coil.log
 	$(PYTHON) -m bqm.pad_cap build/pad_cap/cap/spec/s11_pad build/pad_cap/coil/spec/s11_pad --coil-cap $(PAD_COIL_CAP)
 
-build/pad_cap/cap.log: FORCE layout
+build/pad_cap/cap.log: FORCE venv layout
 	@mkdir -p $(@D)
 	signoff sim benches/cross_checks.toml s11_pad --corner $(PAD_CORNERS) --at cpad=$(PAD_CAP) --at lg=8.2n \
 	  -j 3 --out build/pad_cap/cap > $@ 2>&1
 
-build/pad_cap/coil.log: FORCE layout | build/pad_cap/cap.log
+build/pad_cap/coil.log: FORCE venv layout | build/pad_cap/cap.log
 	@mkdir -p $(@D)
 	signoff sim benches/cross_checks.toml s11_pad --corner $(PAD_CORNERS) --at cpad=$(PAD_COIL_CAP) --at lg=$(PAD_COIL) \
 	  -j 3 --out build/pad_cap/coil > $@ 2>&1
