@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bqm.fft import (GAIN_WINDOW_S, IF_HZ, LO_HZ, RF_HZ, ExtractionError, check_window, phasor,
+from bqm.fft import (GAIN_WINDOW_S, IF_HZ, LO_HZ, RF_HZ, ExtractionError, check_window, netlist_source, phasor,
                      read_waveform)
 
 CORNERS = ("tt", "ss", "ss_cold", "ff", "ff_hot", "ss_rc_low_hot")
@@ -26,7 +26,6 @@ LEVEL_TOLERANCE_DB = 0.05
 
 RUN = re.compile(r"(?P<corner>\w+)@(?P<level>[^@]+)")
 POINT = re.compile(r"(?P<corner>\w+?)_prf_dbm_(?P<level>[^_]+)")
-EXTRACTED = re.compile(r"(?m)^\* bqm_core, extracted by ")
 
 
 # gains
@@ -113,13 +112,12 @@ def run_folder(folder):
     return corner, level, runs[0]
 
 
-def netlist_source(run):
+def run_source(run):
     path = run / "cells.spice"
     try:
-        text = path.read_text(errors="replace")
+        return netlist_source(path.read_text(errors="replace"))
     except OSError as error:
         raise ExtractionError(f"cannot read {path}: {error.strerror}") from None
-    return "extracted layout" if EXTRACTED.search(text) else "schematic"
 
 
 def read_run(run, level):
@@ -131,7 +129,7 @@ def read_run(run, level):
         raise ExtractionError(f"{path}: {error}") from None
     if abs(found["available_dbm"] - level) > LEVEL_TOLERANCE_DB:
         raise ExtractionError(f"{path}: the source EMF gives {found['available_dbm']:.3f} dBm, not {level:g} dBm")
-    found["netlist"] = netlist_source(run)
+    found["netlist"] = run_source(run)
     return found
 
 

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
@@ -29,8 +30,16 @@ COLUMNS = {
 }
 
 
+EXTRACTED = re.compile(r"(?m)^\* bqm_core, extracted by ")
+
+
 class ExtractionError(Exception):
     pass
+
+
+def netlist_source(cells):
+    """Whether the text of a run's cells.spice holds the extracted core or its schematic."""
+    return "extracted layout" if EXTRACTED.search(cells) else "schematic"
 
 
 # waveform file

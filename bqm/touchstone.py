@@ -11,6 +11,7 @@ import numpy as np
 import skrf
 
 from bqm import fft
+from bqm.fft import netlist_source
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = "bqm/touchstone.py"
@@ -29,7 +30,6 @@ FREQUENCY_TOLERANCE = 1e-9
 COLUMN_TOLERANCE_DB = 0.01
 FIGURE_TOLERANCE_DB = 1e-3
 
-EXTRACTED = re.compile(r"(?m)^\* bqm_core, extracted by ")
 RUN_TITLE = re.compile(r"(?m)^\* run at (?P<conditions>.*)$")
 
 
@@ -38,11 +38,6 @@ class TouchstoneError(Exception):
 
 
 # run folders
-
-def netlist_source(cells):
-    """Whether the text of a run's cells.spice holds the extracted core or its schematic."""
-    return "extracted layout" if EXTRACTED.search(cells) else "schematic"
-
 
 def read_text(path):
     try:
