@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := conversion band_edge s11 s11_transient mismatch model sleep wake_up
 BLOCKS  := block_bias block_lo_buffer block_gm block_quad block_load
 
-.PHONY: all venv test pytest layout signoff benches blocks $(BENCHES) $(BLOCKS) layout-png load-offset-300 mismatch-300 mismatch-corners two-tone band band-plot compression compression-plot crossings wake-up ledger plots touchstone touchstone-check smith-plot pad-cap clean
+.PHONY: all venv test pytest layout signoff benches blocks $(BENCHES) $(BLOCKS) layout-png load-offset-300 mismatch-300 mismatch-corners two-tone iip2 band band-plot compression compression-plot crossings wake-up ledger plots touchstone touchstone-check smith-plot pad-cap clean
 
 all: test
 
@@ -112,6 +112,27 @@ build/two_tone-%.log: FORCE venv layout
 	signoff sim benches/cross_checks.toml two_tone --corner $* --out build/two_tone-$* > $@ 2>&1
 	$(PYTHON) -m bqm.two_tone --start 60e-9 --slope build/two_tone-$*/spec/two_tone/*/ >> $@ 2>&1
 	@grep -h "^two_tone\|_slope_" $@
+
+# second-order intercept over the 30 sign-off samples at tt, each a pair of runs with the RF reversed,
+# with the mismatch-free schematic as the floor and the mismatch-free extracted tree as the layout's own
+# figure; the worst and the median sample of each channel are run again at -31 dBm and at 5 ps steps
+IIP2_JOBS ?= $(shell nproc)
+IIP2_SUMMARY = $(PYTHON) -m bqm.iip2 summary --start 60e-9 --samples build/iip2/samples/spec/iip2 \
+  --systematic build/iip2/samples/spec/iip2/tt --floor build/iip2/floor/spec/iip2/tt --checks build/iip2/checks \
+  --spiceinit build/iip2/samples/spice/.spiceinit -j $(IIP2_JOBS)
+
+iip2: build/iip2/floor.log build/iip2/samples.log
+	$(IIP2_SUMMARY) > build/iip2/summary.log 2>&1; status=$$?; cat build/iip2/summary.log; exit $$status
+
+build/iip2/floor.log: FORCE venv layout
+	@mkdir -p $(@D)
+	signoff sim benches/cross_checks.toml iip2 --corner tt --samples 0 --schematic --out build/iip2/floor > $@ 2>&1
+	@grep -h "^iip2" $@
+
+build/iip2/samples.log: FORCE venv layout | build/iip2/floor.log
+	@mkdir -p $(@D)
+	signoff sim benches/cross_checks.toml iip2 --corner tt --samples 30 -j $(IIP2_JOBS) --out build/iip2/samples > $@ 2>&1
+	@grep -h "^row" $@
 
 # gain across the band at every corner, the LO 20 MHz below the RF (make -j3 band)
 BAND_CORNERS := tt ss ss_cold ff ff_hot ss_rc_low_hot

@@ -131,8 +131,8 @@ def noise_role(path, devices):
         if len(parts) < 2 or parts[1] not in devices:
             raise ModelError(f"noise from {path}, which is not a device of the core")
         role = classify(devices[parts[1]])[0]
-        if role == "transconductor":
-            return "transconductor"
+        if role in ("transconductor", "switch"):
+            return role
         if role == "gate_bias":
             return "input_network"
         return "if_side"

@@ -11,9 +11,10 @@ import numpy as np
 from bqm import fft
 from bqm.core import core_groups, device_path, fet_path, noise_role, read_core, switch_pairs
 from bqm.kit import kit_files, kit_sigma
-from bqm.ngspice import (CHANNELS, DRAIN_OUTPUTS, HELD_NETS, IF_OUTPUTS, RF_OUTPUTS, TEST_HZ, ModelError,
-                         alter_each, drain_steps, hold_nets, noise_contributions, noise_steps, progress, read_complex,
-                         read_printed, read_sweep, read_table, run_ngspice, set_gates, small_signal, take, write_deck)
+from bqm.ngspice import (CHANNELS, DRAIN_OUTPUTS, HELD_NETS, IF_OUTPUTS, NOISE_SWEEP, RF_OUTPUTS, TEST_HZ, ModelError,
+                         alter_each, crossing_steps, drain_steps, flicker_parts, hold_nets, noise_contributions,
+                         noise_steps, progress, read_complex, read_noise_sweep, read_printed, read_sweep, read_table,
+                         run_ngspice, set_gates, small_signal, take, transimpedance_sweep, write_deck)
 
 RF_HZ = fft.RF_HZ
 LO_HZ = fft.LO_HZ
@@ -29,6 +30,9 @@ QUAD_TONE_A = 0.45e-3
 QUAD_SETTLE_S = 36e-9
 QUAD_WINDOW_S = 100e-9
 TEST_CURRENT_A = 20e-6
+
+# noise figure printed at these IF frequencies besides the IF itself
+NOISE_POINTS = {"10khz": 10e3, "100khz": 100e3, "1mhz": 1e6}
 
 # static LO states over one period, for the noise of one channel
 # The drawn pair is symmetric: with both channels run, the noise figures at tt were 5.731 dB (I)
@@ -287,14 +291,7 @@ def quad_run(folder):
 
     # average each LO phase over the window, whose whole IF periods cancel the tones
     periods = round(QUAD_WINDOW_S * LO_HZ)
-    phases = np.arange(LO_STATES) / (LO_STATES * LO_HZ)
-    instants = start + phases[None, :] + np.arange(periods)[:, None] / LO_HZ
-    states = {}
-    for name in ("i_p", "i_n", "q_p", "q_n"):
-        for key, source in ((name, "lo" + name), ("buf" + name, "buf" + name)):
-            states[key] = np.interp(instants, time, table[source]).mean(axis=0)
-    for net in HELD_NETS:
-        states[net] = np.interp(instants, time, table[net]).mean(axis=0)
+    states = lo_states(table, start, periods, np.arange(LO_STATES) / (LO_STATES * LO_HZ))
 
     # running transconductor currents and drain voltages
     currents, drains = {}, {}
@@ -315,7 +312,7 @@ def quad_run(folder):
         transimpedance[channel] = response / (-1j * TEST_CURRENT_A)
 
     # slope of each LO differential at its crossings
-    slopes = {}
+    slopes, crossing = {}, {}
     fine = np.linspace(0, 1 / LO_HZ, 2001)
     for channel in CHANNELS:
         lo = np.interp(start + fine[None, :] + np.arange(periods)[:, None] / LO_HZ, time,
@@ -325,15 +322,35 @@ def quad_run(folder):
         if crossings.size != 2:
             raise ModelError(f"the {channel.upper()} LO crosses zero {crossings.size} times a period, not twice")
         slopes[channel] = float(np.mean(np.abs(derivative[crossings])))
+
+        # every net at the rising crossing, between the samples that straddle it
+        rising = int(crossings[np.argmax(derivative[crossings])])
+        after = (rising + 1) % lo.size
+        phase = fine[rising] + (fine[1] - fine[0]) * lo[rising] / (lo[rising] - lo[after])
+        crossing[channel] = {name: float(values[0]) for name, values in
+                             lo_states(table, start, periods, np.array([phase])).items()}
     gate_bias = float(fft.window_mean(time, table["vgm"], start, stop, [LO_HZ]))
     running = {"currents": currents, "drains": drains, "gate_bias": gate_bias, "slopes": slopes,
-               "transimpedance": transimpedance, "quads": quads}
+               "transimpedance": transimpedance, "quads": quads, "crossing": crossing}
     return [{name: float(states[name][index]) for name in states} for index in range(LO_STATES)], running
+
+
+def lo_states(table, start, periods, phases):
+    """Gate, buffer and held-net voltages at each phase of the LO period, averaged over the window's periods."""
+    instants = start + phases[None, :] + np.arange(periods)[:, None] / LO_HZ
+    time = table["time"]
+    states = {}
+    for name in ("i_p", "i_n", "q_p", "q_n"):
+        for key, source in ((name, "lo" + name), ("buf" + name, "buf" + name)):
+            states[key] = np.interp(instants, time, table[source]).mean(axis=0)
+    for net in HELD_NETS:
+        states[net] = np.interp(instants, time, table[net]).mean(axis=0)
+    return states
 
 
 # model bench
 
-def build_steps(states, groups, devices, drains, gate_bias):
+def build_steps(states, crossing, groups, devices, drains, gate_bias):
     steps = []
 
     # static LO states for the noise
@@ -341,11 +358,15 @@ def build_steps(states, groups, devices, drains, gate_bias):
         steps += set_gates(state) + hold_nets(state) + small_signal(f"s{index}", operating=False, if_side=False)
         steps += noise_steps(f"s{index}", NOISE_CHANNEL)
 
+    # quad source capacitance at the LO crossing
+    steps += crossing_steps(crossing, "cross", NOISE_CHANNEL)
+
     # steered states: each channel at its own LO peak
     peak = {channel: max(range(len(states)), key=lambda k: states[k][f"{channel}_p"] - states[k][f"{channel}_n"])
             for channel in CHANNELS}
     steered = {name: states[peak[name[-3]]][name] for name in states[0] if name not in HELD_NETS}
     steps += set_gates(steered) + hold_nets(None) + small_signal("base", dc_transimpedance=True)
+    steps += transimpedance_sweep("base")
 
     # mismatch sensitivities at the steered state, on the p side of I for each role
     for (role, channel, side), names in sorted(groups.items()):
@@ -412,18 +433,53 @@ def read_drains(values, states):
     return runs
 
 
+def role_densities(values, devices):
+    """Output densities of one noise point by role, with the switches' flicker apart from the rest of
+    their noise, which joins the IF side."""
+    roles = {}
+    flicker = flicker_parts(values)
+    for path, density in noise_contributions(values).items():
+        role = noise_role(device_path(path), devices)
+        if role == "switch":
+            if path not in flicker:
+                raise ModelError(f"the noise run printed no flicker part for the switch {path}")
+            roles["switch_flicker"] = roles.get("switch_flicker", 0.0) + flicker[path]
+            role, density = "if_side", density - flicker[path]
+        roles[role] = roles.get(role, 0.0) + density
+    return roles
+
+
+def require_roles(roles, names, where):
+    """Fail where a noise run holds no device of a role that the model adds up."""
+    missing = [name for name in names if name not in roles]
+    if missing:
+        raise ModelError(f"the noise run of {where} has no {', '.join(missing)} noise")
+
+
 def noise_by_role(blocks, prefix, devices, channel=NOISE_CHANNEL):
     sums = {}
     for run in ("rf", "if"):
         name = f"{prefix}_{run}_{channel}"
         if name not in blocks:
             raise ModelError(f"noise run {name} printed nothing")
-        roles = {}
-        for path, density in noise_contributions(blocks[name]).items():
-            role = noise_role(device_path(path), devices)
-            roles[role] = roles.get(role, 0.0) + density
-        sums[(run, channel)] = roles
+        sums[(run, channel)] = role_densities(blocks[name], devices)
     return sums
+
+
+def if_side_sweep(folder, states, devices, channel=NOISE_CHANNEL):
+    """Mean IF-side output density over the static states at each frequency of the noise sweep."""
+    sweeps = []
+    for index in range(states):
+        sweep = []
+        for hz, values in read_noise_sweep(Path(folder) / f"s{index}_sweep_{channel}.dat"):
+            roles = role_densities(values, devices)
+            require_roles(roles, ("if_side", "switch_flicker"), f"state {index} at {hz:.4g} Hz")
+            sweep.append((hz, roles["if_side"]))
+        sweeps.append(sweep)
+    frequencies = [hz for hz, _ in sweeps[0]]
+    if any([hz for hz, _ in sweep] != frequencies for sweep in sweeps):
+        raise ModelError("the static states' noise sweeps do not share their frequencies")
+    return np.array(frequencies), np.mean([[density for _, density in sweep] for sweep in sweeps], axis=0)
 
 
 def cascade_model(drain_runs, quads, sweep):
@@ -453,30 +509,132 @@ def cascade_model(drain_runs, quads, sweep):
     return figures
 
 
-def noise_model(noise, small, cascade, channel, temperature_c):
-    """DSB noise figure of one channel from the noise runs at the static LO states.
+def static_noise(noise, small, cascade, channel, temperature_c):
+    """Mean densities of one channel over the static LO states, with the folding share and the
+    transimpedance that take the load-short densities to the IF.
 
     The load-short densities reach the IF through the static states' RF transfer, scaled so that
-    its LO fundamental gives the cascade's conversion from the EMF.
+    its LO fundamental gives the cascade's conversion from the EMF. The IF side leaves out the
+    switches' flicker, which the static states overstate.
     """
     states = len(noise)
+    for index, point in enumerate(noise):
+        require_roles(point[("rf", channel)], ("source", "input_network", "transconductor"), f"state {index} at RF")
+        require_roles(point[("if", channel)], ("if_side", "switch_flicker"), f"state {index} at the IF")
     mean = {}
     for role in ("source", "input_network", "transconductor"):
-        mean[role] = sum(point[("rf", channel)].get(role, 0.0) for point in noise) / states
-    mean["if_side"] = sum(point[("if", channel)].get("if_side", 0.0) for point in noise) / states
+        mean[role] = sum(point[("rf", channel)][role] for point in noise) / states
+    mean["if_side"] = sum(point[("if", channel)]["if_side"] for point in noise) / states
 
     # fold through the fundamental of the signal path
     transfer = np.array([point[f"h_{channel}"] for point in small])
     fundamental = switching_fundamental(transfer)
     share = folding_share(fundamental, transfer)
-    figure = dsb_noise_figure_db(mean["source"], mean["input_network"], mean["transconductor"], mean["if_side"],
-                                 share, cascade["per_emf"] / fundamental)
 
     # check the source noise against 4kTR through the same transfer
     expected = 4 * BOLTZMANN * (temperature_c + 273.15) * SOURCE_OHM * np.mean(np.abs(transfer) ** 2)
     if not math.isclose(mean["source"], expected, rel_tol=0.02):
         raise ModelError(f"source noise {mean['source']:.4g} A^2/Hz against 4kTR |H|^2 = {expected:.4g}")
-    return figure, mean
+    return mean, share, cascade["per_emf"] / fundamental
+
+
+def noise_curve(mean, share, transimpedance, if_side, switches):
+    """DSB noise figure at each IF frequency, from the RF part and that frequency's IF side and switch flicker."""
+    return np.array([dsb_noise_figure_db(mean["source"], mean["input_network"], mean["transconductor"],
+                                         other + switch, share, transimpedance)
+                     for other, switch in zip(if_side, switches)])
+
+
+# switch flicker
+
+def switch_flicker_gains(current, slope, capacitance, lo_hz=LO_HZ):
+    """Differential load current per volt of slow noise at one switch's gate: the direct and the indirect
+    term of Darabi and Abidi.
+
+    The noise moves both crossings of the pair by v / S, and each moves the current I from one load
+    to the other for that time. The quad source capacitance C_P follows the gate of whichever
+    switch is on, so it takes a charge C_P v from one load at one crossing and gives it back
+    through the other at the next. Both terms draw the current from the switch's own load.
+    """
+    if slope <= 0:
+        raise ModelError("the LO differential has no crossing slope")
+    if current <= 0 or capacitance <= 0:
+        raise ModelError(f"the switch pair runs at {current:.4g} A with {capacitance:.4g} F on its source")
+    return 4.0 * current * lo_hz / slope, 2.0 * lo_hz * capacitance
+
+
+def switch_flicker_density(gate_density, gain, transimpedance, switches=4):
+    """IF output density of the quad's switches from each switch's gate-referred flicker density.
+
+    A differential load current i acts as a floating test current of i / 2 across the loads.
+    """
+    return switches * gain ** 2 * np.asarray(gate_density) * np.abs(transimpedance) ** 2 / 4.0
+
+
+def running_transimpedance(static, static_test, running_test):
+    """IF transimpedance with the quads commutating: the static one with the admittance that the
+    commutated quad sources add, as found at the quad run's test frequency."""
+    return 1.0 / (1.0 / np.asarray(static) + 1.0 / running_test - 1.0 / static_test)
+
+
+def quad_source_capacitance(impedance, hz=LO_HZ):
+    """Capacitance on each quad source node from the differential impedance of the pair of nodes, which
+    a floating test current sees in series."""
+    if impedance == 0:
+        raise ModelError("the quad source impedance is zero")
+    return 2.0 * (1.0 / impedance).imag / (2.0 * math.pi * hz)
+
+
+def gate_flicker(points):
+    """Gate-referred 1/f density of a switch at each frequency of its noise run: the flicker parts at the
+    output over the squared transfer, which is the output total over the input-referred total."""
+    densities = []
+    for hz, values in points:
+        parts = flicker_parts(values)
+        if not parts:
+            raise ModelError(f"the switch noise run printed no flicker part at {hz:.4g} Hz")
+        output, referred = take(values, ["onoise_spectrum", "inoise_spectrum"], "switch noise run")
+        if output == 0:
+            raise ModelError(f"the switch noise run has no output noise at {hz:.4g} Hz")
+        densities.append(sum(parts.values()) * (referred / output) ** 2)
+    return np.array(densities)
+
+
+def doubling_frequency(frequencies, densities, reference):
+    """Frequency at which a density that rises toward low frequencies reaches twice the reference, by
+    log-log interpolation between the two points that straddle it."""
+    order = np.argsort(frequencies)[::-1]
+    hz = np.asarray(frequencies, dtype=float)[order]
+    density = np.asarray(densities, dtype=float)[order]
+    target = 2.0 * reference
+    reached = np.flatnonzero(density >= target)
+    if reached.size == 0:
+        raise ModelError(f"the density stays under twice its {hz[0] / 1e6:g} MHz value down to {hz[-1] / 1e3:g} kHz")
+    at = reached[0]
+    if at == 0:
+        raise ModelError(f"the density is twice the reference at {hz[0] / 1e6:g} MHz already")
+    share = math.log(target / density[at - 1]) / math.log(density[at] / density[at - 1])
+    return math.exp(math.log(hz[at - 1]) + share * math.log(hz[at] / hz[at - 1]))
+
+
+def switch_fields(devices, groups, crossing, channel=NOISE_CHANNEL):
+    """Fields of the switch deck: the fingers of the switch from the channel's p-side quad source to its
+    p-side load, and its terminals at the LO crossing."""
+    names = [name for (role, owner, _), members in groups.items() if role == "switch" and owner == channel
+             for name in members]
+    common = f"d{channel}_p"
+    fingers = switch_pairs(devices, names).get(common, {}).get(f"lo{channel}_p")
+    if not fingers:
+        raise ModelError(f"the core has no switch from {common} driven by lo{channel}_p")
+    lines = []
+    for name in fingers:
+        drain, _, _, _ = devices[name]["nets"]
+        terminals = "source gate drain" if drain == common else "drain gate source"
+        parameters = " ".join(f"{key}={value}" for key, value in devices[name]["parameters"].items())
+        lines.append(f"{name} {terminals} 0 {devices[name]['model']} {parameters}")
+    gate = 0.5 * (crossing[f"{channel}_p"] + crossing[f"{channel}_n"])
+    return {"switch": "\n".join(lines), "gate": f"{gate:.9g}", "source": f"{crossing[common]:.9g}",
+            "drain": f"{crossing[f'l{channel}_p']:.9g}", "sweep": NOISE_SWEEP, "if": f"{IF_HZ:.6g}"}
 
 
 def matching_model(values, base, groups, devices, files, factor, running):
@@ -568,13 +726,51 @@ def run(folder):
                                              test=f"{TEST_CURRENT_A:.6g}"), folder)
     states, running = quad_run(folder)
 
+    # one switch at the LO crossing for its gate-referred flicker
+    crossing = running["crossing"][NOISE_CHANNEL]
+    seconds["switch"] = run_ngspice(write_deck("switch.sp", folder, **switch_fields(devices, groups, crossing)), folder)
+
     # static states for the noise, sensitivities, and the transconductor into the held drains
-    steps = build_steps(states, groups, devices, running["drains"], running["gate_bias"])
+    steps = build_steps(states, crossing, groups, devices, running["drains"], running["gate_bias"])
     seconds["states"] = run_ngspice(write_deck("states.sp", folder, steps=steps), folder)
     figures = evaluate_runs(folder, devices, groups, files, factor, temperature, states, running)
     figures["reference_s"] = seconds["reference"]
-    figures["model_s"] = seconds["quad"] + seconds["states"]
+    figures["model_s"] = seconds["quad"] + seconds["switch"] + seconds["states"]
     return figures
+
+
+def flicker_model(folder, values, base, running, devices, states, channel=NOISE_CHANNEL):
+    """IF side and switch flicker at each frequency of the noise sweep and at the IF, with the terms."""
+    frequencies, if_side = if_side_sweep(folder, states, devices, channel)
+
+    # gate-referred flicker of one switch at the same frequencies
+    points = read_noise_sweep(Path(folder) / "switch_sweep.dat")
+    try:
+        blocks = read_printed((Path(folder) / "switch.log").read_text())
+    except OSError as exc:
+        raise ModelError(f"cannot read the switch log: {exc.strerror}") from None
+    if "switch_if" not in blocks:
+        raise ModelError("the switch noise run at the IF printed nothing")
+    points.append((IF_HZ, blocks["switch_if"]))
+    if not np.allclose([hz for hz, _ in points], np.append(frequencies, IF_HZ), rtol=1e-6):
+        raise ModelError("the switch noise run and the static states' sweeps do not share their frequencies")
+    gate = gate_flicker(points)
+
+    # running transimpedance over the sweep
+    names = [f"z_{channel}_re", f"z_{channel}_im"]
+    table = read_table(Path(folder) / "base_z.dat", names, scale="frequency")
+    if not np.allclose(table["frequency"], frequencies, rtol=1e-6):
+        raise ModelError("the transimpedance sweep and the noise sweeps do not share their frequencies")
+    static = np.append(table[names[0]] + 1j * table[names[1]], base[f"z_{channel}"])
+    transimpedance = running_transimpedance(static, base[f"test_z_{channel}"], running["transimpedance"][channel])
+
+    # switch flicker by the direct and the indirect term
+    capacitance = quad_source_capacitance(read_complex(values, "cross", f"zd_{channel}", "crossing run"))
+    direct, indirect = switch_flicker_gains(running["currents"][channel], running["slopes"][channel], capacitance)
+    switches = switch_flicker_density(gate, direct + indirect, transimpedance)
+    terms = {"capacitance": capacitance, "direct": direct, "indirect": indirect, "gate": gate,
+             "transimpedance": transimpedance}
+    return np.append(frequencies, IF_HZ), if_side, switches, terms
 
 
 def evaluate_runs(folder, devices, groups, files, factor, temperature, states, running):
@@ -612,11 +808,49 @@ def evaluate_runs(folder, devices, groups, files, factor, temperature, states, r
 
     figures["cg_error_db"], _ = worst_error(gains, transistors)
     figures["iip3_dbm"] = min(iip3.values())
-    figures["nf_dsb_db"], _ = noise_model(noise, small, cascade[NOISE_CHANNEL], NOISE_CHANNEL, temperature)
+    figures.update(noise_figures(folder, values, base, running, devices, noise, small, cascade, temperature))
     figures["offset_i_3sigma_mv"] = offsets["i"]
     figures["offset_q_3sigma_mv"] = offsets["q"]
     figures["imbalance_3sigma_db"] = imbalance
     return figures
+
+
+def noise_figures(folder, values, base, running, devices, noise, small, cascade, temperature):
+    """Noise figure against IF with its two corners and the switch flicker terms; writes noise_curve.csv."""
+    mean, share, transimpedance = static_noise(noise, small, cascade[NOISE_CHANNEL], NOISE_CHANNEL, temperature)
+    frequencies, if_side, switches, terms = flicker_model(folder, values, base, running, devices, len(noise))
+    if_side = np.append(if_side, mean["if_side"])
+    curve = noise_curve(mean, share, transimpedance, if_side, switches)
+    write_noise_curve(Path(folder) / "noise_curve.csv", frequencies, curve, if_side, switches, terms)
+
+    figures = {}
+    for name, hz in NOISE_POINTS.items():
+        figures[f"nf_dsb_{name}_db"] = float(curve[nearest(frequencies, hz)])
+    figures["nf_dsb_db"] = float(curve[-1])
+    side = if_side + switches
+    figures["if_side_corner_khz"] = doubling_frequency(frequencies, side, side[-1]) / 1e3
+    figures["output_corner_khz"] = doubling_frequency(frequencies, 10 ** (curve / 10), 10 ** (curve[-1] / 10)) / 1e3
+    figures["quad_source_cap_ff"] = terms["capacitance"] * 1e15
+    figures["switch_direct_ms"] = terms["direct"] * 1e3
+    figures["switch_indirect_ms"] = terms["indirect"] * 1e3
+    figures["switch_flicker_10khz_nv"] = math.sqrt(terms["gate"][nearest(frequencies, 10e3)]) * 1e9
+    return figures
+
+
+def nearest(frequencies, hz):
+    """Index of the sweep point at hz, which must lie within 0.1 %."""
+    index = int(np.argmin(np.abs(np.log(np.asarray(frequencies) / hz))))
+    if abs(frequencies[index] / hz - 1) > 1e-3:
+        raise ModelError(f"the noise sweep has no point at {hz:.4g} Hz")
+    return index
+
+
+def write_noise_curve(path, frequencies, curve, if_side, switches, terms):
+    """The noise figure and the IF output densities against frequency, for the datasheet's plot."""
+    lines = ["frequency_hz,nf_dsb_db,if_side_v2_hz,switch_flicker_v2_hz,switch_gate_v2_hz,running_transimpedance_ohm"]
+    for row in zip(frequencies, curve, if_side, switches, terms["gate"], np.abs(terms["transimpedance"])):
+        lines.append(",".join(f"{value:.6e}" for value in row))
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def main(argv=None):

@@ -21,6 +21,9 @@ SWEEP_POINTS = 21
 # IF test current of the quad run, away from its tones and their third-order products
 TEST_HZ = 60e6
 
+# IF noise below the IF, three points a decade; 20 MHz itself comes from the IF run
+NOISE_SWEEP = "dec 3 10e3 10e6"
+
 CHANNELS = ("i", "q")
 HELD_NETS = ("di_p", "di_n", "dq_p", "dq_n", "li_p", "li_n", "lq_p", "lq_n")
 
@@ -100,17 +103,39 @@ def noise_contributions(values):
     return totals
 
 
+def flicker_parts(values):
+    """Each MOSFET's 1/f output density from a printed .noise plot, keyed as noise_contributions keys it."""
+    suffix = ".1overf"
+    return {name[len("onoise.m."):-len(suffix)]: value ** 2 for name, value in values.items()
+            if name.startswith("onoise.m.") and name.endswith(suffix)}
+
+
+def read_noise_sweep(path):
+    """A noise sweep written by 'wrdata FILE all' as one dict of printed values a frequency."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+    except OSError as exc:
+        raise ModelError(f"cannot read {path}: {exc.strerror}") from None
+    names = [name for name in dict.fromkeys(header[1:]) if name != "frequency"]
+    table = read_table(path, names, scale="frequency")
+    return [(float(hz), {name: float(table[name][row]) for name in names})
+            for row, hz in enumerate(table["frequency"])]
+
+
 # decks
 
-def write_deck(template, folder, steps="", stop="", tone="", test=""):
+def write_deck(template, folder, **fields):
+    """Fill a model deck's $NAME fields (the sign-off's header and cells, the root, and the given ones)."""
     text = (DECKS / template).read_text()
     text = (text.replace("$SIGNOFF_HEADER", str(Path(os.environ["SIGNOFF_HEADER"]).resolve()))
                 .replace("$SIGNOFF_NETLIST", str(Path(os.environ["SIGNOFF_NETLIST"]).resolve()))
-                .replace("$ROOT", str(ROOT))
-                .replace("$STEPS", steps)
-                .replace("$STOP", stop)
-                .replace("$TONE", tone)
-                .replace("$TEST", test))
+                .replace("$ROOT", str(ROOT)))
+    for name, value in fields.items():
+        text = text.replace("$" + name.upper(), value)
+    left = sorted(set(re.findall(r"\$[A-Z][A-Z_]*", text)))
+    if left:
+        raise ModelError(f"{template}: no value for {', '.join(left)}")
     path = Path(folder) / template
     path.write_text(text)
     return path
@@ -221,7 +246,37 @@ def noise_steps(prefix, channel="i"):
     lines += if_setup() + ["alter @vrf[acmag] = 1", "alter @iinj_i[acmag] = 0", "alter @iinj_q[acmag] = 0"]
     lines += [f"noise v(if_{channel}_p, if_{channel}_n) vrf lin 1 {IF_HZ:.6g} {IF_HZ:.6g} 1",
               f"echo block {prefix}_if_{channel}", "print all", "echo block end", "destroy all"]
+    lines += [f"noise v(if_{channel}_p, if_{channel}_n) vrf {NOISE_SWEEP} 1", *spectrum_plot(),
+              f"wrdata {prefix}_sweep_{channel}.dat all", "destroy all"]
     return lines
+
+
+def spectrum_plot():
+    """A noise sweep leaves its integrated plot current; the densities are the plot before it."""
+    return ["setplot previous"]
+
+
+def transimpedance_sweep(prefix):
+    """IF transimpedance of both channels over the noise sweep, written as real and imaginary parts."""
+    lines = if_setup() + [f"ac {NOISE_SWEEP}"]
+    names = []
+    for name, expression in IF_OUTPUTS.items():
+        lines += [f"let {name}_re = real({expression})", f"let {name}_im = imag({expression})"]
+        names += [f"{name}_re", f"{name}_im"]
+    return lines + [f"wrdata {prefix}_z.dat {' '.join(names)}", "destroy all"]
+
+
+def crossing_steps(state, prefix, channel="i"):
+    """Differential impedance of one channel's quad sources at the LO, with its gates at an LO crossing
+    and the transconductor gates held at RF."""
+    lines = set_gates(state) + hold_nets(state)
+    lines += ["alter cshort_i = 1e-18", "alter cshort_q = 1e-18", "alter @vrf[acmag] = 0",
+              "alter @iinj_i[acmag] = 0", "alter @iinj_q[acmag] = 0",
+              "alter chold_p = 1n", "alter chold_n = 1n", f"alter @itest_{channel}[acmag] = 1",
+              f"ac lin 1 {fft.LO_HZ:.6g} {fft.LO_HZ:.6g}"]
+    lines += complex_print(prefix, {f"zd_{channel}": DRAIN_OUTPUTS[f"vd_{channel}"]})
+    return lines + ["alter chold_p = 1e-18", "alter chold_n = 1e-18", f"alter @itest_{channel}[acmag] = 0",
+                    "destroy all"]
 
 
 def sweep_command():

@@ -21,6 +21,7 @@ def test_core_devices_are_classified():
     assert core.noise_role("xcore.x1", devices) == "transconductor"
     assert core.noise_role("xcore.x25", devices) == "input_network"
     assert core.noise_role("xcore.x9", devices) == "if_side"
+    assert core.noise_role("xcore.x5", devices) == "switch"
     assert core.noise_role("rsn", devices) == "source"
     assert core.noise_role("xif_q", devices) == "baseband"
     assert core.noise_role("xgate.rg_p", devices) == "input_network"

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 from figure_lines import parse_figures
+from waveforms import emf, time_base, tones, write_run
 
 from bqm import two_tone
 
@@ -22,29 +23,8 @@ FIGURES = ["pin_dbm",
 
 # synthetic waveforms
 
-def time_base(stop=STOP, seed=1):
-    """A non-uniform grid of 3 to 6 ps steps, as a transient with a 5 ps limit gives."""
-    rng = np.random.default_rng(seed)
-    steps = rng.uniform(3e-12, 6e-12, int(stop / 3e-12) + 1)
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    return np.append(time[time < stop], stop)
-
-
-def emf(pin_dbm):
-    """Peak EMF of a tone of this available power into 100 ohm."""
-    return np.sqrt(8 * 100 * 1e-3 * 10 ** (pin_dbm / 10))
-
-
 def dbm(volts):
     return 10 * np.log10(volts ** 2 / (8 * 100) / 1e-3)
-
-
-def tones(time, spectrum):
-    """Sum of cosines, given as (Hz, peak volts, phase in degrees)."""
-    values = np.zeros_like(time)
-    for hz, amplitude, phase_deg in spectrum:
-        values += amplitude * np.cos(2 * np.pi * hz * time + np.radians(phase_deg))
-    return values
 
 
 def source(time, pin_dbm):
@@ -69,26 +49,20 @@ def cubic_output(time, pin_dbm, a1, a3, phase_deg=0.0):
     return a1 * x + a3 * x ** 3
 
 
-def write_run(folder, time, columns):
-    """Write two_tone.dat in the ngspice wrdata format, with the given columns after time."""
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "two_tone.dat"
-    with open(path, "w") as handle:
-        handle.write("".join(f" {name:<14}" for name in ["time", *columns]) + "\n")
-        np.savetxt(handle, np.column_stack([time, *columns.values()]), fmt="% .7e", delimiter=" ", newline=" \n")
-    return path
+def write_tone_run(folder, time, columns):
+    return write_run(folder / "two_tone.dat", time, columns)
 
 
 def write_tones(folder, pin_dbm, fund_i, im3_i, fund_q, im3_q, stop=STOP):
     time = time_base(stop)
-    return write_run(folder, time, {"src": source(time, pin_dbm),
+    return write_tone_run(folder, time, {"src": source(time, pin_dbm),
                                     "if_i": output(time, fund_i, im3_i),
                                     "if_q": output(time, fund_q, im3_q, phase_deg=90.0)})
 
 
 def write_cubic(folder, pin_dbm, a1, a3):
-    time = time_base()
-    return write_run(folder, time, {"src": source(time, pin_dbm),
+    time = time_base(STOP)
+    return write_tone_run(folder, time, {"src": source(time, pin_dbm),
                                     "if_i": cubic_output(time, pin_dbm, a1, a3),
                                     "if_q": cubic_output(time, pin_dbm, a1, a3, phase_deg=90.0)})
 
@@ -220,8 +194,8 @@ def test_cut_last_row(tmp_path, capsys):
 
 
 def test_missing_column(tmp_path, capsys):
-    time = time_base()
-    write_run(tmp_path, time, {"rf": source(time, -25.0), "if_i": feedthrough(time), "if_q": feedthrough(time)})
+    time = time_base(STOP)
+    write_tone_run(tmp_path, time, {"rf": source(time, -25.0), "if_i": feedthrough(time), "if_q": feedthrough(time)})
     assert_rejected(["--start", str(START), "--dir", str(tmp_path)], "missing column src", capsys)
 
 
@@ -230,16 +204,16 @@ def test_missing_file(tmp_path, capsys):
 
 
 def test_unequal_source_tones(tmp_path, capsys):
-    time = time_base()
+    time = time_base(STOP)
     src = tones(time, [(1.82e9, emf(-25.0), 0.0), (1.822e9, emf(-24.0), 0.0)])
-    write_run(tmp_path, time, {"src": src, "if_i": output(time, (0.2, 0.2), (2e-4, 2e-4)),
+    write_tone_run(tmp_path, time, {"src": src, "if_i": output(time, (0.2, 0.2), (2e-4, 2e-4)),
                                "if_q": output(time, (0.2, 0.2), (2e-4, 2e-4))})
     assert_rejected(["--start", str(START), "--dir", str(tmp_path)], "not equal", capsys)
 
 
 def test_dead_channel(tmp_path, capsys):
-    time = time_base()
-    write_run(tmp_path, time, {"src": source(time, -25.0), "if_i": output(time, (0.2, 0.2), (2e-4, 2e-4)),
+    time = time_base(STOP)
+    write_tone_run(tmp_path, time, {"src": source(time, -25.0), "if_i": output(time, (0.2, 0.2), (2e-4, 2e-4)),
                                "if_q": np.zeros_like(time)})
     assert_rejected(["--start", str(START), "--dir", str(tmp_path)], "IF_Q at 20 MHz is exactly zero", capsys)
 

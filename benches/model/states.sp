@@ -131,6 +131,8 @@ xif_q if_q_p if_q_n 0 bench_if_load
 .control
 set num_threads=1
 set numdgt=10
+set wr_singlescale
+set wr_vecnames
 * Start every operating point with gmin stepping. Direct Newton iteration from the zero start fails
 * at every state and corner here, and its failed iterations took half the run.
 option noopiter
