@@ -27,7 +27,7 @@ SPECTRUM_START_S = 60e-9
 SPECTRUM_SAMPLES = 20000
 SPECTRUM_RANGE_HZ = (10e6, 10e9)
 MARGINS = ("switch_margin_v", "gm_margin_v", "follower_margin_v", "sink_margin_v", "bleed_margin_v")
-PLOTS = ("s11", "gain", "iip3", "spectrum", "headroom")
+PLOTS = ("s11", "gain", "iip3", "spectrum", "headroom", "noise")
 FIGURE_SIZE = (6, 3.5)
 SMITH_SIZE = (6, 4)
 SMITH_RANGE = 0.45
@@ -37,6 +37,13 @@ BAND_POINT = re.compile(r"(?P<corner>\w+?)_lo_hz_(?P<lo>[^_]+)_rf_hz_(?P<rf>[^_]
 COMPRESSION_CORNERS = ("tt", "ss", "ff_hot")
 COMPRESSION_FIELDS = ("corner", "netlist", "prf_dbm", "cg_i_db", "cg_q_db", "cg_min_db", "p1db_dbm", "low_dbm",
                       "high_dbm")
+NOISE_CORNERS = ("tt", "ss", "ff_hot")
+NOISE_FIELDS = ("frequency_hz", "nf_dsb_db", "if_side_v2_hz", "switch_flicker_v2_hz", "switch_gate_v2_hz",
+                "running_transimpedance_ohm")
+# command.log prints nf_dsb_db to 4 decimals and noise_curve.csv to 7 digits, so each may be half a unit of its
+# last place off the model's number
+NOISE_AGREEMENT_DB = 0.5e-4 + 0.5e-5
+NOISE_LIMIT_SPAN = 1.4
 
 
 class PlotError(Exception):
@@ -136,6 +143,34 @@ def read_s11_curve(path):
         raise PlotError(f"{path}: sweep runs {frequency[0]:.6g} to {frequency[-1]:.6g} Hz, "
                         f"not {BAND_HZ[0]:.6g} to {BAND_HZ[1]:.6g} Hz")
     return frequency, s11_db
+
+
+def read_noise_curve(path):
+    """Frequency and DSB noise figure from a model run's noise_curve.csv, whose last row is the IF."""
+    table = list(csv.reader(read_text(path).splitlines()))
+    if not table or tuple(table[0]) != NOISE_FIELDS:
+        raise PlotError(f"{path}: header is not {','.join(NOISE_FIELDS)}")
+    if len(table) < 3:
+        raise PlotError(f"{path}: {len(table) - 1} rows, expected two or more")
+
+    # check every value
+    values = []
+    for line, fields in enumerate(table[1:], 2):
+        if len(fields) != len(NOISE_FIELDS):
+            raise PlotError(f"{path}: line {line}: {len(fields)} fields, header has {len(NOISE_FIELDS)}")
+        values.append([read_number(path, line, name, text) for name, text in zip(NOISE_FIELDS, fields)])
+    frequency, nf_db = np.array(values)[:, 0], np.array(values)[:, 1]
+
+    # check the sweep: rising from above zero, the IF last
+    if frequency[0] <= 0:
+        raise PlotError(f"{path}: line 2: {frequency[0]:.6g} Hz is not a frequency")
+    falling = np.flatnonzero(np.diff(frequency) <= 0)
+    if falling.size:
+        at = int(falling[0]) + 1
+        raise PlotError(f"{path}: line {at + 2}: {frequency[at]:.6g} Hz does not rise from {frequency[at - 1]:.6g} Hz")
+    if not math.isclose(frequency[-1], fft.IF_HZ, rel_tol=1e-6):
+        raise PlotError(f"{path}: last row is at {frequency[-1]:.6g} Hz, not the IF {fft.IF_HZ / 1e6:g} MHz")
+    return frequency, nf_db
 
 
 def read_hz(path, text):
@@ -243,6 +278,32 @@ def read_headroom(spec, corners, rows):
         sources[corner] = netlist_source(folder)
     return {"margins": margins, "source": common_source(sources),
             "limit": find_row(rows, "conversion.headroom_v", "min")["min"]}
+
+
+def read_noise(spec, corners, rows):
+    if unknown := [corner for corner in NOISE_CORNERS if corner not in corners]:
+        raise PlotError(f"the noise plot draws {', '.join(unknown)}, which is not among the corners")
+    curves, output_hz, if_side_hz = {}, {}, {}
+    for corner in NOISE_CORNERS:
+        folder = run_folder(spec, "model", corner)
+        frequency, nf_db = read_noise_curve(folder / "noise_curve.csv")
+        curves[corner] = (frequency, nf_db)
+
+        # check the curve against the figure that was judged
+        log = folder / "command.log"
+        judged = read_figure(log, "nf_dsb_db")
+        if abs(nf_db[-1] - judged) > NOISE_AGREEMENT_DB:
+            raise PlotError(f"{folder}: noise_curve.csv gives {nf_db[-1]:.4f} dB at {fft.IF_HZ / 1e6:g} MHz "
+                            f"but command.log gives nf_dsb_db = {judged:.4f}")
+
+        # take the two corners, which the model finds on the same sweep
+        for name, found in (("output_corner_khz", output_hz), ("if_side_corner_khz", if_side_hz)):
+            found[corner] = read_figure(log, name) * 1e3
+            if not frequency[0] <= found[corner] <= frequency[-1]:
+                raise PlotError(f"{log}: {name} = {found[corner] / 1e3:.4f} lies outside the curve, "
+                                f"{frequency[0] / 1e3:g} to {frequency[-1] / 1e3:g} kHz")
+    return {"curves": curves, "output_hz": output_hz, "if_side_hz": if_side_hz, "source": "model",
+            "limit": find_row(rows, "model.nf_dsb_db", "max")["max"]}
 
 
 def read_band(band, corners, rows):
@@ -498,6 +559,46 @@ def draw_headroom(data, corners):
     return figure
 
 
+def frequency_label(hz):
+    return f"{hz / 1e6:.3g} MHz" if hz >= 1e6 else f"{hz / 1e3:.3g} kHz"
+
+
+def draw_noise(data, corners):
+    figure, axes = new_figure("DSB noise figure against IF, estimate", data["source"], NOISE_CORNERS)
+    for index, corner in enumerate(NOISE_CORNERS):
+        frequency, nf_db = data["curves"][corner]
+        output_hz, if_side_hz = data["output_hz"][corner], data["if_side_hz"][corner]
+        color = f"C{index}"
+        axes.plot(frequency, nf_db, marker="o", markersize=3, linewidth=1.2, color=color,
+                  label=f"{corner}, output corner {frequency_label(output_hz)}, IF side {frequency_label(if_side_hz)}")
+
+        # mark the output corner on the curve, interpolated along the log axis
+        at_db = np.interp(math.log10(output_hz), np.log10(frequency), nf_db)
+        axes.plot(output_hz, at_db, "o", markersize=8, markerfacecolor="none", markeredgecolor=color)
+
+    # draw the limit only at the IF, where the row holds
+    limit = data["limit"]
+    axes.hlines(limit, fft.IF_HZ / NOISE_LIMIT_SPAN, fft.IF_HZ * NOISE_LIMIT_SPAN, color="red", linestyle="--",
+                linewidth=1.5, label=f"limit {limit:g} dB at {fft.IF_HZ / 1e6:g} MHz")
+    axes.plot([], [], "o", markersize=8, markerfacecolor="none", markeredgecolor="0.3",
+              label=f"output corner, noise twice its {fft.IF_HZ / 1e6:g} MHz value")
+
+    # label the decades in kHz and MHz
+    axes.set_xscale("log")
+    low = min(curve[0][0] for curve in data["curves"].values())
+    high = fft.IF_HZ * NOISE_LIMIT_SPAN
+    decades = [10.0 ** power for power in range(math.ceil(math.log10(low)), math.floor(math.log10(high)) + 1)]
+    axes.set_xticks(decades, [frequency_label(hz) for hz in decades])
+    axes.xaxis.set_minor_formatter(plt.NullFormatter())
+    axes.set_xlim(low / NOISE_LIMIT_SPAN, high * 1.1)
+    figures = np.concatenate([curve[1] for curve in data["curves"].values()])
+    axes.set_ylim(min(figures.min(), limit) - 2, max(figures.max(), limit) + 3)
+    axes.set_xlabel("IF frequency", fontsize=8)
+    axes.set_ylabel("DSB NF (dB)", fontsize=8)
+    axes.legend(fontsize=7, loc="upper right")
+    return figure
+
+
 def draw_band(data, corners):
     figure, axes = new_figure(f"Conversion gain, lower of I and Q, LO {BAND_IF_HZ / 1e6:g} MHz below the RF",
                               data["source"], corners)
@@ -568,12 +669,12 @@ def draw_compression(data, corners):
 
 
 READERS = {"s11": read_s11, "gain": read_gain, "iip3": read_iip3, "spectrum": read_spectrum, "headroom": read_headroom,
-           "band": read_band, "compression": read_compression}
+           "noise": read_noise, "band": read_band, "compression": read_compression}
 DRAWERS = {"s11": draw_s11, "gain": draw_gain, "iip3": draw_iip3, "spectrum": draw_spectrum, "headroom": draw_headroom,
-           "band": draw_band, "smith": draw_smith, "compression": draw_compression}
+           "noise": draw_noise, "band": draw_band, "smith": draw_smith, "compression": draw_compression}
 FILES = {"s11": "bqm_s11.png", "gain": "bqm_conversion_gain.png", "iip3": "bqm_iip3.png",
-         "spectrum": "bqm_if_spectrum.png", "headroom": "bqm_headroom.png", "band": "bqm_band_gain.png",
-         "smith": "bqm_smith.png", "compression": "bqm_compression.png"}
+         "spectrum": "bqm_if_spectrum.png", "headroom": "bqm_headroom.png", "noise": "bqm_noise.png",
+         "band": "bqm_band_gain.png", "smith": "bqm_smith.png", "compression": "bqm_compression.png"}
 
 
 def main(argv=None):

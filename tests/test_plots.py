@@ -12,7 +12,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "doc" / "plots.py"
 CORNERS = ("tt", "ss", "ss_cold", "ff", "ff_hot", "ss_rc_low_hot")
-PNGS = ("bqm_s11.png", "bqm_conversion_gain.png", "bqm_iip3.png", "bqm_if_spectrum.png", "bqm_headroom.png")
+PNGS = ("bqm_s11.png", "bqm_conversion_gain.png", "bqm_iip3.png", "bqm_if_spectrum.png", "bqm_headroom.png",
+        "bqm_noise.png")
+NOISE_HZ = np.array([*np.logspace(4, 7, 10), 20e6])
+NOISE_CORNER_HZ = 1e6
+NOISE_SLOPE = 0.85
 BAND_RF = ("1.70e9", "1.72e9", "1.76e9", "1.80e9", "1.84e9", "1.88e9", "1.90e9")
 EXTRACTED_CELLS = "* The cells of bench {bench}\n* bqm_core, extracted by Magic\n.subckt bqm_core vdd vss\n.ends bqm_core\n"
 SCHEMATIC_CELLS = "* The cells of bench {bench}\n* bqm_core\n.subckt bqm_core vdd vss\n.ends bqm_core\n"
@@ -57,8 +61,29 @@ def write_conversion(folder, offset, waveform):
             np.savetxt(handle, np.column_stack([time, rf, if_i, if_q, idd]), fmt="% .7e", newline=" \n")
 
 
+def noise_figure_db(frequency, offset):
+    return 6 + offset + 10 * np.log10(1 + (NOISE_CORNER_HZ / frequency) ** NOISE_SLOPE)
+
+
+def output_corner_hz():
+    """Where the synthetic output noise is twice its 20 MHz value, the same at every offset."""
+    rise = (NOISE_CORNER_HZ / 20e6) ** NOISE_SLOPE
+    return NOISE_CORNER_HZ / (1 + 2 * rise) ** (1 / NOISE_SLOPE)
+
+
 def write_model(folder, offset):
-    (folder / "command.log").write_text(f"model at {folder.name}\niip3_dbm = {-6.5 - offset:.3f}\nnf_dsb_db = 11.2\n")
+    nf_db = noise_figure_db(NOISE_HZ, offset)
+    if_side = 5e-17 * (1 + 2e6 / NOISE_HZ)
+    flicker = 5e-17 * (1 + (NOISE_CORNER_HZ / NOISE_HZ) ** NOISE_SLOPE)
+    columns = [NOISE_HZ, nf_db, if_side, flicker, flicker / 2.7, np.full_like(NOISE_HZ, 754.5)]
+    with open(folder / "noise_curve.csv", "w") as handle:
+        handle.write("frequency_hz,nf_dsb_db,if_side_v2_hz,switch_flicker_v2_hz,switch_gate_v2_hz,"
+                     "running_transimpedance_ohm\n")
+        np.savetxt(handle, np.column_stack(columns), fmt="%.6e", delimiter=",")
+    (folder / "command.log").write_text(
+        f"model at {folder.name}\niip3_dbm = {-6.5 - offset:.3f}\nnf_dsb_db = {nf_db[-1]:.4f}\n"
+        f"if_side_corner_khz = {1.6 * output_corner_hz() / 1e3:.4f}\n"
+        f"output_corner_khz = {output_corner_hz() / 1e3:.4f}\n")
 
 
 def make_run(root):
@@ -95,6 +120,16 @@ def edit(path, old, new):
     path.write_text(text.replace(old, new))
 
 
+def edit_field(path, line, column, new):
+    """Replace one field of a CSV, or remove it where new is None; line 1 is the header."""
+    rows = [row.split(",") for row in path.read_text().splitlines()]
+    if new is None:
+        del rows[line - 1][column]
+    else:
+        rows[line - 1][column] = new
+    path.write_text("".join(",".join(row) + "\n" for row in rows))
+
+
 # complete run
 
 def test_complete_run(run, tmp_path, capsys):
@@ -109,6 +144,7 @@ def test_complete_run(run, tmp_path, capsys):
     assert sorted(path.name for path in out.iterdir()) == sorted(PNGS)
     assert "read s11 (extracted layout)" in printed
     assert "read iip3 (model)" in printed
+    assert "read noise (model)" in printed
 
 
 def test_command_line(run, tmp_path):
@@ -126,6 +162,7 @@ def test_limits_from_configuration():
     assert plots.find_row(rows, "model.iip3_dbm", "min")["corners"] == ["ss"]
     assert plots.find_row(rows, "conversion.headroom_v", "min")["min"] == 0.1
     assert plots.find_row(rows, "band_edge.cg_min_db", "min")["min"] == 12
+    assert plots.find_row(rows, "model.nf_dsb_db", "max")["max"] == 15
 
 
 def test_spectrum_level(run):
@@ -134,6 +171,32 @@ def test_spectrum_level(run):
     assert found["level"][tone] == pytest.approx(20 * np.log10(0.11 / np.sqrt(2)), abs=0.01)
     feedthrough = int(np.argmin(np.abs(found["frequency"] - 1.8e9)))
     assert found["level"][feedthrough] == pytest.approx(20 * np.log10(1e-3 / np.sqrt(2)), abs=0.1)
+
+
+def test_noise_from_model_runs(run):
+    _, rows = plots.read_config(ROOT / "signoff" / "bidquadmixer.toml")
+    found = plots.read_noise(run, CORNERS, rows)
+    assert found["source"] == "model"
+    assert found["limit"] == 15
+    assert sorted(found["curves"]) == sorted(plots.NOISE_CORNERS)
+    for corner in plots.NOISE_CORNERS:
+        frequency, nf_db = found["curves"][corner]
+        offset = CORNERS.index(corner) * 0.4
+        assert frequency.tolist() == pytest.approx(NOISE_HZ.tolist(), rel=1e-6)
+        assert nf_db.tolist() == pytest.approx(noise_figure_db(NOISE_HZ, offset).tolist(), abs=1e-5)
+        assert found["output_hz"][corner] == pytest.approx(output_corner_hz(), rel=1e-6)
+        assert found["if_side_hz"][corner] == pytest.approx(1.6 * output_corner_hz(), rel=1e-6)
+
+
+def test_noise_only(run, tmp_path, capsys):
+    out = tmp_path / "png"
+    code, printed, errors = draw(run, out, capsys, "--only", "noise")
+    assert code == 0, errors
+    assert sorted(path.name for path in out.iterdir()) == ["bqm_noise.png"]
+    path = out / "bqm_noise.png"
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert path.stat().st_size < 100_000
+    assert "read noise (model)" in printed and f"wrote {path}" in printed
 
 
 def test_schematic_run_is_named(run, tmp_path, capsys):
@@ -148,6 +211,7 @@ def test_schematic_run_is_named(run, tmp_path, capsys):
 
 @pytest.mark.parametrize("path, message", [
     ("model/ss/command.log", "cannot read"),
+    ("model/ss/noise_curve.csv", "cannot read"),
     ("conversion/ff_hot/post.log", "cannot read"),
     ("conversion/tt/conversion.dat", "cannot read"),
     ("s11/ss_cold/s11.dat", "cannot read"),
@@ -176,6 +240,9 @@ def test_missing_corner(run, tmp_path, capsys):
     ("conversion/ss/run.log", "bleed_margin_v", "no line 'bleed_margin_v = ...'"),
     ("conversion/tt/post.log", "cg_q_db", "no line 'cg_q_db = ...'"),
     ("s11/ff_hot/run.log", "s11_db ", "no line 's11_db = ...'"),
+    ("model/tt/command.log", "nf_dsb_db = ", "no line 'nf_dsb_db = ...'"),
+    ("model/ss/command.log", "if_side_corner_khz = ", "no line 'if_side_corner_khz = ...'"),
+    ("model/ff_hot/command.log", "output_corner_khz = ", "no line 'output_corner_khz = ...'"),
 ])
 def test_missing_figure(run, tmp_path, capsys, path, old, message):
     edit(run / path, old, "other_figure ")
@@ -190,6 +257,10 @@ def test_missing_figure(run, tmp_path, capsys, path, old, message):
     ("model/tt/command.log", "iip3_dbm = -6.500", "iip3_dbm = nan", "iip3_dbm is 'nan', not a number"),
     ("conversion/ff/post.log", "cg_i_db = 16.8000", "cg_i_db = 16.80.00", "cg_i_db is '16.80.00', not a number"),
     ("model/ff/command.log", "nf_dsb_db", "iip3_dbm", "iip3_dbm is printed 2 times, not once"),
+    ("model/ff_hot/command.log", "output_corner_khz = 842", "output_corner_khz = 8.4o",
+     "output_corner_khz is '8.4o.5759', not a number"),
+    ("model/tt/command.log", "if_side_corner_khz", "output_corner_khz",
+     "output_corner_khz is printed 2 times, not once"),
 ])
 def test_garbled_figure(run, tmp_path, capsys, path, old, new, message):
     edit(run / path, old, new)
@@ -210,6 +281,66 @@ def test_curve_against_figure(run, tmp_path, capsys):
     code, printed, errors = draw(run, tmp_path / "png", capsys)
     assert code != 0
     assert "but run.log gives s11_db" in errors
+
+
+@pytest.mark.parametrize("line, column, new, message", [
+    (1, 3, None, "header is not frequency_hz,nf_dsb_db,if_side_v2_hz,switch_flicker_v2_hz,switch_gate_v2_hz,"
+                 "running_transimpedance_ohm"),
+    (1, 1, "nf_ssb_db", "header is not frequency_hz,nf_dsb_db,"),
+    (5, 5, None, "line 5: 5 fields, header has 6"),
+    (5, 1, "2.08o782e+01", "line 5: nf_dsb_db is '2.08o782e+01', not a number"),
+    (7, 2, "nan", "line 7: if_side_v2_hz is 'nan', not a number"),
+    (9, 0, "", "line 9: frequency_hz is '', not a number"),
+    (2, 0, "0.000000e+00", "line 2: 0 Hz is not a frequency"),
+    (9, 0, "5.000000e+06", "line 10: 4.64159e+06 Hz does not rise from 5e+06 Hz"),
+    (12, 0, "1.500000e+07", "last row is at 1.5e+07 Hz, not the IF 20 MHz"),
+])
+def test_garbled_noise_curve(run, tmp_path, capsys, line, column, new, message):
+    edit_field(run / "model/ss/noise_curve.csv", line, column, new)
+    out = tmp_path / "png"
+    code, printed, errors = draw(run, out, capsys)
+    assert code != 0
+    assert message in errors and "model/ss/noise_curve.csv" in errors
+    assert "1 of 6 plots lack data, nothing written" in errors
+    assert not out.exists()
+
+
+def test_noise_curve_rows_removed(run, tmp_path, capsys):
+    path = run / "model/ff_hot/noise_curve.csv"
+    path.write_text(path.read_text().splitlines()[0] + "\n")
+    code, printed, errors = draw(run, tmp_path / "png", capsys, "--only", "noise")
+    assert code != 0
+    assert "model/ff_hot/noise_curve.csv: 0 rows, expected two or more" in errors
+
+
+@pytest.mark.parametrize("shift, agrees", [(0.00003, True), (0.0002, False), (-0.0002, False)])
+def test_noise_curve_against_figure(run, tmp_path, capsys, shift, agrees):
+    # shift the CSV's 20 MHz figure, leaving command.log as the model printed it
+    path = run / "model/tt/noise_curve.csv"
+    nf_db = float(path.read_text().splitlines()[-1].split(",")[1])
+    edit_field(path, 12, 1, f"{nf_db + shift:.6e}")
+    code, printed, errors = draw(run, tmp_path / "png", capsys, "--only", "noise")
+    if agrees:
+        assert code == 0, errors
+    else:
+        assert code != 0
+        assert f"noise_curve.csv gives {nf_db + shift:.4f} dB at 20 MHz but command.log gives nf_dsb_db = " in errors
+        assert "model/tt" in errors
+
+
+def test_noise_corner_outside_curve(run, tmp_path, capsys):
+    edit(run / "model/ss/command.log", f"output_corner_khz = {output_corner_hz() / 1e3:.4f}",
+         "output_corner_khz = 8.0000")
+    code, printed, errors = draw(run, tmp_path / "png", capsys, "--only", "noise")
+    assert code != 0
+    assert "output_corner_khz = 8.0000 lies outside the curve, 10 to 20000 kHz" in errors
+    assert "model/ss/command.log" in errors
+
+
+def test_noise_unknown_corner(run):
+    _, rows = plots.read_config(ROOT / "signoff" / "bidquadmixer.toml")
+    with pytest.raises(plots.PlotError, match="the noise plot draws ff_hot, which is not among the corners"):
+        plots.read_noise(run, [corner for corner in CORNERS if corner != "ff_hot"], rows)
 
 
 def test_short_waveform(run, tmp_path, capsys):
@@ -233,7 +364,7 @@ def test_partial_errors_write_nothing(run, tmp_path, capsys):
     (run / "model" / "ff" / "command.log").unlink()
     code, printed, errors = draw(run, out, capsys)
     assert code != 0
-    assert "1 of 5 plots lack data, nothing written" in errors
+    assert "1 of 6 plots lack data, nothing written" in errors
     assert not out.exists()
 
 
