@@ -739,9 +739,10 @@ def run(folder):
     return figures
 
 
-def flicker_model(folder, values, base, running, devices, states, channel=NOISE_CHANNEL):
+def flicker_model(folder, values, base, running, devices, states, if_side_at_if, channel=NOISE_CHANNEL):
     """IF side and switch flicker at each frequency of the noise sweep and at the IF, with the terms."""
     frequencies, if_side = if_side_sweep(folder, states, devices, channel)
+    if_side = np.append(if_side, if_side_at_if)
 
     # gate-referred flicker of one switch at the same frequencies
     points = read_noise_sweep(Path(folder) / "switch_sweep.dat")
@@ -818,8 +819,8 @@ def evaluate_runs(folder, devices, groups, files, factor, temperature, states, r
 def noise_figures(folder, values, base, running, devices, noise, small, cascade, temperature):
     """Noise figure against IF with its two corners and the switch flicker terms; writes noise_curve.csv."""
     mean, share, transimpedance = static_noise(noise, small, cascade[NOISE_CHANNEL], NOISE_CHANNEL, temperature)
-    frequencies, if_side, switches, terms = flicker_model(folder, values, base, running, devices, len(noise))
-    if_side = np.append(if_side, mean["if_side"])
+    frequencies, if_side, switches, terms = flicker_model(folder, values, base, running, devices, len(noise),
+                                                          mean["if_side"])
     curve = noise_curve(mean, share, transimpedance, if_side, switches)
     write_noise_curve(Path(folder) / "noise_curve.csv", frequencies, curve, if_side, switches, terms)
 
