@@ -249,12 +249,12 @@ Performance
      - model
    * - DSB noise figure at 20 MHz (dB), estimate
      - at most 15
-     - 5.73
-     - 6.01
-     - 5.43
-     - 5.39
-     - 7.01
-     - 6.26
+     - 6.66
+     - 7.08
+     - 6.55
+     - 5.56
+     - 7.50
+     - 7.28
      - model
    * - Conversion gain, lower of I and Q (dB)
      - 
@@ -277,7 +277,11 @@ Performance
 
 The figures come from ``make signoff`` on commit 2628659
 (``build/signoff/bidquadmixer/spec`` there), which gave SIGNOFF PASS for the
-mixer and for each drawn cell. Of the runs outside CI named below,
+mixer and for each drawn cell, except the noise figure. That row comes from the
+model bench at every corner on commit cd1d3c3 (``signoff sim
+signoff/bidquadmixer.toml model``), whose model takes the switches' flicker
+through their mean transfer over the LO period (see Noise). The model's other
+rows there equal those of 2628659 to every printed digit. Of the runs outside CI named below,
 ``make mismatch-corners`` and ``make two-tone`` were made on commits 74ca4b7
 and 8ce5217, before the LO buffer and the bias cell were drawn and before the
 power-down switches, and were not repeated. ``make band``, ``make compression``,
@@ -650,31 +654,58 @@ the model and the transistors meet the -11 dBm limit at ss, the transistors by
 Noise
 -----
 
-The double-sideband noise figure at 20 MHz is an estimate, because ngspice
-has no periodic noise analysis. It is built from .noise with the switches
-held static at each of 8 LO states, on the I channel (the Q channel is the
-same by the symmetry of the drawn pair). The source, the input network and the
-transconductors are taken at 1.82 GHz and folded through the two sidebands
-of the LO fundamental (the transconductors through every harmonic), scaled to
-the model's conversion. The switches, loads, bleeds, followers, sinks, bias
-cell and LO buffers are taken at 20 MHz at the IF output and averaged over the
-states. The baseband load's own noise is left out. LO phase noise, the noise
-that the LO buffers put on the switch gates during the crossings and the
-switch pairs' noise through the quad source node's capacitance are not
-modelled.
+The double-sideband noise figure is an estimate, because ngspice has no
+periodic noise analysis and its devices are silent in transient. It is built
+from .noise with the switches held static at each of 8 LO states, on the I
+channel (the Q channel is the same by the symmetry of the drawn pair), with
+each source taken where the switches translate it from. The source, the input
+network and the transconductors are taken at 1.82 GHz and folded through the
+two sidebands of the LO fundamental (the transconductors through every
+harmonic), scaled to the model's conversion. The loads, bleeds, followers,
+sinks, bias cell, LO buffers and the switches' white noise are taken at the IF
+output and averaged over the states, at 20 MHz and from 10 kHz to 10 MHz. The
+transconductors' low-frequency noise is left out of the IF side, because the
+switches chop it to the LO.
+
+The switches' flicker is slow against the LO, so it reaches the IF through
+each pair's mean transfer over the LO period rather than through the static
+states, whose average of the squared transfer is right for white noise only.
+It is taken from the two terms of Darabi and Abidi ("Noise in RF-CMOS mixers:
+a simple physical model", the switching pair's flicker noise): the direct term,
+by which a slow gate voltage moves both crossings of its pair, and the
+indirect term, by which the quad source node's capacitance, following the gate
+of whichever switch is on, is charged from alternate loads at each crossing.
+Each switch's gate-referred flicker density comes from a .noise run of one
+switch, as extracted, at its bias at the LO crossing. The Model section gives
+the equations and the terms by corner, and the Direct-conversion figures give
+the noise figure against IF. The estimate is 5.56 dB (ff) to 7.50 dB (ff_hot)
+at 20 MHz against the 15 dB limit (model bench on commit cd1d3c3).
+
+The estimate leaves out:
+
+- LO phase noise and the amplitude noise of your LO source.
+- The slow noise that reaches the switch gates from the LO path (the gate
+  bias resistors and the bias cell behind them). It is taken through the
+  static states like white noise, which overstates it.
+- The baseband load's own noise.
+- The commutated quad sources' load on the IF side. Its sources reach the
+  output through the static states' own transimpedance. At the steered state
+  it is 800 ohm at 20 MHz at tt, 7.5 % above the running 744 ohm, which
+  overstates those sources by about 15 % in power.
+- Any transient noise run: ngspice's devices are silent in transient.
 
 The gate resistance of the transconductor fingers is in the input network
-and that of the switch fingers on the IF side. The estimate is 5.37 dB
-(ff) to 7.02 dB (ff_hot) against the 15 dB limit (model bench in the sign-off
-named above).
+and that of the switch fingers on the IF side.
 
 Direct-conversion figures
 -------------------------
 
 In the receiver the mixer faces the antenna through the balun with no
 amplifier ahead of it. Its LO leakage at the RF port is therefore radiated,
-its compression sets what blockers it can take, and the board's match needs
-the port's S-parameters. The specification names none of these, so the
+its compression and second-order intercept set what blockers it can take, its
+noise at the few hundred kilohertz where the channel lands sets the
+sensitivity, and the board's match needs the port's S-parameters. The
+specification names none of these but the noise figure at 20 MHz, so the
 figures below are the project's own.
 
 LO leakage at the RF port
@@ -848,6 +879,186 @@ below 0.1 V at -20 dBm at ss (0.067 V), ss_cold (0.064 V) and ss_rc_low_hot
 
 .. image:: bqm_compression.png
    :alt: Conversion gain against available input power at tt, ss and ff_hot
+
+Second-order intercept
+~~~~~~~~~~~~~~~~~~~~~~
+
+A strong signal anywhere at the RF port lands on the channel as its own
+envelope through the mixer's second-order intercept. The double-balanced cell
+has none by symmetry, so its IIP2 is set by mismatch and by the drawn wiring.
+``make iip2`` measures it on the 30 sign-off mismatch samples at tt, on the
+seeds of the mismatch row, with the three cells extracted. The iip2 deck
+places its instances in the mismatch deck's order, so each sample draws the
+same mismatch in both: the operating points of sample 2 of the two benches
+gave the same I and Q offsets to every printed digit (a one-off check, not
+kept). Two tones of -25 dBm available each at 1.83
+and 1.85 GHz, with the LO at 1.8 GHz, put the IF tones at 30 and 50 MHz and
+the second-order product alone at 20 MHz, with two periods in the 100 ns
+window after 60 ns of settling.
+
+Each sample is a pair of transients on the same draw, the second with both
+tones reversed. The product is read from the even part of the pair,
+(y(v) + y(-v)) / 2, and the tones from the odd part, (y(v) - y(-v)) / 2,
+each fitted by least squares over the window together with a DC level, a
+ramp, the other multiples of 10 MHz up to 100 MHz and the LO ripple.
+IIP2 is P_in + P_tone - P_IM2, with P_in the available power a tone and the
+tones' mean in dB, from each channel's differential output. A single run
+cannot be read. Its 20 MHz bin holds a component that flips with the RF source,
+-68.0 dBV (I) against tones of -13.2 dBV on the mismatch-free schematic, left
+by the circuit settling under the window. Read as a product it would give
++29.9 dBm, where the even part of the pair gives +99.3 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - I
+     - Q
+     - Source
+   * - IIP2 a tone, worst of 30 samples (dBm)
+     - +30.93 (sample 13)
+     - +29.85 (sample 23)
+     - extracted
+   * - IIP2 a tone, median of 30 samples (dBm)
+     - +37.86
+     - +40.65
+     - extracted
+   * - IIP2 a tone, best of 30 samples (dBm)
+     - +61.61
+     - +58.37
+     - extracted
+   * - IIP2 a tone, no mismatch: the layout's own (dBm)
+     - +44.98
+     - +57.88
+     - extracted
+   * - Product without mismatch, the floor of the simulation and the method (dBV)
+     - -137.46
+     - -127.98
+     - schematic
+   * - IIP2 at that floor (dBm)
+     - +99.31
+     - +89.82
+     - schematic
+
+The figures come from ``make iip2`` (``IIP2_JOBS=6``), run on the working tree
+that was committed as 91b4ce5. The commit differs from it only in how the
+summary prints. Every sample's product lies at least 35.5 dB (I) and 29.3 dB
+(Q) above the floor, so none is a bound. For the worst and the median sample
+of each channel, the target runs the sample's own deck again at -31 dBm a
+tone, where the product must fall 2 dB for each dB, and at 5 ps steps with
+reltol 1e-5, where it must move less than 1 dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Product slope from -31 to -25 dBm (dB/dB)
+     - Move at 5 ps, reltol 1e-5 (dB)
+     - Accepted
+   * - I worst, sample 13
+     - 1.89
+     - +0.05
+     - yes
+   * - I median, sample 12
+     - 1.95
+     - +0.13
+     - yes
+   * - Q worst, sample 23
+     - 1.83
+     - +0.05
+     - yes
+   * - Q median, sample 5
+     - 1.97
+     - -0.28
+     - yes
+
+The target accepts a slope of 1.8 to 2.2. The mismatch-free extracted tree
+reads +45 dBm on I and +58 dBm on Q, so the drawn wiring alone sets an
+intercept that the I channel's samples scatter around. No row holds IIP2. The
+figure that your receiver needs depends on its duplexer's rejection of your
+own transmitter and on the blockers of your band, and these 30 samples give
++30 dBm at the worst.
+
+Noise across the channel
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+An LTE-M channel lands at 0 to 0.7 MHz after direct conversion, where flicker
+noise rather than the 20 MHz figure sets the sensitivity. The model gives the
+noise figure against IF from 10 kHz to 20 MHz at every corner (see Noise for
+the method), with two corners: where the IF side's density is twice its 20 MHz
+value, and where the whole output's is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - DSB noise figure (dB), estimate
+     - Limit
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ff_hot
+     - ss_rc_low_hot
+   * - at 10 kHz
+     -
+     - 29.12
+     - 29.30
+     - 28.90
+     - 27.54
+     - 30.18
+     - 29.46
+   * - at 100 kHz
+     -
+     - 20.81
+     - 21.00
+     - 20.60
+     - 19.24
+     - 21.86
+     - 21.16
+   * - at 1 MHz
+     -
+     - 13.06
+     - 13.30
+     - 12.87
+     - 11.59
+     - 14.07
+     - 13.46
+   * - at 20 MHz
+     - at most 15
+     - 6.66
+     - 7.08
+     - 6.55
+     - 5.56
+     - 7.50
+     - 7.28
+   * - IF side twice its 20 MHz density (MHz)
+     -
+     - 6.21
+     - 6.15
+     - 6.48
+     - 6.09
+     - 5.78
+     - 5.75
+   * - Whole output twice its 20 MHz density (MHz)
+     -
+     - 3.53
+     - 3.38
+     - 3.46
+     - 3.18
+     - 3.68
+     - 3.32
+
+The figures come from the model bench at every corner on commit cd1d3c3
+(``signoff sim signoff/bidquadmixer.toml model``), and the 20 MHz point is the
+``noise_figure`` row. The two corners are interpolated on a log-log scale
+between the sweep's points, three a decade. Below about 5 MHz the switches'
+flicker is more than the rest of the output noise together, 8.8 times at
+10 kHz at tt. The figure rises about 8 dB a decade down to 10 kHz, so the
+channel sees 13 to 29 dB at tt rather than the 20 MHz figure. Your
+sensitivity budget must take the noise over that band.
+
+.. image:: bqm_noise.png
+   :alt: DSB noise figure against IF at tt, ss and ff_hot, model estimate
 
 RF port and pin capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1135,21 +1346,106 @@ on the I channel. The Q channel is left out because the drawn pair is
 symmetric: with both run the estimates at tt were 5.731 dB and 5.728 dB. The
 source, the input network (with the transconductor gate resistance) and the
 transconductors are taken at 1.82 GHz as currents into a short across the
-loads, and the rest at 20 MHz at the output. The RF part is folded through the
-LO fundamental of the static states' transfer :math:`H_k`, scaled so that it
-gives the cascade's conversion:
+loads, and the rest at the IF output, at 20 MHz and from 10 kHz to 10 MHz at
+three points a decade. The RF part is folded through the LO fundamental of the
+static states' transfer :math:`H_k`, scaled so that it gives the cascade's
+conversion:
 
 .. math::
 
-   F = \frac{\sigma S + \sigma N + T + \overline{O} / |Z_e|^2}{\sigma S}, \qquad
+   F(f) = \frac{\sigma S + \sigma N + T + [\overline{O}(f) + O_s(f)] / |Z_e|^2}{\sigma S}, \qquad
    \sigma = \frac{2 |c_{-1}|^2}{\overline{|H_k|^2}}, \qquad
    c_{-1} = \frac{1}{N} \sum_{k} H_k \, e^{\,j 2 \pi k / N}, \qquad
    Z_e = \frac{v \, Z_c / Z_n}{c_{-1}}
 
 with :math:`S`, :math:`N` and :math:`T` the mean load-short densities of the
-source, the input network and the transconductors, and :math:`\overline{O}`
-the mean output density of the IF side. The switch pairs' noise through the
-quad source node's capacitance is left out.
+source, the input network and the transconductors, :math:`\overline{O}(f)`
+the mean output density of the IF side without the switches' flicker, and
+:math:`O_s(f)` the switches' flicker. A switch's slow gate voltage :math:`v_n`
+moves the differential load current of its pair by
+
+.. math::
+
+   i = \left( \frac{4 I}{S_{LO} T} + 2 f_{LO} C_P \right) v_n, \qquad
+   O_s(f) = 4 \left( \frac{4 I}{S_{LO} T} + 2 f_{LO} C_P \right)^2 \overline{v_n^2}(f)
+            \, \frac{|Z_r(f)|^2}{4}, \qquad
+   \frac{1}{Z_r(f)} = \frac{1}{Z_s(f)} + \frac{1}{Z_q} - \frac{1}{Z_s(f_t)}
+
+The first term is the direct one, with :math:`I` the running current of one
+transconductor, :math:`S_{LO}` the slope of the differential LO at the quad
+gates at their crossings and :math:`T` the LO period, all from the quad run.
+The second is the indirect one, with :math:`C_P` the capacitance of each quad
+source node from the imaginary part of their differential impedance at 1.8 GHz
+(the floating test current sees the two nodes in series), taken in the states
+deck with the gates at the rising crossing of the quad run and the
+transconductor gates held. Both terms draw the current from the switch's own
+load, so they add. :math:`\overline{v_n^2}(f)` is one switch's gate-referred
+1/f density, the flicker parts of its output over the squared transfer from
+its gate, from a .noise run of the switch's extracted fingers at the quad
+run's crossing bias (``benches/model/switch.sp``). The four switches add in
+power, and a differential load current :math:`i` acts as a floating test
+current of :math:`i/2`. :math:`Z_r` is the IF transimpedance with the quads
+commutating: the static one :math:`Z_s(f)` at the steered state, with the
+admittance that the commutation adds, found at the quad run's test frequency
+:math:`f_t` = 60 MHz where :math:`Z_q` is its running value. The model prints
+the terms:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ff_hot
+     - ss_rc_low_hot
+   * - :math:`4 I / (S_{LO} T)` (mS)
+     - 1.090
+     - 1.057
+     - 1.021
+     - 1.102
+     - 1.247
+     - 1.030
+   * - :math:`2 f_{LO} C_P` (mS)
+     - 1.117
+     - 1.234
+     - 1.193
+     - 0.866
+     - 1.001
+     - 1.251
+   * - :math:`C_P` (fF)
+     - 310.4
+     - 342.7
+     - 331.4
+     - 240.4
+     - 278.0
+     - 347.3
+   * - Gate-referred flicker of one switch at 10 kHz (nV/sqrt(Hz))
+     - 110.3
+     - 106.1
+     - 102.9
+     - 114.5
+     - 114.5
+     - 108.0
+
+These are ``switch_direct_ms``, ``switch_indirect_ms``, ``quad_source_cap_ff``
+and ``switch_flicker_10khz_nv`` from the model bench on commit cd1d3c3. The two
+terms are of the same size at every corner. At tt, :math:`I` is 1.095 mA and
+:math:`S_{LO}` is 7.24 V/ns. Before this treatment the switches' flicker was
+taken through the static states like the rest of the IF side. Their 8 states
+gave 1.44e-17 V^2/Hz at the output at 20 MHz at tt, against 5.53e-17 V^2/Hz from
+the two terms and 1.35e-17 V^2/Hz from the direct term alone. The 8 states
+miss most of the narrow crossing, where the transfer peaks, so on this grid the
+static average fell near the direct term rather than 4 to 6 times above it,
+and the indirect term is in no static state. The noise figure at 20 MHz moved
+from 5.73 dB to 6.66 dB at tt. The bench writes the curve, its parts and
+:math:`|Z_r|` to ``noise_curve.csv`` in its run folder.
+
+``tests/test_noise.py`` checks the sweep's IF side on synthetic noise runs,
+the curve and its corners on known densities, the direct term against a
+shifted crossing and the indirect one against the charge of each crossing, and
+fails a noise run that lacks a role or a switch's flicker part.
 
 Offset and imbalance take each device's sensitivity (one threshold or
 resistance step on all its fingers, at the steered state) with the kit's own
@@ -1200,8 +1496,9 @@ Plots
 .. image:: bqm_headroom.png
    :alt: Headroom by corner and device class
 
-``make plots`` draws them with ``doc/plots.py`` from the sign-off run named
-above. ``make band-plot``, ``make compression-plot`` and ``make smith-plot``
+``make plots`` draws them, and the noise figure against IF in Noise across
+the channel, with ``doc/plots.py`` from the sign-off run named above (the
+noise plot from the model bench on commit cd1d3c3). ``make band-plot``, ``make compression-plot`` and ``make smith-plot``
 draw the band, compression and Smith charts from ``make band``, ``make
 compression`` and the Touchstone files. Each title gives its source and
 corners.
@@ -1212,10 +1509,10 @@ What was not run
 - The model's conversion gain reads 0.24 to 0.46 dB above the transistors,
   inside the 0.5 dB limit but above the 0.2 dB aimed at. This is open in
   ``signoff/pending``.
-- The model bench's own decks took up to 1.27 times its reference transient
-  in earlier sign-offs under load, against the aim of no more than it, and
-  0.83 to 0.97 times in ``make signoff`` on commit 2628659. This is open in
-  ``signoff/pending``.
+- The model bench's own decks took up to 1.34 times its reference transient
+  under load and 1.09 times alone at tt (commit cd1d3c3), against the aim of
+  no more than it, and 0.83 to 0.97 times in ``make signoff`` on commit
+  2628659. This is open in ``signoff/pending``.
 - The model's offset leaves out LO self-mixing and the products of
   transconductor and switch mismatch, and reads about two thirds of the
   transistors' figure.
@@ -1223,8 +1520,10 @@ What was not run
   This is open in ``signoff/pending``.
 - The two-tone transient ran at tt and ss only. The other corners have the
   model's figure alone.
-- The noise figure is an estimate from .noise with the switches static. No
-  transient noise run was made, and the LO path's noise is not modelled.
+- The noise figure is an estimate from .noise with the switches static and
+  each switch pair's flicker through its mean transfer. No transient noise
+  run was made, and the LO path's noise is not modelled (see Noise for what
+  the estimate leaves out).
 - The matching at ss and ff_hot rests on 30 samples, whose 3-sigma figure
   carries a scatter of several tens of percent. Only tt was run with 300, on
   the previous core.
@@ -1237,8 +1536,8 @@ What was not run
 - The figures from ``make mismatch-corners``, ``make two-tone`` and ``make
   mismatch-300`` come from trees before the LO buffer and the bias cell were
   drawn, and were not repeated.
-- IIP2 over the mismatch samples and the noise figure against IF below 20 MHz
-  are not built yet. ``signoff/pending`` lists them.
+- IIP2 ran at tt alone, on the 30 sign-off samples, and no row holds it. The
+  other corners and more samples were not run.
 - Compression, the Touchstone files and the pad capacitance budget are
   from runs outside CI. CI checks only that the committed Touchstone files
   match the sign-off's own s11 runs.

@@ -613,10 +613,10 @@ Review of the landed tree and the direct-conversion plan
 The landed tree was run as a new user would and read. Runs outside the project
 on its extracted core then gave the leakage, compression and pad figures that
 the findings quote, and the plan for the direct-conversion figures was
-reviewed against them by reading and hand estimates. The results below are
-from the runs of this tree that each row names. Findings 37, 38 and 41 (IIP2
-and the noise against IF) belong to work not yet built, and
-``signoff/pending`` lists them.
+reviewed against them by reading and hand estimates. Finding 41 came from
+runs outside the project of the IIP2 method on the landed tree, before the
+IIP2 target was built. The results below are from the runs of this tree that
+each row names.
 
 .. list-table::
    :header-rows: 1
@@ -706,7 +706,7 @@ and the noise against IF) belong to work not yet built, and
      - ``lo_leakage``: -64.58 dBm at worst and -70.61 dBm median of the 30
        samples at tt. ``lo_leakage_typical``: -74.27 dBm. Extracted cells,
        ``make signoff`` on commit 2628659, SIGNOFF PASS. IIP2 and the noise
-       against IF are not built yet and stand in ``signoff/pending``.
+       against IF: findings 37, 38 and 41.
    * - 36
      - Moving the mismatch samples to the schematic to save CPU takes the
        leakage row off the drawn wiring, where about 3 fF of unbalanced
@@ -716,6 +716,49 @@ and the noise against IF) belong to work not yet built, and
      - The mismatch bench in the sign-off, on the extracted cells.
      - The 30 samples ran on the extracted cells, and the leakage row is
        read from them (``make signoff`` on commit 2628659).
+   * - 37
+     - IIP2 at 1.83 and 1.84 GHz puts the product at 10 MHz, one period in
+       100 ns, where a drift of the offset reads as a product (100 uV of
+       drift reads as about +51 dBm), a fifth-order product shares the bin,
+       and a mismatch-free run shows no floor at all.
+     - serious
+     - Tones at 1.83 and 1.85 GHz, so the product stands alone at 20 MHz with
+       two periods in the window. A DC level and a ramp are fitted with the
+       tones. The worst and the median sample of each channel are run again
+       at -31 dBm a tone, where the product must fall 2:1, and at 5 ps steps
+       with reltol 1e-5, where it must move less than 1 dB. The
+       mismatch-free extracted tree gives the layout's own figure.
+     - ``make iip2`` and ``tests/test_iip2.py`` (a known product with a ramp,
+       the tones in both orders, a truncated window, which fails).
+     - Slopes 1.89 and 1.95 (I worst and median), 1.83 and 1.97 (Q), moves
+       at the finer step of +0.05 to -0.28 dB, all four accepted. Without
+       mismatch +44.98 dBm (I) and +57.88 dBm (Q), extracted. ``make iip2``
+       on the tree committed as 91b4ce5.
+   * - 38
+     - Flicker of the switches weighted by the average of the squared
+       transfer over static states, which is right for white noise only:
+       slow noise reaches the IF through the mean transfer, and the
+       indirect term through the quad source capacitance, as large as the
+       direct one, is in no static state.
+     - serious
+     - Each pair's flicker from the direct term 4I/(S T) and the indirect
+       term 2 f_LO C_P of Darabi and Abidi, with I and S from the quad run,
+       C_P from the quad source nets of the extracted core at the LO
+       crossing, and each switch's gate-referred flicker from a .noise run
+       of its extracted fingers at the crossing bias. The static states keep
+       the switches' white noise.
+     - The model bench at every corner, and ``tests/test_noise.py`` (the
+       direct term against a shifted crossing, the indirect term against the
+       charge of each crossing, the curve and its corners on known
+       densities, a noise run without a role or a flicker part, which
+       fails).
+     - Direct 1.02 to 1.25 mS and indirect 0.87 to 1.25 mS over the corners,
+       of the same size at each. C_P 240 to 347 fF. The 8 static states gave
+       1.44e-17 V^2/Hz of switch flicker at 20 MHz at tt, near the direct
+       term alone (1.35e-17) rather than 4 to 6 times above it, because they
+       miss most of the crossing. With both terms, 5.53e-17 V^2/Hz, and the
+       noise figure at 20 MHz moved from 5.73 to 6.66 dB at tt. Model bench
+       on commit cd1d3c3.
    * - 39
      - A leakage fault made by a switch twice its partner's width moves its
        centroid and stops the layout script, which counts as no catch.
@@ -746,8 +789,30 @@ and the noise against IF) belong to work not yet built, and
        benches. At -30 dBm the gain referred to half the EMF is 17.04 dB at
        tt against 18.52 dB referred to the port. ``make
        touchstone-check`` against ``make signoff`` on commit 2628659: every
-       corner within 0.0000 dB and 0.0000 deg. The two noise corners belong
-       to the noise curve, which is not built yet.
+       corner within 0.0000 dB and 0.0000 deg. The model prints both noise
+       corners at every corner: the IF side's at 5.75 to 6.48 MHz and the
+       whole output's at 3.18 to 3.68 MHz (model bench on commit cd1d3c3).
+   * - 41
+     - A second-order product read from one two-tone run. On the
+       mismatch-free schematic, which has no differential even-order
+       product, the 20 MHz bin holds a component that flips with the RF
+       source and does not move with the time step: it is odd in the RF,
+       left by the settling under the window, and a fit of DC and a ramp
+       does not remove it.
+     - serious
+     - Each IIP2 sample is a pair of runs on the same draw, the second with
+       the RF reversed. The product is read from the even part and the tones
+       from the odd part. The mismatch-free schematic's even part is printed
+       as the floor, and a sample within 10 dB of it is printed as a bound.
+     - ``make iip2`` and ``tests/test_iip2.py`` (a linear 20 MHz component
+       0.23 % of the tone that the pair must cancel, a pair whose runs
+       differ in length and a second run that is not reversed, both of
+       which fail).
+     - On the schematic the odd component is -68.0 dBV (I) against tones of
+       -13.2 dBV, which one run would read as +29.9 dBm. The even part gives
+       -137.5 dBV (I) and -128.0 dBV (Q), +99.3 and +89.8 dBm, the floor.
+       Every extracted sample lies 29.3 dB or more above it. ``make iip2``
+       on the tree committed as 91b4ce5.
    * - 42
      - Tried as a new user would, the README's ``make test`` stopped at
        "No module named pytest", because only ``.ci/run`` installed the

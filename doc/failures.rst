@@ -562,3 +562,39 @@ The decks now read and hold the top-level nets ``pi_p`` to ``pq_n``, which
 survive extraction. The model bench then met its rows at every corner (model
 bench at each corner on commit f51b264, and ``make signoff`` on commit
 872c1a7).
+
+Noise sweep wrote the integrated plot
+-------------------------------------
+
+The first noise sweep of the model's states deck wrote ``onoise_total`` and
+its parts, one value each, where the reader wanted the densities at each
+frequency, and the model stopped with an error when its decks were run by hand
+at tt, outside CI, on the tree before commit 91b4ce5.
+
+A noise analysis over more than one frequency leaves ngspice's current plot on
+the integrated noise, made after the densities. The single-frequency runs that
+the model had used before make no integrated plot, so their ``print all``
+read the densities.
+
+The states deck and the switch deck now select the plot before the current one
+(``setplot previous``) ahead of each ``wrdata``, and the reader refuses a
+sweep without ``onoise_spectrum``. The model bench then ran at every corner
+(commit cd1d3c3).
+
+Switch flicker missed the crossing
+----------------------------------
+
+Taken through the 8 static LO states like the rest of the IF side, the
+switches' flicker read 1.44e-17 V^2/Hz at the output at 20 MHz at tt, near
+the 1.35e-17 V^2/Hz of the direct term alone (model bench on commit cd1d3c3).
+
+Slow noise reaches the IF through each pair's mean transfer over the period,
+which only the crossing carries, and the crossing lasts about a tenth of the
+period, so 8 states catch it or miss it by chance. The current that the quad
+source capacitance draws at each crossing, of about the same size, is in no
+static state.
+
+Each pair's flicker is now taken from the direct and the indirect term, with
+each switch's gate-referred density from a .noise run at its crossing bias.
+The switches' flicker at 20 MHz reads 5.53e-17 V^2/Hz, and the noise figure
+there 6.66 dB at tt against 5.73 dB before.

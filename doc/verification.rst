@@ -39,7 +39,7 @@ Benches
      - bias_settle_ns, lo_swing_settle_ns, if_settle_ns and wake_up_ns, the latest of the three, from en rising
    * - model
      - ``python3 -m bqm.model``, decks in ``benches/model/``
-     - iip3_dbm, nf_dsb_db, cg_error_db, the model's and the transistors' gains by channel, the quad's conversion and node, each stage's intercept, offset and imbalance at 3 sigma, and the CPU seconds of its reference transient (reference_s) and of its own decks (model_s)
+     - iip3_dbm, nf_dsb_db, cg_error_db, the model's and the transistors' gains by channel, the quad's conversion and node, each stage's intercept, offset and imbalance at 3 sigma, the noise figure at 10 kHz, 100 kHz and 1 MHz with its two corners (if_side_corner_khz, output_corner_khz) and the switch flicker terms, and the CPU seconds of its reference transient (reference_s) and of its own decks (model_s); the noise curve goes to noise_curve.csv in the run folder
    * - block_*
      - ``benches/blocks/*.sp``
      - one leaf cell each, with its next stage as load
@@ -320,6 +320,8 @@ folder under ``build/``, so the targets can run side by side with ``make -j``.
      - 300 mismatch samples at tt, and 30 at ss and ff_hot
    * - ``make two-tone``
      - the two-tone transient at tt and ss, from ``benches/cross_checks.toml``
+   * - ``make iip2``
+     - the iip2 bench (``benches/iip2.sp``, from ``benches/cross_checks.toml``) on the 30 sign-off mismatch samples at tt and without mismatch, on the extracted cells and on the schematic, then the worst and the median sample of each channel again at -31 dBm a tone and at 5 ps steps with reltol 1e-5 (``bqm/iip2.py``)
    * - ``make -j6 wake-up``
      - the wake_up bench at every corner, where CI runs ss alone
    * - ``make load-offset-300``

@@ -2,7 +2,7 @@
 
 bidquadmixer is a fully differential, double-balanced Gilbert-cell I/Q down-conversion mixer on SKY130 at 1.8 V (1.62 to 1.98 V, -20 to 85 C) for the direct-conversion LTE-M band 3 receiver of a wearable patch. It takes 1.7 to 1.9 GHz RF at a 100 ohm differential port, fed through an off-chip balun, and delivers I and Q at a 20 MHz IF through source followers. Matching sets the design, because the baseband is meant to run without I/Q gain or DC offset calibration.
 
-Each channel has a resistively loaded LO buffer, an inductively source-degenerated common-source transconductor, an nfet switching quad and a res_high_po load with a pfet bleed and a source-follower IF buffer. One bias cell serves both channels. The I and Q transconductors share one input behind one gate-coil pair. The transconductors, quads, loads and followers of both channels are drawn as one common-centroid core, and the LO buffer and the bias cell are drawn too. A pin `en` puts the mixer to sleep, where it draws a few nanoamps, and it is back within 300 ns. A Python model (`bqm/model.py`) gives IIP3 and the noise figure from block simulations of the same extracted cells at each corner.
+Each channel has a resistively loaded LO buffer, an inductively source-degenerated common-source transconductor, an nfet switching quad and a res_high_po load with a pfet bleed and a source-follower IF buffer. One bias cell serves both channels. The I and Q transconductors share one input behind one gate-coil pair. The transconductors, quads, loads and followers of both channels are drawn as one common-centroid core, and the LO buffer and the bias cell are drawn too. A pin `en` puts the mixer to sleep, where it draws a few nanoamps, and it is back within 300 ns. A Python model (`bqm/model.py`) gives IIP3 and the noise figure, from 10 kHz to 20 MHz at the IF, from block simulations of the same extracted cells at each corner.
 
 ## Block diagram
 
@@ -37,7 +37,7 @@ The quadrature order is part of the interface. With the Q LO a quarter period be
 
 ## Results
 
-The sign-off gives SIGNOFF PASS for the mixer and for each of its three drawn cells: every row is met at every corner, and every planted fault is caught (`make signoff` on commit 2628659, build/signoff/bidquadmixer/spec/values.csv there). The transistor figures come from the three drawn cells simulated from their extracted layouts (Magic, wiring capacitance only), with the drawn gate resistance outside them and the coils and the wire loads between the cells as models. The model rows come from the model bench, which simulates the same extracted cells. The datasheet gives every figure at each of the six corners, and the corners themselves.
+The sign-off gives SIGNOFF PASS for the mixer and for each of its three drawn cells: every row is met at every corner, and every planted fault is caught (`make signoff` on commit 2628659, build/signoff/bidquadmixer/spec/values.csv there). The noise figure comes from the model bench at every corner on commit cd1d3c3, whose model takes each switch pair's flicker through its mean transfer over the LO period; its other figures equal those of 2628659. The transistor figures come from the three drawn cells simulated from their extracted layouts (Magic, wiring capacitance only), with the drawn gate resistance outside them and the coils and the wire loads between the cells as models. The model rows come from the model bench, which simulates the same extracted cells. The datasheet gives every figure at each of the six corners, and the corners themselves.
 
 | Row | Limit | Worst | Where | Best | Source |
 |---|---|---|---|---|---|
@@ -63,11 +63,11 @@ The sign-off gives SIGNOFF PASS for the mixer and for each of its three drawn ce
 | S11 stretch | at most -10 dB (stretch) | -10.30 dB | ff_hot | -12.31 dB | extracted |
 | Gain stretch | at least 15 dB (stretch) | 16.38 dB | ff_hot | 19.46 dB | extracted |
 | Two-tone IIP3, available power | at least -11 dBm, ss | -5.60 dBm | ss |  | model |
-| DSB noise figure at 20 MHz (estimate) | at most 15 dB | 7.01 dB | ff_hot | 5.39 dB | model |
+| DSB noise figure at 20 MHz (estimate) | at most 15 dB | 7.50 dB | ff_hot | 5.56 dB | model |
 | Model against transistors, conversion gain | at most 0.5 dB | 0.46 dB | ff_hot | 0.24 dB | model and extracted |
 | Model against transistors, slow corner (project row) | at most 0.5 dB, ss | 0.32 dB | ss |  | model and extracted |
 
-The stretch rows are printed and gate nothing. The datasheet also gives what the specification does not name and a direct-conversion receiver needs: the input 1 dB compression point by corner, the RF port as Touchstone files with the pin capacitance that the match tolerates, and the gain across the band.
+The stretch rows are printed and gate nothing. The datasheet also gives what the specification does not name and a direct-conversion receiver needs: the input 1 dB compression point by corner, the second-order intercept over the 30 sign-off mismatch samples (+29.85 dBm at worst, +37.86 dBm (I) and +40.65 dBm (Q) median, extracted, `make iip2`), the noise figure from 10 kHz to 20 MHz with its flicker corners (29.1 dB at 10 kHz and 13.1 dB at 1 MHz at tt, model), the RF port as Touchstone files with the pin capacitance that the match tolerates, and the gain across the band.
 
 ## Getting started
 
@@ -91,23 +91,23 @@ make test
 
 CI's cost is counted in conversion runs: each bench's CPU time alone, over one extracted conversion run's at tt alone, measured in one sitting, times how often CI runs it. CI is kept at or under 65. `make ledger` (`bqm/ledger.py`) runs each bench that CI runs, alone at tt with `signoff sim ... --corner tt -j 1`, one after another, and prints the table below from the CPU time of every process that each run started (the mismatch bench with 2 samples, halved). Run it with nothing else on the machine. The conversion runs of the drawn core's configuration, whose LO buffers and bias are schematics, are counted at the mixer's cost. ngspice runs on one thread a run.
 
-The sitting below ran on this machine (8 cores) on the tree of commit 6b45104, with the leakage rows, the leakage fault, the compression target and the Touchstone check in. The two leakage rows read transients that CI runs anyway, so the only run they add is the leakage fault's rerun of s11_transient at tt. The "before" column is the same sitting without that run. `make compression`, `make touchstone` and `make pad-cap` run outside CI, and the Touchstone check in CI reads the sign-off's own s11 runs.
+The sitting below ran on this machine (8 cores) on the tree of commit cd1d3c3, whose model adds the noise sweep below the IF, the quad source capacitance at the LO crossing and a .noise run of one switch. These add to the model bench only. The "before" column is the model bench of commit 008c418, without them, run alone at tt right after the sitting (201.8 CPU s). `make iip2`, `make compression`, `make touchstone` and `make pad-cap` run outside CI, and the Touchstone check in CI reads the sign-off's own s11 runs.
 
 | Bench | Runs in CI | CPU alone at tt | Conversion runs | Conversion runs in CI, before | Conversion runs in CI, after |
 |---|---|---|---|---|---|
-| conversion | 13: 6 corners of the mixer, 5 of the drawn core, faults quad_uncrossed and q_lo_on_i_pins | 163.3 s | 1.00 | 13.0 | 13.0 |
-| band_edge | 6 corners | 131.7 s | 0.81 | 4.8 | 4.8 |
-| s11 | 6 corners | 12.5 s | 0.08 | 0.5 | 0.5 |
-| s11_transient | 7: 6 corners and the fault switch_unit_on_opposite_lo (6 before) | 47.9 s | 0.29 | 1.8 | 2.1 |
-| mismatch, one sample | 30 samples at tt | 130.3 s | 0.80 | 23.9 | 23.9 |
-| model (its reference transient and its own decks) | 6 corners and the fault replica_resistor_tenth | 279.9 s | 1.71 | 12.0 | 12.0 |
-| sleep | 6 corners and the fault reference_not_diverted | 14.6 s | 0.09 | 0.6 | 0.6 |
-| wake_up | ss | 539.4 s | 3.30 | 3.3 | 3.3 |
-| block_lo_buffer | 5 corners of the LO buffer's configuration | 14.3 s | 0.09 | 0.4 | 0.4 |
-| block_bias | 5 corners of the bias cell's configuration | 3.1 s | 0.02 | 0.1 | 0.1 |
-| total, before layout, extraction, DRC, LVS and pytest | | | | 60.4 | 60.7 |
+| conversion | 13: 6 corners of the mixer, 5 of the drawn core, faults quad_uncrossed and q_lo_on_i_pins | 126.3 s | 1.00 | 13.0 | 13.0 |
+| band_edge | 6 corners | 104.7 s | 0.83 | 5.0 | 5.0 |
+| s11 | 6 corners | 8.9 s | 0.07 | 0.4 | 0.4 |
+| s11_transient | 7: 6 corners and the fault switch_unit_on_opposite_lo | 35.2 s | 0.28 | 2.0 | 2.0 |
+| mismatch, one sample | 30 samples at tt | 88.5 s | 0.70 | 21.0 | 21.0 |
+| model (its reference transient and its own decks) | 6 corners and the fault replica_resistor_tenth | 215.6 s (201.8 s before) | 1.71 (1.60 before) | 11.2 | 11.9 |
+| sleep | 6 corners and the fault reference_not_diverted | 11.0 s | 0.09 | 0.6 | 0.6 |
+| wake_up | ss | 383.2 s | 3.03 | 3.0 | 3.0 |
+| block_lo_buffer | 5 corners of the LO buffer's configuration | 13.7 s | 0.11 | 0.5 | 0.5 |
+| block_bias | 5 corners of the bias cell's configuration | 2.9 s | 0.02 | 0.1 | 0.1 |
+| total, before layout, extraction, DRC, LVS and pytest | | | | 56.9 | 57.6 |
 
-The previous sitting, on commit 872c1a7 on another day, counted the same benches at 62.9 with one conversion run at 188.3 s. The ratios moved between the two sittings by more than this change did (the mismatch sample from 0.86 to 0.80 of a conversion run, the model from 1.83 to 1.71, the wake-up from 2.82 to 3.30), so a count is good to a few conversion runs, and 65 is kept with that margin. In CPU seconds the count is about 9,900 s at this sitting's 163.3 s a conversion run, or about 83 minutes on a 2-core machine of this kind. In this sitting the model's own decks took 147.7 s alone at tt against 121.1 s for its reference transient (1.22), against 0.83 to 0.97 in `make signoff` on commit 2628659 with the corners side by side, and `signoff/pending` keeps the row. The block benches of the transconductor, quad and load are not run in CI, because no row uses them.
+The previous sitting, on the tree of commit 6b45104 on another day, counted the same benches at 60.7 with one conversion run at 163.3 s. The ratios moved between the two sittings by more than this change did (the mismatch sample from 0.80 to 0.70 of a conversion run, the wake-up from 3.30 to 3.03), so a count is good to a few conversion runs, and 65 is kept with that margin. In CPU seconds the count is about 7,300 s at this sitting's 126.3 s a conversion run, or about 61 minutes on a 2-core machine of this kind. The model's reference transient took 95.8 s in the sitting and 90.4 s in the run before, with the same deck, so the model's 0.11 rests partly on that scatter. In the sitting the model's own decks took 104.6 s alone at tt against 95.8 s for its reference transient (1.09), and 102.4 s against 90.4 s before (1.13), so `signoff/pending` keeps the row. The block benches of the transconductor, quad and load are not run in CI, because no row uses them.
 
 ## Documents
 
@@ -126,10 +126,10 @@ The previous sitting, on commit 872c1a7 on another day, counted the same benches
 |---|---|
 | `spice/` | one hand-written subcircuit a file: bqm_bias, bqm_lo_buffer, bqm_gm, bqm_quad, bqm_load (the leaf cells), bqm_coil, bqm_gate_res and bqm_lo_gate_res (the drawn gate resistance), bqm_core and bqm |
 | `layout/` | the klayout.db scripts that draw bqm_core, bqm_lo_buffer and bqm_bias, the drawing functions they share (`draw.py`), and the script that pictures a cell |
-| `benches/` | ngspice decks, the shared bench parts in `bqm_bench.spice`, the block benches in `blocks/`, the model's decks in `model/`, and the configurations of the crossing corners and the cross-checks (two-tone, pad capacitance) |
-| `bqm/` | the FFT gain extractor, the model's equations (`model.py`), its reader of the extracted core (`core.py`), the kit's mismatch expressions (`kit.py`) and its ngspice decks and printed values (`ngspice.py`), the two-tone extractor, the mismatch sample summary, the wake-up extractor (`wake.py`), the compression reader (`compression.py`), the Touchstone writer and checker (`touchstone.py`), the pad capacitance reader (`pad_cap.py`) and the CPU ledger (`ledger.py`) |
+| `benches/` | ngspice decks, the shared bench parts in `bqm_bench.spice`, the block benches in `blocks/`, the model's decks in `model/`, and the configurations of the crossing corners and the cross-checks (two-tone, IIP2, pad capacitance) |
+| `bqm/` | the FFT gain extractor, the model's equations (`model.py`), its reader of the extracted core (`core.py`), the kit's mismatch expressions (`kit.py`) and its ngspice decks and printed values (`ngspice.py`), the two-tone extractor, the second-order intercept extractor (`iip2.py`), the mismatch sample summary, the wake-up extractor (`wake.py`), the compression reader (`compression.py`), the Touchstone writer and checker (`touchstone.py`), the pad capacitance reader (`pad_cap.py`) and the CPU ledger (`ledger.py`) |
 | `signoff/` | the locked limits, the four configurations and the pending list |
-| `tests/` | tests of the extractors, the model, the readers, the Touchstone files, the CPU ledger, the gate resistance of the core and of the LO buffer, and the plot script, their cases, and the planted faults in `faults/` |
+| `tests/` | tests of the extractors (IIP2 among them), the model and its noise against IF, the readers, the Touchstone files, the CPU ledger, the gate resistance of the core and of the LO buffer, and the plot script, their cases, and the planted faults in `faults/` |
 | `doc/` | the datasheet and its plots with the script that draws them, the Touchstone files in `touchstone/`, the drawn cells and verification pages, the layout pictures, the design review, the block notes (load, LO buffer, bias) and the design failure notes |
 
 ## Open items
