@@ -246,14 +246,11 @@ def noise_steps(prefix, channel="i"):
     lines += if_setup() + ["alter @vrf[acmag] = 1", "alter @iinj_i[acmag] = 0", "alter @iinj_q[acmag] = 0"]
     lines += [f"noise v(if_{channel}_p, if_{channel}_n) vrf lin 1 {IF_HZ:.6g} {IF_HZ:.6g} 1",
               f"echo block {prefix}_if_{channel}", "print all", "echo block end", "destroy all"]
-    lines += [f"noise v(if_{channel}_p, if_{channel}_n) vrf {NOISE_SWEEP} 1", *spectrum_plot(),
+
+    # a sweep leaves its integrated plot current, and the densities are the plot before it
+    lines += [f"noise v(if_{channel}_p, if_{channel}_n) vrf {NOISE_SWEEP} 1", "setplot previous",
               f"wrdata {prefix}_sweep_{channel}.dat all", "destroy all"]
     return lines
-
-
-def spectrum_plot():
-    """A noise sweep leaves its integrated plot current; the densities are the plot before it."""
-    return ["setplot previous"]
 
 
 def transimpedance_sweep(prefix):
