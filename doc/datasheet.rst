@@ -317,9 +317,9 @@ diverts ``vbn`` to ``vss``, lifts ``vbp`` to ``vdd`` and pulls ``vlo_cm`` and th
 slice switch's gate to ``vss``, so the mirrors, the LO buffer tails, the
 transconductors, the bleeds and the follower sinks carry no current. ``vgm``,
 ``vlo_in`` and the nets behind coupling capacitors (the RF gates behind their DC
-blocks and the LO buffer inputs) keep their charge, because their discharge
-paths open instead of being pulled to a rail, and so do not have to be
-recharged at wake-up.
+blocks and the LO buffer inputs) keep their charge through a short sleep,
+because their discharge paths open instead of being pulled to a rail, and so do
+not have to be recharged at wake-up (see "A long sleep" below).
 
 The sleep current is the current of ``vdd`` alone with ``en`` low, averaged
 over ten LO periods of a transient from the operating point, with the reference
@@ -356,7 +356,7 @@ fed from its own source and the LO sources idle at their mid level (bench
      - 1.315
      - 1.306
      - extracted
-   * - Wake-up, from ``en`` rising (ns)
+   * - Wake-up after 85 ns of sleep, from ``en`` rising (ns)
      - at most 300
      - 171.1
      - 197.2
@@ -422,9 +422,10 @@ What the power-down does not cover:
   schematic, outside CI). From a sleep long enough for every held net to reach
   its leakage level (a wake run from the operating point with ``en`` low, on
   the schematic at ss), the LO buffer inputs take 340 ns and the 100 pF DC
-  blocks recharge through the 10 kohm gate bias with a 1 us time constant, so
-  the IF outputs take about 6 us. That figure is an estimate from the time
-  constant, since the run lasted 1 us.
+  blocks recharge through the 10 kohm gate bias with a 1 us time constant. The
+  IF outputs had not settled when that 1 us run ended: they take several
+  microseconds, and so fail the 300 ns of the wake-up row. The sleep length at
+  which the wake-up first exceeds 300 ns is not known.
 - An LO left running into a sleeping mixer. The pairs of the LO buffers then
   pump charge from ``vdd`` into their tail nodes until these reach the peak
   gate level less a threshold: the supply current averaged 0.43 uA over the
@@ -540,12 +541,12 @@ the figure that sets whether your baseband needs an I/Q correction.
      - I/Q phase error (deg)
      - Image rejection (dB)
    * - tt
-     - transistors, 30 samples (sign-off)
-     - 0.120
-     - 9.51
-     - 10.01
-     - 0.94
-     - 39.4
+     - transistors, 30 samples (sign-off, ``make signoff`` on commit 2628659)
+     - 0.157
+     - 9.67
+     - 9.28
+     - 0.94, earlier circuit (sign-off on commit 56dcbab)
+     - 39.4, earlier circuit (sign-off on commit 56dcbab)
    * - tt
      - transistors, 300 samples (``make mismatch-300``), previous core
      - 0.151
@@ -554,35 +555,40 @@ the figure that sets whether your baseband needs an I/Q correction.
      - 0.81
      - 39.0
    * - tt
-     - model
+     - model (clean-clone ``.ci/run`` of commit 8ce5217), before the LO
+       buffer and the bias cell were drawn
      - 0.192
      - 6.45
      - 6.49
      - not modelled
      - 
    * - ss
-     - transistors, 30 samples (``make mismatch-corners``)
+     - transistors, 30 samples (``make mismatch-corners`` on commit 74ca4b7),
+       before the LO buffer and the bias cell were drawn
      - 0.131
      - 9.98
      - 10.47
      - 0.90
      - 39.3
    * - ss
-     - model
+     - model (clean-clone ``.ci/run`` of commit 8ce5217), before the LO
+       buffer and the bias cell were drawn
      - 0.217
      - 6.50
      - 6.72
      - not modelled
      - 
    * - ff_hot
-     - transistors, 30 samples (``make mismatch-corners``)
+     - transistors, 30 samples (``make mismatch-corners`` on commit 74ca4b7),
+       before the LO buffer and the bias cell were drawn
      - 0.084
      - 9.32
      - 9.88
      - 0.92
      - 40.5
    * - ff_hot
-     - model
+     - model (clean-clone ``.ci/run`` of commit 8ce5217), before the LO
+       buffer and the bias cell were drawn
      - 0.122
      - 6.14
      - 5.97
@@ -590,17 +596,22 @@ the figure that sets whether your baseband needs an I/Q correction.
      - 
 
 The limits are 0.5 dB of imbalance and 20 mV of offset, judged on the 30
-sign-off samples at tt. The transistor figures are summarised with ``python3
--m bqm.samples`` from each run's samples. The 300-sample run at tt was made on
-the previous core, with 10 um transconductor fingers contacted at one end and
-no gate resistance, and was not repeated on this one. ``make mismatch-corners``
-ran on this core with the offsets read from 50 to 60 ns and the gains from 70
-to 170 ns, before the sign-off's windows moved 20 ns earlier, which moved each
-sample's offset by at most 0.11 mV and its imbalance by at most 0.004 dB at
-tt. The model takes each device's sensitivity and the kit's own
-mismatch expressions. It reads the imbalance up to 0.09 dB high and the
-offset at about two thirds of the transistors' figure, because it leaves out
-LO self-mixing and the products of transconductor and switch mismatch.
+sign-off samples at tt. The earlier circuit is the one before the LO buffer and
+the bias cell were drawn and the power-down switches added. No summary of the
+phase of the present sign-off's samples was kept, so the phase error and image
+rejection at tt are those of the earlier circuit's sign-off. The present
+sign-off's imbalance and offsets are its own rows. The other transistor figures
+are summarised with ``python3 -m bqm.samples`` from each run's samples.
+The 300-sample run at tt was made on the previous core, with 10 um
+transconductor fingers contacted at one end and no gate resistance, and was not
+repeated on this one. ``make mismatch-corners`` ran on this core with the
+offsets read from 50 to 60 ns and the gains from 70 to 170 ns, before the
+sign-off's windows moved 20 ns earlier, which moved each sample's offset by at
+most 0.11 mV and its imbalance by at most 0.004 dB at tt. The model takes each
+device's sensitivity and the kit's own mismatch expressions. On the earlier
+circuit it reads the imbalance up to 0.09 dB high and the offset at about two
+thirds of the transistors' figure, because it leaves out LO self-mixing and the
+products of transconductor and switch mismatch.
 
 Linearity
 ---------
@@ -1458,9 +1469,11 @@ run. LO self-mixing is left out, because it needs the LO's coupling into the RF
 path, which the drawn wiring sets and neither the static states nor the quad
 run (whose transconductor gates are held) hold. The products of
 transconductor and switch mismatch are left out too. What they cost is the
-gap to the transistors: at tt the model reads 6.45 mV at 3 sigma against
-9.51 mV (I) from the 30 sign-off samples, so about 7 mV of the transistors'
-3-sigma offset, taken in quadrature, is not modelled.
+gap to the transistors: at tt, in the clean-clone ``.ci/run`` of commit
+8ce5217, before the LO buffer and the bias cell were drawn, the model read
+6.45 mV at 3 sigma against 9.51 mV (I) from the same run's 30 sign-off samples,
+so about 7 mV of the transistors' 3-sigma offset, taken in quadrature, is not
+modelled.
 
 The bench prints ``reference_s`` and ``model_s``, the CPU seconds of its
 reference transient and of its own two decks.

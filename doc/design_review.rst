@@ -826,6 +826,13 @@ each row names.
      - ``make pytest`` made ``.venv`` from ``requirements.txt`` and passed
        its 220 tests. ``.ci/run`` makes the same environment through ``make
        venv``.
+   * - 43
+     - The README promised a 300 ns wake-up after any sleep, and the
+       datasheet's tt matching row gave an older circuit's sign-off.
+     - minor
+     - Each names its sleep or run.
+     - ``make signoff`` on commit 2628659.
+     - Stated.
 
 Wake-up budget
 --------------
@@ -923,8 +930,9 @@ by up to 64 mV a millisecond (2 us sleep runs on the schematic, outside CI). Aft
 a sleep long enough for every held net to reach its leakage level (a wake run
 from the operating point with ``en`` low, schematic, ss), the LO coupling nodes
 take 340 ns and the 100 pF DC blocks recharge through the 10 kohm gate bias with
-a 1 us time constant, so the IF outputs take about 6 us (an estimate from that
-time constant, since the run lasted 1 us). The datasheet states both cases.
+a 1 us time constant. The IF outputs had not settled when that 1 us run ended:
+they take several microseconds, past the 300 ns of the wake-up row, whose sleep
+lasts 85 ns. The datasheet states both cases.
 
 Matching, model against transistors
 -----------------------------------
@@ -933,7 +941,8 @@ The model's imbalance and offset come from each device's sensitivity (one
 threshold or resistance step on all fingers of the device, on the extracted
 core) and the kit's own mismatch expressions for each finger. The transistor
 figures are 3 sigma about the mean of fixed-seed mismatch transients on the
-extracted core of this tree: the sign-off's 30 samples at tt and
+extracted core, with the LO buffer and the bias cell on their schematics, before
+they were drawn: the sign-off's 30 samples at tt (commit 56dcbab) and
 ``make mismatch-corners`` (30 samples) at ss and ff_hot, summarised with
 ``python3 -m bqm.samples``, beside ``make mismatch-300`` at tt on the previous
 core. ``make mismatch-corners`` ran with the windows 20 ns later than the
@@ -951,7 +960,7 @@ leave together, untrimmed.
      - Phase error (deg)
      - Image rejection (dB)
    * - tt
-     - transistors, 30 samples (sign-off)
+     - transistors, 30 samples (sign-off on commit 56dcbab)
      - 0.120
      - 9.51
      - 10.01

@@ -2,7 +2,7 @@
 
 bidquadmixer is a fully differential, double-balanced Gilbert-cell I/Q down-conversion mixer on SKY130 at 1.8 V (1.62 to 1.98 V, -20 to 85 C) for the direct-conversion LTE-M band 3 receiver of a wearable patch. It takes 1.7 to 1.9 GHz RF at a 100 ohm differential port, fed through an off-chip balun, and delivers I and Q at a 20 MHz IF through source followers. Matching sets the design, because the baseband is meant to run without I/Q gain or DC offset calibration.
 
-Each channel has a resistively loaded LO buffer, an inductively source-degenerated common-source transconductor, an nfet switching quad and a res_high_po load with a pfet bleed and a source-follower IF buffer. One bias cell serves both channels. The I and Q transconductors share one input behind one gate-coil pair. The transconductors, quads, loads and followers of both channels are drawn as one common-centroid core, and the LO buffer and the bias cell are drawn too. A pin `en` puts the mixer to sleep, where it draws a few nanoamps, and it is back within 300 ns. A Python model (`bqm/model.py`) gives IIP3 and the noise figure, from 10 kHz to 20 MHz at the IF, from block simulations of the same extracted cells at each corner.
+Each channel has a resistively loaded LO buffer, an inductively source-degenerated common-source transconductor, an nfet switching quad and a res_high_po load with a pfet bleed and a source-follower IF buffer. One bias cell serves both channels. The I and Q transconductors share one input behind one gate-coil pair. The transconductors, quads, loads and followers of both channels are drawn as one common-centroid core, and the LO buffer and the bias cell are drawn too. A pin `en` puts the mixer to sleep, where it draws a few nanoamps. After a short sleep (85 ns, the wake-up row) it is back within 300 ns. After a long sleep it takes several microseconds, which fails that 300 ns (see the datasheet's Power-down section). A Python model (`bqm/model.py`) gives IIP3 and the noise figure, from 10 kHz to 20 MHz at the IF, from block simulations of the same extracted cells at each corner.
 
 ## Block diagram
 
@@ -57,7 +57,7 @@ The sign-off gives SIGNOFF PASS for the mixer and for each of its three drawn ce
 | Headroom, least Vds - Vdsat (project row) | at least 0.1 V | 0.127 V | ss_rc_low_hot | 0.214 V | extracted |
 | Sleep current, en low, typical (project row) | at most 1 uA, tt | 0.59 nA | tt |  | extracted |
 | Sleep current, en low (project row) | at most 10 uA | 7.77 nA | ff_hot | 0.35 nA | extracted |
-| Wake-up from en rising (project row) | at most 300 ns, ss | 197.2 ns | ss |  | extracted |
+| Wake-up from en rising, after 85 ns of sleep (project row) | at most 300 ns, ss | 197.2 ns | ss |  | extracted |
 | LO leakage at the RF port, largest of 1 to 6 times the LO (project row) | at most -57 dBm, every one of 30 samples at tt | -64.58 dBm | tt, sample 23 | -78.08 dBm | extracted |
 | LO leakage at the RF port, typical (project row) | at most -57 dBm, tt | -74.27 dBm | tt |  | extracted |
 | S11 stretch | at most -10 dB (stretch) | -10.30 dB | ff_hot | -12.31 dB | extracted |
